@@ -1,0 +1,43 @@
+* vco_wake: clock gate, reset delay, sequencer and output drivers
+
+* sequencer, co-simulated in Icarus
+* The bridges sample at VDD/2 and drive the rails of the supply parameter vdd.
+* The d_cosim delay stands for clock to output of the flops. 400 ps matches the
+* gate netlist in transistors at ss_cold and is pessimistic at the other corners.
+.subckt vco_sequencer_cosim VDD VSS clk rst bias_en clamp buf_en ready
+asample [%vd(clk VSS) %vd(rst VSS)] [clk_d rst_d] wake_sample
+asequencer [clk_d rst_d] [bias_en_d clamp_d buf_en_d ready_d] wake_sequencer
+adrive [bias_en_d clamp_d buf_en_d ready_d] [bias_en clamp buf_en ready] wake_drive
+
+.model wake_sample adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd}
++ rise_delay=1p fall_delay=1p)
+.model wake_sequencer d_cosim (simulation="ivlng"
++ sim_args=["$ROOT/build/logic/vco_sequencer.vvp"] delay=400p)
+.model wake_drive dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ input_load=1f t_rise=100p t_fall=100p)
+.ends vco_sequencer_cosim
+
+.subckt vco_wake VDD VSS PD CLK32 BIAS_EN CLAMP BUF_EN READY
+
+* clock gate, gclk = CLK32 while PD is low
+xgate PD CLK32 VSS VSS VDD VDD gclk sky130_fd_sc_hd__and2b_1
+
+* reset delay
+* PD must reach rst later than the gated clock, by more than the flops' removal
+* time (0.8 ns in the slow Liberty), so that an edge let through by PD falling
+* lands inside reset. Three clkdlybuf4s50_1 give about 1.1 ns over the clock
+* gate at ss_cold and 0.7 ns at ff_hot. One dlygate4sd3_1 is only 30 ps slower
+* than the gate at ss_cold.
+xdelay1 PD VSS VSS VDD VDD rst_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay2 rst_1 VSS VSS VDD VDD rst_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay3 rst_2 VSS VSS VDD VDD rst sky130_fd_sc_hd__clkdlybuf4s50_1
+
+xsequencer VDD VSS gclk rst bias_en_q clamp_q buf_en_q ready_q vco_sequencer_cosim
+
+* output drivers
+xbias_en bias_en_q VSS VSS VDD VDD BIAS_EN sky130_fd_sc_hd__buf_2
+xclamp clamp_q VSS VSS VDD VDD CLAMP sky130_fd_sc_hd__buf_2
+xbuf_en buf_en_q VSS VSS VDD VDD BUF_EN sky130_fd_sc_hd__buf_2
+xready ready_q VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
+
+.ends vco_wake
