@@ -4,21 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {tank common-mode loop: senses TP and TN, compares with a replica level, drives the pull-ups} -500 -520 0 0 0.3 0.3 {}
+T {common-mode loop: senses INP and INN, compares with a replica level, drives the gates of their PMOS sources} -500 -520 0 0 0.3 0.3 {}
 T {sense: res_high_po 20/0.35, about 18 kohm each, light on the tank's Q} -500 -490 0 0 0.2 0.2 {}
 T {replica: a negm-like lvt device at a similar current density over about 0.28 V of res_high_po} -500 -470 0 0 0.2 0.2 {}
 T {so the tank sits where the negm and Gm2 tails keep their headroom, referred to VSS} -500 -450 0 0 0.2 0.2 {}
 T {amplifier: 4/0.5 lvt pair on two unit sinks (50 uA), 4/0.5 lvt mirror} -500 -430 0 0 0.2 0.2 {}
-T {pull-ups: 160/0.35 lvt, nf=8, 1.3 mA each at the middle code with V_SD near 0.45 V at ss_cold} -500 -410 0 0 0.2 0.2 {}
-T {Miller caps 5x5 MIM from the pull-up gates to TP and TN split the poles, and add only 50 fF per side to the tank} -500 -390 0 0 0.2 0.2 {}
-T {BIAS_EN low: tail switch opens and M10 lifts the pull-up gates to VDD}
-T {AOUT and PGATE are joined one level up; apart, they let a bench break the loop at the pull-up gates} -500 -350 0 0 0.2 0.2 {} -500 -370 0 0 0.2 0.2 {}
+T {one instance holds the tank, a second one the gyrator's X nodes, both at the replica level} -500 -410 0 0 0.2 0.2 {}
+T {Miller caps 6x6 MIM from the driven gates to INP and INN split the poles, and add about 70 fF per side to the sensed nodes} -500 -390 0 0 0.2 0.2 {}
+T {BIAS_EN low: tail switch opens and M10 lifts the driven gates to VDD} -500 -370 0 0 0.2 0.2 {}
+T {AOUT and PGATE are joined one level up; apart, they let a bench break the loop at the driven gates} -500 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -400 -200 0 0 {name=R1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -400 -230 0 0 {name=lR1a sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} -400 -230 0 0 {name=lR1a sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} -400 -170 0 0 {name=lR1b sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} -420 -200 0 0 {name=lR1c sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -300 -200 0 0 {name=R2 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 -230 0 0 {name=lR2a sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} -300 -230 0 0 {name=lR2a sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} -300 -170 0 0 {name=lR2b sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} -320 -200 0 0 {name=lR2c sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -150 -250 0 0 {name=M1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
@@ -75,26 +75,16 @@ C {devices/lab_pin.sym} 370 -270 0 1 {name=lM10d sig_type=std_logic lab=AOUT}
 C {devices/lab_pin.sym} 330 -300 0 0 {name=lM10g sig_type=std_logic lab=BIAS_EN}
 C {devices/lab_pin.sym} 370 -330 0 1 {name=lM10s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 370 -300 0 1 {name=lM10b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -100 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 350 -130 0 0 {name=lC1a sig_type=std_logic lab=TP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -100 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 350 -130 0 0 {name=lC1a sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 350 -70 0 0 {name=lC1b sig_type=std_logic lab=PGATE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -100 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 450 -130 0 0 {name=lC2a sig_type=std_logic lab=TN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -100 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 -130 0 0 {name=lC2a sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 450 -70 0 0 {name=lC2b sig_type=std_logic lab=PGATE}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 100 0 0 {name=M11 L=0.35 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {devices/lab_pin.sym} 370 130 0 1 {name=lM11d sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 330 100 0 0 {name=lM11g sig_type=std_logic lab=PGATE}
-C {devices/lab_pin.sym} 370 70 0 1 {name=lM11s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 370 100 0 1 {name=lM11b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 100 0 0 {name=M12 L=0.35 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
-C {devices/lab_pin.sym} 520 130 0 1 {name=lM12d sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 480 100 0 0 {name=lM12g sig_type=std_logic lab=PGATE}
-C {devices/lab_pin.sym} 520 70 0 1 {name=lM12s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 100 0 1 {name=lM12b sig_type=std_logic lab=VDD}
 C {devices/iopin.sym} -600 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -600 -280 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} -600 -260 0 0 {name=p3 lab=TP}
-C {devices/iopin.sym} -600 -240 0 0 {name=p4 lab=TN}
+C {devices/iopin.sym} -600 -260 0 0 {name=p3 lab=INP}
+C {devices/iopin.sym} -600 -240 0 0 {name=p4 lab=INN}
 C {devices/iopin.sym} -600 -220 0 0 {name=p5 lab=CMS}
 C {devices/iopin.sym} -600 -200 0 0 {name=p6 lab=AOUT}
 C {devices/iopin.sym} -600 -60 0 0 {name=p11 lab=PGATE}

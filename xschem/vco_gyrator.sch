@@ -8,9 +8,10 @@ T {differential gyrator-C active inductor, L = Cx / (Gm1 Gm2)} -400 -420 0 0 0.3
 T {Gm1: 20/0.5 lvt at about 0.15 mA per side, low gm/Id so it stays linear over the full tank swing} -400 -390 0 0 0.2 0.2 {}
 T {Gm1 drains cross to X, which makes the loop inductive rather than a negative inductor} -400 -370 0 0 0.2 0.2 {}
 T {Gm2: 120/0.15 lvt, tail at least twice the peak inductor current, nf=12 keeps the tank junctions small} -400 -350 0 0 0.2 0.2 {}
-T {X loads: 20/0.35 lvt on the pull-up gate line, 1/8 of the tank pull-ups as Gm1 carries 1/8 of the tank current} -400 -330 0 0 0.2 0.2 {}
-T {Cx: two 7.6x7.6 MIMs across X, anti-parallel so both sides see the same bottom plate} -400 -310 0 0 0.2 0.2 {}
-T {res_high_po 10/0.35 from each X to the tank common-mode sense: holds X at the tank level} -400 -290 0 0 0.2 0.2 {}
+T {X loads: 20/0.35 lvt, gates from the X common-mode loop} -400 -330 0 0 0.2 0.2 {}
+T {Cx: two 5.4x5.4 MIMs across X, anti-parallel so both sides see the same bottom plate, plus C3 and C4}
+T {C3, C4: 8x8 MIMs from the X load gates to X, the Miller compensation of the X common-mode loop} -400 -270 0 0 0.2 0.2 {} -400 -310 0 0 0.2 0.2 {}
+T {tank pull-ups: 160/0.35 lvt, nf=8, 1.3 mA each at the middle code with V_SD near 0.45 V at ss_cold} -400 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 100 0 0 {name=M1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
 C {devices/lab_pin.sym} -280 70 0 1 {name=l1 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} -320 100 0 0 {name=l2 sig_type=std_logic lab=TP}
@@ -33,35 +34,43 @@ C {devices/lab_pin.sym} 220 130 0 1 {name=l15 sig_type=std_logic lab=TAIL2}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -100 0 0 {name=M5 L=0.35 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} -280 -130 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -320 -100 0 0 {name=l18 sig_type=std_logic lab=PGATE}
+C {devices/lab_pin.sym} -320 -100 0 0 {name=l18 sig_type=std_logic lab=PGX}
 C {devices/lab_pin.sym} -280 -70 0 1 {name=l19 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} -280 -100 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 -100 0 0 {name=M6 L=0.35 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} -130 -130 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -170 -100 0 0 {name=l22 sig_type=std_logic lab=PGATE}
+C {devices/lab_pin.sym} -170 -100 0 0 {name=l22 sig_type=std_logic lab=PGX}
 C {devices/lab_pin.sym} -130 -70 0 1 {name=l23 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} -130 -100 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 50 -100 0 0 {name=C1 model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 50 -100 0 0 {name=C1 model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 50 -130 0 0 {name=l25 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 50 -70 0 0 {name=l26 sig_type=std_logic lab=XN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -100 0 0 {name=C2 model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -100 0 0 {name=C2 model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -130 0 0 {name=l27 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 150 -70 0 0 {name=l28 sig_type=std_logic lab=XP}
-C {sky130_fd_pr/res_high_po.sym} 300 -100 0 0 {name=R1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 -130 0 0 {name=l29 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 300 -70 0 0 {name=l30 sig_type=std_logic lab=CMS}
-C {devices/lab_pin.sym} 280 -100 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 -100 0 0 {name=R2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 -130 0 0 {name=l32 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 400 -70 0 0 {name=l33 sig_type=std_logic lab=CMS}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=M7 L=0.35 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {devices/lab_pin.sym} 320 -130 0 1 {name=lM7s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=lM7g sig_type=std_logic lab=PGT}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=lM7d sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=lM7b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -100 0 0 {name=M8 L=0.35 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {devices/lab_pin.sym} 470 -130 0 1 {name=lM8s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 430 -100 0 0 {name=lM8g sig_type=std_logic lab=PGT}
+C {devices/lab_pin.sym} 470 -70 0 1 {name=lM8d sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 470 -100 0 1 {name=lM8b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -130 0 0 {name=lC3a sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 600 -70 0 0 {name=lC3b sig_type=std_logic lab=PGX}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=C4 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -130 0 0 {name=lC4a sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 700 -70 0 0 {name=lC4b sig_type=std_logic lab=PGX}
 C {devices/iopin.sym} -500 -240 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -500 -220 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -500 -200 0 0 {name=p3 lab=TP}
 C {devices/iopin.sym} -500 -180 0 0 {name=p4 lab=TN}
 C {devices/iopin.sym} -500 -160 0 0 {name=p5 lab=XP}
 C {devices/iopin.sym} -500 -140 0 0 {name=p6 lab=XN}
-C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=PGATE}
-C {devices/iopin.sym} -500 -100 0 0 {name=p8 lab=CMS}
+C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=PGX}
+C {devices/iopin.sym} -500 -100 0 0 {name=p8 lab=PGT}
 C {devices/iopin.sym} -500 -80 0 0 {name=p9 lab=TAIL1}
 C {devices/iopin.sym} -500 -60 0 0 {name=p10 lab=TAIL2}

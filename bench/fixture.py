@@ -1,0 +1,106 @@
+"""Sources and loads shared by the command benches.
+
+Every input comes through the impedance that the macro will see: IREF from a
+50 uA source with 1 Mohm and 0.5 pF beside it, logic through 1 kohm with
+200 ps edges, VTUNE through 10 kohm with 2 pF, and each output into the
+estimated prescaler input (40 fF in parallel with 20 kohm to 0.9 V).
+"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure.ngspice import signoff_paths  # noqa: E402
+
+WAVE_NODES = "v(outp) v(outn) v(xdut.tp) v(xdut.tn)"
+WAVE_NAMES = ["outp", "outn", "tankp", "tankn"]
+
+
+def header_lines(extra_includes=()):
+    header, netlist, _ = signoff_paths()
+    lines = [f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / path}" for path in extra_includes]
+    return "\n".join(lines)
+
+
+def bits(code):
+    if not 0 <= code <= 7:
+        raise ValueError(f"band code {code} out of range")
+    return [(code >> bit) & 1 for bit in range(3)]
+
+
+def common_sources(vdd="{vdd}"):
+    """Supply, IREF, band pins, VTUNE and output loads; code and VTUNE are the
+    parameters band0, band1, band2 and vtune."""
+    return f"""
+vdd vdd 0 {vdd}
+
+* reference current, fed apart from VDD so that it never counts as supply current
+vref_supply vref_supply 0 {vdd}
+iref vref_supply iref 50u
+rref vref_supply iref 1meg
+cref iref 0 0.5p
+
+* band code
+vb0 b0_source 0 {{band0*{vdd.strip('{}')}}}
+vb1 b1_source 0 {{band1*{vdd.strip('{}')}}}
+vb2 b2_source 0 {{band2*{vdd.strip('{}')}}}
+rb0 b0_source b0 1k
+rb1 b1_source b1 1k
+rb2 b2_source b2 1k
+
+* tuning voltage from a loop filter
+vvtune vtune_source 0 {{vtune}}
+rvtune vtune_source vtune 10k
+cvtune vtune 0 2p
+
+* estimated prescaler inputs
+vprescaler prescaler_bias 0 0.9
+cloadp outp 0 40f
+rloadp outp prescaler_bias 20k
+cloadn outn 0 40f
+rloadn outn prescaler_bias 20k
+"""
+
+
+def run_lines(runs, stop_ns, nodes=WAVE_NODES, step_ps=5):
+    """One transient for each (code, vtune, file) in runs, in a single ngspice process."""
+    lines = []
+    for code, vtune, wrdata in runs:
+        b0, b1, b2 = bits(code)
+        lines += [f"alterparam band0={b0}", f"alterparam band1={b1}",
+                  f"alterparam band2={b2}", f"alterparam vtune={vtune}", "reset",
+                  f"tran {step_ps}p {stop_ns}n 0 {step_ps}p",
+                  f"wrdata {wrdata} {nodes}", "destroy all"]
+    return "\n".join(lines)
+
+
+def analog_deck(title, runs, stop_ns, release_ns, vdd="{vdd}", extra="", nodes=WAVE_NODES):
+    """vco_analog alone, enabled, with CLAMP released at release_ns.
+
+    The enables come from the bench through 1 kohm with 200 ps edges, as the
+    sequencer's kit drivers would give them.
+    """
+    return f"""* {title}
+{header_lines(["spice/vco_core.spice", "spice/vco_top.spice"])}
+.param band0=0 band1=0 band2=0 vtune=0.9
+{common_sources(vdd)}
+* enables, as the sequencer leaves them once awake
+ven en_source 0 {vdd}
+rbias_en en_source bias_en 1k
+rbuf_en en_source buf_en 1k
+vclamp clamp_source 0 pwl(0 {vdd} {release_ns}n {vdd} {release_ns + 0.2}n 0)
+rclamp clamp_source clamp 1k
+
+xdut vdd 0 iref vtune b0 b1 b2 bias_en clamp buf_en outp outn vco_analog
+{extra}
+.control
+set num_threads=1
+save {nodes}
+{run_lines(runs, stop_ns, nodes)}
+.endc
+.end
+"""

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""tuning: every band code at VTUNE 0.2 and 1.6 V, started from the clamp."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from fixture import WAVE_NAMES, analog_deck
+from measure.bands import summarize
+from measure.ngspice import run, signoff_paths
+from measure.waveform import amplitude, frequency, load_wrdata
+
+STOP_NS = 80
+RELEASE_NS = 1
+WINDOW_NS = (60, 80)
+VTUNE_ENDS = (0.2, 1.6)
+
+
+def main():
+    _, _, directory = signoff_paths()
+    runs = [(code, vtune, f"tuning_{code}_{vtune}.txt")
+            for code in range(8) for vtune in VTUNE_ENDS]
+    deck = analog_deck("tuning: every band code at both VTUNE ends", runs, STOP_NS, RELEASE_NS)
+    run(deck, directory, "tuning", outputs=[name for _, _, name in runs])
+
+    start, stop = (1e-9 * edge for edge in WINDOW_NS)
+    spans, amplitudes = {}, []
+    for code in range(8):
+        ends = []
+        for vtune in VTUNE_ENDS:
+            wave = load_wrdata(directory / f"tuning_{code}_{vtune}.txt", WAVE_NAMES)
+            time = wave["time"]
+            ends.append(1e-9 * frequency(time, wave["outp"], wave["outn"], start, stop))
+            output = amplitude(time, wave["outp"], wave["outn"], start, stop)
+            tank = amplitude(time, wave["tankp"], wave["tankn"], start, stop) / 2
+            amplitudes.append(output)
+            print(f"f_code{code}_vtune{vtune}_ghz = {ends[-1]:.4f}")
+            print(f"amp_code{code}_vtune{vtune}_mvpp = {1e3 * output:.1f}")
+            print(f"tank_swing_code{code}_vtune{vtune}_mvpp = {1e3 * tank:.1f}")
+        spans[code] = tuple(ends)
+
+    summary = summarize(spans)
+    print(f"f_min_ghz = {summary['f_min_ghz']:.4f}")
+    print(f"f_max_ghz = {summary['f_max_ghz']:.4f}")
+    print(f"overlap_min_mhz = {summary['overlap_min_mhz']:.1f}")
+    print(f"amp_min_mvpp = {1e3 * min(amplitudes):.1f}")
+    print(f"runs = {len(runs)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
