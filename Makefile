@@ -7,7 +7,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists logic test pytest signoff clean
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LOGIC := build/logic/vco_sequencer.vvp build/logic/vco_wake_gates.spice \
+	build/logic/reset_test.vvp build/logic/sequencer_sweep.vvp
+
+.PHONY: all netlists logic test pytest signoff logic-tests flow clean
 
 all: netlists logic
 
@@ -18,6 +22,35 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+logic: $(LOGIC)
+
+# sequencer for the d_cosim co-simulation in Icarus
+build/logic/vco_sequencer.vvp: rtl/vco_sequencer.sv tests/logic/vco_sequencer_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s vco_sequencer_cosim -o $@ $^
+
+# gate netlist of the sequencer, and vco_wake with it as kit cells
+build/logic/vco_sequencer_gates.json: rtl/vco_sequencer.sv flow/synth.tcl
+	@mkdir -p build/logic
+	TMPDIR=/tmp TERM=xterm yosys -q -l build/logic/synth.log -c flow/synth.tcl
+
+build/logic/vco_wake_gates.spice: build/logic/vco_sequencer_gates.json spice/vco_wake_cosim.spice flow/gates_to_spice.py
+	$(PYTHON) flow/gates_to_spice.py $< spice/vco_wake_cosim.spice $(KIT_SPICE) $@
+
+build/logic/reset_test.vvp: rtl/vco_sequencer.sv tests/logic/vco_sequencer_cosim.sv tests/logic/reset_test.sv
+	iverilog -g2012 -o $@ $^
+
+build/logic/sequencer_sweep.vvp: rtl/vco_sequencer.sv tests/logic/sequencer_sweep.sv
+	iverilog -g2012 -o $@ $^
+
+# RTL benches and the stock flow, outside signoff until their rows are wired in
+logic-tests: logic
+	vvp -n build/logic/reset_test.vvp
+	vvp -n build/logic/sequencer_sweep.vvp
+
+flow: logic
+	sh flow/run_flow.sh
 
 test: all pytest signoff
 

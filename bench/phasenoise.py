@@ -113,16 +113,13 @@ ac lin 1 {carrier} {carrier}
 let zmag = abs(v(tp,tn))
 echo "zmag = $&zmag"
 noise v(tp,tn) iinject lin 1 {carrier} {carrier}
-setplot noise1
-let tank_density = onoise_spectrum[0]
+let tank_density = onoise_spectrum
 echo "tank_noise = $&tank_density"
 noise v(xvaractor.gp) iinject lin 1 {OFFSET} {OFFSET}
-setplot noise3
-let gate_density = onoise_spectrum[0]
+let gate_density = onoise_spectrum
 echo "gate_noise = $&gate_density"
 noise v(vbn) iinject lin 1 {OFFSET} {OFFSET}
-setplot noise5
-let bias_density = onoise_spectrum[0]
+let bias_density = onoise_spectrum
 echo "bias_noise = $&bias_density"
 """
     log = run(deck(f"{name} tank", code, MID_VTUNE, body, control,

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed twice before design work. The first review found DR-1 to
+DR-12 and the plan was fixed. The second review added the cases R2-1 to R2-3.
+Each line names the bench or run in this project that covers it. Where the
+cover needs corners or layout that are not built yet, the line says so and the
+item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A pfet_01v8 varactor with its channel on the 1.0 V tank never inverts inside the VTUNE range.
+     - fatal
+     - Gate coupled to the tank through cap_mim_m3_1 and biased at VSS through res_high_po, channel and well on VTUNE.
+     - ``varactor_cv`` bench, every corner (edge voltage and ratio), and ``tuning``.
+   * - DR-2
+     - Strong-inversion transconductors give too little band range, so the top code misses 1.1 GHz at ss_hot.
+     - fatal
+     - Bands at typical cover about 0.6 to 1.4 GHz, I0 of four LSBs, low gm/Id in Gm1.
+     - ``gm_sweep`` bench (Gm against tail current), ``tuning`` at ss_hot and ff_cold.
+   * - DR-3
+     - Gm2's tail below twice the inductor current clips, and frequency follows amplitude.
+     - fatal
+     - Gm2's tail at 1.2 to 3.3 mA over the codes, Gm1 at gm/Id near 4.
+     - ``tuning`` prints the tank swing of every code; the gyrator alone at 1 GHz is still to come (pending ``dr3_gyrator_drive``).
+   * - DR-4
+     - Gm1's overdrive leaves the DAC under it in triode at ss_cold.
+     - fatal
+     - Gm1 on nfet_01v8_lvt, tank and X held at a replica level near 1.0 V.
+     - ``bias_op`` bench prints V_DS - V_DSAT of every current source, at tt and ss_cold.
+   * - DR-5
+     - Tailed pairs have no common-mode transconductance, so the tank level followed VDD and current ratios.
+     - serious
+     - vco_cmfb refers the tank to a replica level. A second instance holds the X nodes (R2-1).
+     - ``cmloop`` bench, both loops, codes 0, 3 and 7, every corner; ``midband`` prints the tank swing at each supply.
+   * - DR-6
+     - A fixed negm tail gives swings from 0.23 to 0.9 Vpp over the codes.
+     - serious
+     - The negm tail is a third DAC copy.
+     - ``tuning`` prints the tank swing of every code at both VTUNE ends.
+   * - DR-7
+     - PMOS mirrors and the follower run out of headroom at ss_cold.
+     - serious
+     - Wide-swing mirrors, pfet_01v8_lvt pull-ups, follower gate MIM-coupled and biased near 0.83 VDD.
+     - ``bias_op`` at ss_cold; ``buffer_drive`` at ss_cold (tail margin at the swing's low point).
+   * - DR-8
+     - PMOS drains on X and the tank add VDD-dependent junction capacitance and push the frequency.
+     - serious
+     - Cx is MIM, X loads kept at 20 um, pull-up drains shared by nf=8.
+     - ``midband`` pushing at every corner.
+   * - DR-9
+     - The DAC's noise modulates the frequency, and a tank .noise run cannot see it.
+     - serious
+     - Leeson with FM terms for the bias line and the varactor resistors, each printed.
+     - ``phasenoise`` at tt prints each term.
+   * - DR-10
+     - The gated clock edge races the synchroniser's reset release, so READY can come one period early.
+     - serious
+     - PD reaches the reset through three clkdlybuf4s50_1, slower than the clock gate at every corner.
+     - ``wakeup`` releases PD just after a clock edge and 0.2 ns before one; the RTL sweep bench ``sequencer_sweep`` covers one clock period.
+   * - DR-11
+     - About 400 CPU-minutes of transients would pass CI's limit.
+     - serious
+     - 30 ns searches, 80 ns measured runs in one ngspice process per bench, run counts printed.
+     - Every command bench prints ``runs``; the README records CPU time per bench from a named run.
+   * - DR-12
+     - Kit cells at ff_hot leak 0.4 to 0.6 uA.
+     - minor
+     - Logic budget 0.6 uA.
+     - ``pdcurrent`` at every corner, with the sequencer's gate netlist as transistors.
+   * - R2-1
+     - Nothing sets the common mode of X, so a ratio error of 5% moves X by 0.2 V.
+     - serious
+     - A second common-mode loop on X (held case, see ``doc/notes/core-x-common-mode.md``).
+     - ``cmloop`` reports the lower margin of both loops.
+   * - R2-2
+     - A slow varactor gate leaves the frequency moving at READY, and a final value taken at the end of the same run hides it.
+     - serious
+     - The gate resistor is 9 kohm, about 20 ns with its capacitors, and the final value comes from a run started at the enabled operating point.
+     - ``wakeup`` (``final`` run).
+   * - R2-3
+     - F taken against Rp reads low by (T - 1)^2 where the negm pair is active.
+     - serious
+     - The .noise density is divided by the same netlist's impedance before it is compared with 4kT/Rp.
+     - ``phasenoise``, and the test ``test_loop_gain_does_not_hide_noise``.
