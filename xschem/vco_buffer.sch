@@ -127,6 +127,26 @@ C {devices/lab_pin.sym} 820 -550 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 -520 0 0 {name=l22 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 820 -490 0 1 {name=l23 sig_type=std_logic lab=SRC}
 C {devices/lab_pin.sym} 820 -520 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=M8
+W=20
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -430 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=l41 sig_type=std_logic lab=EN_B}
+C {devices/lab_pin.sym} 1020 -370 0 1 {name=l42 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 1020 -400 0 1 {name=l43 sig_type=std_logic lab=VSS}
+T {M8 steers the tail to VDD while BUF_EN is low, so the tail runs from BIAS_EN on} 1000 -480 0 0 0.2 0.2 {}
+T {and BUF_EN moves no charge on VBN, which would pull every DAC tail at wake-up} 1000 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=M5
 W=20
 L=0.15

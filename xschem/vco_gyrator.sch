@@ -9,7 +9,7 @@ T {Gm1: 20/0.5 lvt at about 0.15 mA per side, low gm/Id so it stays linear over 
 T {Gm1 drains cross to X, which makes the loop inductive rather than a negative inductor} -400 -370 0 0 0.2 0.2 {}
 T {Gm2: 120/0.15 lvt, tail at least twice the peak inductor current, nf=12 keeps the tank junctions small} -400 -350 0 0 0.2 0.2 {}
 T {X loads: 20/0.35 lvt, gates from the X common-mode loop} -400 -330 0 0 0.2 0.2 {}
-T {Cx: two 5.4x5.4 MIMs across X, anti-parallel so both sides see the same bottom plate, plus C3 and C4}
+T {Cx: two 6.3x6.3 MIMs across X, anti-parallel so both sides see the same bottom plate, plus C3 and C4}
 T {C3, C4: 8x8 MIMs from the X load gates to X, the Miller compensation of the X common-mode loop} -400 -270 0 0 0.2 0.2 {} -400 -310 0 0 0.2 0.2 {}
 T {tank pull-ups: 160/0.35 lvt, nf=8, 1.3 mA each at the middle code with V_SD near 0.45 V at ss_cold} -400 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 100 0 0 {name=M1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
@@ -42,10 +42,10 @@ C {devices/lab_pin.sym} -130 -130 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -170 -100 0 0 {name=l22 sig_type=std_logic lab=PGX}
 C {devices/lab_pin.sym} -130 -70 0 1 {name=l23 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} -130 -100 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 50 -100 0 0 {name=C1 model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 50 -100 0 0 {name=C1 model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 50 -130 0 0 {name=l25 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 50 -70 0 0 {name=l26 sig_type=std_logic lab=XN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -100 0 0 {name=C2 model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -100 0 0 {name=C2 model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -130 0 0 {name=l27 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 150 -70 0 0 {name=l28 sig_type=std_logic lab=XP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=M7 L=0.35 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}

@@ -18,7 +18,7 @@ The unit counts are `.param` lines in one code block on the schematic (tail1_bas
 
 ## Switching
 
-The base segments switch on BIAS_EN through two inverters, and bit k switches on Bk AND BIAS_EN through a NAND and an inverter, shared by the three tails. The logic uses L=0.35 PMOS and L=0.25 NMOS to keep ff_hot leakage in nA. The switch sits between the cascode and the mirror. An off segment then keeps its mirror in triode at 0 V, as in power-down, and puts no charge on VBN when VBNC rises at wake-up (see vco_bias-wake-kick.md). With its gate at VDD and its source near 0.19 V, a unit switch drops 6.5 mV at tt and 6.7 mV at ss_cold, and vco_bias carries the same switch in its input and keeper stacks.
+The base segments switch on BIAS_EN through two inverters, and bit k switches on Bk AND BIAS_EN through a NAND and an inverter, shared by the three tails. The logic uses L=0.35 PMOS and L=0.25 NMOS to keep ff_hot leakage in nA. The switch sits between the cascode and the mirror. An off segment then keeps its mirror in triode at 0 V, as in power-down, and puts no charge on VBN when VBNC rises at wake-up (see vco_bias-wake-kick.md). With its gate at VDD and its source at 0.16 to 0.19 V, a unit switch drops 6.5 mV at tt and 6.7 mV at ss_cold, and vco_bias carries the same switch in its input and keeper stacks.
 
 ## Results
 
