@@ -6,6 +6,7 @@ Every input comes through the impedance that the macro will see: IREF from a
 estimated prescaler input (40 fF in parallel with 20 kohm to 0.9 V).
 """
 
+import resource
 import sys
 from pathlib import Path
 
@@ -24,6 +25,13 @@ def header_lines(extra_includes=()):
     lines = [f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / path}" for path in extra_includes]
     return "\n".join(lines)
+
+
+def cpu_seconds():
+    """CPU time of this bench and the ngspice runs that it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def bits(code):

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import WAVE_NAMES, WAVE_NODES, analog_deck  # noqa: E402
+from fixture import WAVE_NAMES, WAVE_NODES, analog_deck, cpu_seconds  # noqa: E402
 from measure.ngspice import run, signoff_paths  # noqa: E402
 from measure.waveform import MeasureError, amplitude, frequency, load_wrdata  # noqa: E402
 from wakeup import MID_VTUNE, search  # noqa: E402
@@ -56,4 +56,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    sys.exit(status)

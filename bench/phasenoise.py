@@ -14,7 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import WAVE_NAMES, analog_deck, bits, common_sources, header_lines  # noqa: E402
+from fixture import (WAVE_NAMES, analog_deck, bits, common_sources, cpu_seconds,  # noqa: E402
+                     header_lines)
 from measure.leeson import BOLTZMANN, fm_term, noise_factor, phase_noise  # noqa: E402
 from measure.ngspice import SimulationError, run, signoff_paths  # noqa: E402
 from measure.waveform import amplitude, frequency, load_wrdata  # noqa: E402
@@ -196,4 +197,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    sys.exit(status)

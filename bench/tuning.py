@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from fixture import WAVE_NAMES, analog_deck
+from fixture import WAVE_NAMES, analog_deck, cpu_seconds
 from measure.bands import summarize
 from measure.ngspice import run, signoff_paths
 from measure.waveform import amplitude, frequency, load_wrdata
@@ -50,4 +50,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    sys.exit(status)

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import (ROOT, WAVE_NAMES, analog_deck, bits, common_sources,  # noqa: E402
+from fixture import (ROOT, WAVE_NAMES, analog_deck, bits, common_sources, cpu_seconds,  # noqa: E402
                      header_lines)
 from measure.bands import nearest  # noqa: E402
 from measure.ngspice import run, signoff_paths  # noqa: E402
@@ -125,4 +125,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    sys.exit(status)

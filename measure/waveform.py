@@ -100,8 +100,9 @@ def check_polarity(time, positive, negative, at, expected_sign, width=0.2e-9):
 def settle_errors(time, positive, negative, at, reference_frequency, reference_amplitude,
                   cycles=5):
     """Frequency and amplitude errors, in percent, over the cycles that follow time 'at'."""
+    # half a period beyond the cycles, so that the count of crossings never hangs on an edge
     period = 1.0 / reference_frequency
-    stop = at + cycles * period
+    stop = at + (cycles + 0.5) * period
     local = frequency(time, positive, negative, at, stop, min_cycles=cycles - 1)
     local_amplitude = amplitude(time, positive, negative, at, stop, min_cycles=cycles - 2)
     return (100.0 * abs(local / reference_frequency - 1.0),

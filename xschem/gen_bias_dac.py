@@ -220,7 +220,7 @@ def vco_band_dac(path):
            '* unit sinks per segment: I = base + BAND x step, 25 uA each\n'
            '.param tail1_base=8 tail1_step=2\n'
            '.param tail2_base=48 tail2_step=12\n'
-           '.param tail3_base=24 tail3_step=4')
+           '.param tail3_base=24 tail3_step=2')
 
     # segment enables
     s.text(-60, -1990, 'segment enables', 0.35)

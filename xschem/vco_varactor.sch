@@ -8,11 +8,11 @@ T {pfet_01v8 inversion-mode varactors, channel and well on VTUNE, gate coupled t
 T {gate rests near VSS, so the channel inverts once VTUNE passes |Vt|} -260 -270 0 0 0.2 0.2 {}
 T {60 x 4/0.35: about 0.45 pF inverted, 0.15 pF depleted, in series with the coupling} -260 -250 0 0 0.2 0.2 {}
 T {30x30 MIM, about 1.8 pF: five times the varactor, so the tank keeps most of its span} -260 -230 0 0 0.2 0.2 {}
-T {res_high_po 10/0.35, about 9 kohm: gate settles in about 20 ns after a tank common-mode step} -260 -210 0 0 0.2 0.2 {}
+T {res_high_po 5/0.35, about 4.7 kohm: gate settles in about 11 ns after a tank common-mode step} -260 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -60 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -160 -90 0 0 {name=l1 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} -160 -30 0 0 {name=l2 sig_type=std_logic lab=GP}
-C {sky130_fd_pr/res_high_po.sym} -160 80 0 0 {name=R1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -160 80 0 0 {name=R1 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -160 50 0 0 {name=l3 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} -160 110 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -180 80 0 0 {name=l5 sig_type=std_logic lab=VSS}
@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 0 -60 0 1 {name=l9 sig_type=std_logic lab=VTUNE}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -60 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 160 -90 0 0 {name=l11 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 160 -30 0 0 {name=l12 sig_type=std_logic lab=GN}
-C {sky130_fd_pr/res_high_po.sym} 160 80 0 0 {name=R2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 80 0 0 {name=R2 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 160 50 0 0 {name=l13 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 160 110 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 140 80 0 0 {name=l15 sig_type=std_logic lab=VSS}
