@@ -62,6 +62,15 @@ cwire_vbn vbn 0 40f
 cwire_vbnc vbnc 0 40f
 cwire_vbp vbp 0 40f
 
+* A 1 Gohm shunt on every node lets the operating point converge without
+* ngspice's transient fallback, and changes the loop gain by nothing visible.
+.option rshunt=1e9
+
+* The oscillator's balanced operating point is unstable, so Newton is started
+* next to it. Left alone, the transient fallback starts the oscillation and
+* takes minutes.
+.nodeset v(tp)=1.0 v(tn)=1.0 v(xp)=1.0 v(xn)=1.0
+
 .control
 set num_threads=1
 let margin_min = 1000

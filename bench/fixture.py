@@ -27,6 +27,13 @@ def header_lines(extra_includes=()):
     return "\n".join(lines)
 
 
+# The clamped core has latched states, and the operating point often needs
+# ngspice's transient fallback. A 1 Gohm shunt on every node lets Newton
+# converge without it and costs well under 1 nA a node, so it stays out of the
+# power-down bench.
+CONVERGENCE = ".option rshunt=1e9"
+
+
 def cpu_seconds():
     """CPU time of this bench and the ngspice runs that it waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -105,6 +112,7 @@ rclamp clamp_source clamp 1k
 
 xdut vdd 0 iref vtune b0 b1 b2 bias_en clamp buf_en outp outn vco_analog
 {extra}
+{CONVERGENCE}
 .control
 set num_threads=1
 save {nodes}

@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import (ROOT, WAVE_NAMES, analog_deck, bits, common_sources, cpu_seconds,  # noqa: E402
-                     header_lines)
+from fixture import (CONVERGENCE, ROOT, WAVE_NAMES, analog_deck, bits, common_sources,  # noqa: E402
+                     cpu_seconds, header_lines)
 from measure.bands import nearest  # noqa: E402
 from measure.ngspice import run, signoff_paths  # noqa: E402
 from measure.waveform import (MeasureError, amplitude, check_polarity, frequency,  # noqa: E402
@@ -63,6 +63,7 @@ vpd pd_source 0 pwl(0 {{vdd}} {pd_fall_ns - 0.1}n {{vdd}} {pd_fall_ns + 0.1}n 0)
 rpd pd_source pd 1k
 xdut vdd 0 iref pd clk32 b0 b1 b2 vtune outp outn ready vco_top
 cready ready 0 50f
+{CONVERGENCE}
 
 .control
 set num_threads=1
