@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import (CONVERGENCE, WAVE_NAMES, analog_deck, bits, common_sources,  # noqa: E402
+from fixture import (WAVE_NAMES, analog_deck, bits, common_sources,  # noqa: E402
                      cpu_seconds, header_lines)
 from measure.leeson import BOLTZMANN, fm_term, noise_factor, phase_noise  # noqa: E402
 from measure.ngspice import SimulationError, run, signoff_paths  # noqa: E402
@@ -72,7 +72,6 @@ rbias_en en_source bias_en 1k
 rbuf_en en_source buf_en 1k
 {body}
 {built_analog(CORE.format(negm_tail=negm_tail), bias_offset)}
-{CONVERGENCE}
 .control
 set num_threads=1
 {control}
@@ -102,8 +101,7 @@ def read_value(log, name):
 def small_signal(directory, code, carrier, negm_on):
     """Differential tank impedance near the carrier; with the negm pair on, also .noise."""
     name = "active" if negm_on else "passive"
-    # Newton starts next to the balanced point, which is unstable
-    body = "vclamp clamp 0 0\niinject tn tp dc 0 ac 1\n.nodeset v(tp)=1.0 v(tn)=1.0 v(xp)=1.0 v(xn)=1.0"
+    body = "vclamp clamp 0 0\niinject tn tp dc 0 ac 1"
     if not negm_on:
         # the negm pair's tail is opened and the DAC output parked at its working level
         body += "\nvtail3_park tail3 0 0.35\nrnegm_open negm_open 0 1e9"

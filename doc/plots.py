@@ -21,7 +21,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 def figures(log):
     return {name: float(value) for name, value in
-            re.findall(r"^(\w+) = ([-+0-9.eE]+)$", log.read_text(), re.MULTILINE)}
+            re.findall(r"^([\w.]+) = ([-+0-9.eE]+)$", log.read_text(), re.MULTILINE)}
 
 
 def tuning_plot(spec, target):

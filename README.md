@@ -26,7 +26,55 @@ oscillation starts the same way at every release.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from transistor-level simulation of the schematic netlists
+(nothing is drawn yet), in the sign-off run of 2026-12-24 started at 05:49 UTC
+(`signoff run signoff/vco.toml`, folder build/signoff/vco), worst over the
+corners tt, ss_cold, ss_hot, ff_cold and ff_hot unless a row names one corner.
+The phase noise comes from a separate run of the phasenoise bench at tt
+(`signoff sim signoff/vco.toml phasenoise --corner tt`, 06:20 UTC), because in
+the full run its AC operating point ran past 12 minutes and the run was
+stopped. The bench's convergence settings were then put back to those of the
+earlier runs.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| lowest frequency, all codes and VTUNE 0.2 to 1.6 V | at most 0.9 GHz | 0.789 GHz | ff_cold | met |
+| highest frequency, all codes and VTUNE | at least 1.1 GHz | 1.340 GHz | ss_hot | met |
+| least overlap of adjacent bands | at least 0 MHz | 6.5 MHz | ff_cold | met |
+| least overlap of adjacent bands, 5 mismatch samples | at least 0 MHz | 14 MHz | tt sample 4 | met |
+| least output amplitude into the load | at least 300 mVpp | 325 mVpp | ff_cold | met |
+| whole macro after wake-up, frequency (tt) | 0.9 to 1.1 GHz | 0.945 GHz | tt | met |
+| whole macro after wake-up, frequency (every corner) | 0.9 to 1.1 GHz | 0.932 to 1.003 GHz | | met |
+| PD falling to READY | at most 200 ns | 188.7 ns | ss_cold | met |
+| frequency error at READY | at most 1% | 0.28% | tt | met |
+| amplitude error at READY | at most 10% | 0.76% | ss_hot | met |
+| amplitude error at READY, 5 mismatch samples | at most 10% | 7.9% | tt sample 4 | met |
+| supply current in power-down, without IREF | at most 2 uA | 0.024 uA | ff_hot | met |
+| power at the 1.0 GHz code (tt, 1.8 V) | at most 9 mW | 6.78 mW | tt | met |
+| supply pushing | at most 100 MHz/V | 158 MHz/V | ss_hot | open |
+| supply pushing, stretch | at most 30 MHz/V | 158 MHz/V | ss_hot | missed, gates nothing |
+| phase margin of the common-mode loops | at least 45 deg | 57.2 deg | tt | met |
+| phase noise at 1 MHz, Leeson estimate (tt) | at most -82 dBc/Hz | -81.2 | tt | open |
+| model against transistors | at most 2% | not built | | open |
+| sequencer bench, reset test, slack, routing | | not in the configuration yet | | open |
+
+Run count and CPU time of each bench in the same run. Command benches print
+their own CPU time (cpu_s). For plain decks the figure is the wall time of each
+run folder, which runs one ngspice thread, so it is close to its CPU time.
+
+| Bench | Corners and samples | Simulations | CPU minutes |
+|---|---|---|---|
+| tuning | 10 | 160 transients of 80 ns | 58.1 |
+| wakeup | 10 | 110 (80 short searches, 10 finals, 20 whole-macro runs of 300 ns) | 55.4 |
+| midband | 5 | 55 | 11.9 |
+| cmloop | 5 | 60 AC runs | 11.0 (wall) |
+| pdcurrent | 5 | 5 transients of 250 ns | 1.8 (wall) |
+| phasenoise | 1 | 15 | 3.1 |
+| sequencer_cosim | 5 | 5 | 1.0 (wall) |
+| dac_sweep, bias_wake, bias_op | 5 each | 50 | 2.0 (wall) |
+| varactor_cv, gm_sweep, buffer_drive, clamp_hold | 3 to 5 each | 163 | 0.2 (wall) |
+| total | | | about 145 |
+
 
 ## Use
 

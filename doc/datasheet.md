@@ -52,7 +52,29 @@ run from BIAS_EN on, and BUF_EN only steers them into the followers.
 
 ## Performance
 
-PERFORMANCE_TABLE
+Figures from the sign-off run of 2026-12-24 started at 05:49 UTC on the
+schematic netlists, worst over tt, ss_cold, ss_hot, ff_cold and ff_hot. The
+band and wake-up figures include the estimated wire loads of vco_top.
+
+| Parameter | Condition | Figure | Limit |
+|---|---|---|---|
+| Tuning range, all codes | every corner, VTUNE 0.2 to 1.6 V | 0.465 to 2.22 GHz | covers 0.9 to 1.1 GHz |
+| Band span at typical | code 0 to code 7 | 0.585 to 1.651 GHz | |
+| Least band overlap | every corner | 6.5 MHz (ff_cold) | at least 0 |
+| Output amplitude | every corner, code and VTUNE end | 325 to 494 mVpp differential | at least 300 mVpp |
+| Frequency after wake-up | code nearest 1.0 GHz, VTUNE 0.9 V | 0.932 to 1.003 GHz | 0.9 to 1.1 GHz |
+| PD to READY | later of two clock phases | 188.7 ns | at most 200 ns |
+| Frequency error at READY | against a run from the enabled operating point | 0.28% | at most 1% |
+| Amplitude error at READY | same | 0.76% (7.9% worst mismatch sample) | at most 10% |
+| Power | tt, 1.8 V, 1.0 GHz code, with IREF | 6.78 mW | at most 9 mW |
+| Power-down current | without IREF | 0.024 uA (ff_hot) | at most 2 uA |
+| Supply pushing | 1.62 to 1.98 V | 9.4 to 158 MHz/V (ss_hot worst) | at most 100 MHz/V, open |
+| Common-mode loops, phase margin | tank and X loops, codes 0, 3, 7 | 57.2 deg | at least 45 deg |
+| Phase noise at 1 MHz | tt, Leeson estimate (separate run of the phasenoise bench at 06:20 UTC) | -81.2 dBc/Hz | at most -82 dBc/Hz, open |
+| Frequency law | sqrt(Gm1 Gm2) against tail current | I^0.64 | |
+| Bias settling | BIAS_EN to 1% of the Gm2 tail | 30.2 ns | |
+| Varactor capacitance ratio | 1.6 V over 0.2 V | 2.13 to 2.37 | |
+
 
 ## Plots
 
