@@ -54,7 +54,7 @@ earlier runs.
 | supply pushing | at most 100 MHz/V | 158 MHz/V | ss_hot | open |
 | supply pushing, stretch | at most 30 MHz/V | 158 MHz/V | ss_hot | missed, gates nothing |
 | phase margin of the common-mode loops | at least 45 deg | 57.2 deg | tt | met |
-| phase noise at 1 MHz, Leeson estimate (tt) | at most -82 dBc/Hz | -81.2 | tt | open |
+| phase noise at 1 MHz, Leeson estimate (tt) | at most -82 dBc/Hz | -81.2 dBc/Hz | tt | open |
 | model against transistors | at most 2% | not built | | open |
 | sequencer bench, reset test, slack, routing | | not in the configuration yet | | open |
 
@@ -69,7 +69,7 @@ run folder, which runs one ngspice thread, so it is close to its CPU time.
 | midband | 5 | 55 | 11.9 |
 | cmloop | 5 | 60 AC runs | 11.0 (wall) |
 | pdcurrent | 5 | 5 transients of 250 ns | 1.8 (wall) |
-| phasenoise | 1 | 15 | 3.1 |
+| phasenoise | 1 | 15 | 3.1 (the separate run at 06:20 UTC) |
 | sequencer_cosim | 5 | 5 | 1.0 (wall) |
 | dac_sweep, bias_wake, bias_op | 5 each | 50 | 2.0 (wall) |
 | varactor_cv, gm_sweep, buffer_drive, clamp_hold | 3 to 5 each | 163 | 0.2 (wall) |
@@ -83,9 +83,8 @@ SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`).
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | installs the Python packages, builds everything, runs the tests and sign-off, prints the open items |
-| `make all && signoff sim signoff/vco.toml wakeup --corner tt` | the whole macro woken from power-down at typical, printing frequency, amplitude and READY time |
-| `make test` | the test command: pytest, then `signoff run` on every configuration in `signoff/` |
+| `python3 -m pip install -r requirements.txt && make all && signoff sim signoff/vco.toml wakeup --corner tt --samples 0` | the main job: the whole macro woken from power-down at typical, printing its frequency (f_ghz), amplitude (final_amp_mvpp) and READY time (ready_ns) |
+| `bash .ci/run` | all set-up, then the test command `make test`: pytest, then `signoff run` on every configuration in `signoff/`, then the open items |
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and is not part of this repository. Its last line is the verdict, and
