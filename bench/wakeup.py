@@ -47,8 +47,16 @@ def reference(directory, code):
             amplitude(wave["time"], wave["outp"], wave["outn"], 60e-9, 80e-9))
 
 
-def macro_deck(code, pd_fall_ns, wrdata):
-    cosim = (ROOT / "spice" / "vco_wake_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+def macro_deck(code, pd_fall_ns, wrdata, directory):
+    # ngspice lowercases the deck, d_cosim's file name too, so the compiled
+    # sequencer is linked into the run folder under a lowercase name
+    link = Path(directory) / "vco_sequencer.vvp"
+    if not link.exists():
+        link.symlink_to(ROOT / "build" / "logic" / "vco_sequencer.vvp")
+    cosim = (ROOT / "spice" / "vco_wake_cosim.spice").read_text().replace(
+        "$ROOT/build/logic/vco_sequencer.vvp", link.name)
+    if "$ROOT" in cosim:
+        raise MeasureError("vco_wake_cosim.spice names another file under $ROOT")
     b0, b1, b2 = bits(code)
     stop = pd_fall_ns + STOP_AFTER_PD_NS
     nodes = "v(outp) v(outn) v(xdut.xanalog.tp) v(xdut.xanalog.tn) v(ready) v(xdut.clamp) v(pd)"
@@ -76,7 +84,8 @@ wrdata {wrdata} {nodes}
 
 
 def wake(directory, code, name, pd_fall_ns):
-    run(macro_deck(code, pd_fall_ns, f"{name}.txt"), directory, name, outputs=[f"{name}.txt"])
+    run(macro_deck(code, pd_fall_ns, f"{name}.txt", directory), directory, name,
+        outputs=[f"{name}.txt"])
     wave = load_wrdata(directory / f"{name}.txt", WAVE_NAMES + ["ready", "clamp", "pd"])
     time = wave["time"]
     half = 0.5 * float(np.max(wave["ready"]))
