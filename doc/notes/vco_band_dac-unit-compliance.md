@@ -12,3 +12,5 @@ A prototype with the switch at the mirror's source compared other units at tt an
 | 8/0.5, 8/0.5 | 1.4% |
 
 The last two meet the row, at the cost of about 1.4 to 2 times the gate capacitance on VBNC (and twice on VBN for the last), which slows the wake-up. Every other block is being built on the present unit, so we kept it and left the tt row at 0.25 V open.
+
+The figures here come from plain-ngspice development runs of the block benches on the schematic netlists, not from a signoff run.

@@ -5,3 +5,5 @@ In power-down every unit mirror on VBN sits in triode with its drain at 0 V, and
 We made three changes. The DAC switch now sits between mirror and cascode, so an off segment keeps its mirror in triode and adds nothing (the same transient gave 34.5 mV and 32.5 ns). A 10 pF MIM reservoir is joined to VBN through a VSS-side switch until VBNC is detected, which cuts the kick to about 17 mV at code 7. The IREF bypass stays on until the same moment, so VBN waits about 9 mV below its final value, which cancels part of what is left. The bias_wake deck now settles in 14 to 34 ns at every corner for codes 0, 3 and 7.
 
 Consumers that switch their units at the mirror's source would bring the kick back: an off unit with its cascode on dumps its whole channel charge into VBN.
+
+The figures here come from plain-ngspice development runs of the block benches on the schematic netlists, not from a signoff run.
