@@ -1,22 +1,9 @@
 * cmloop: loop gain of both common-mode loops (1 tank, 2 X nodes), each broken at its driven gates
 
-* The core is built here from its leaf cells, as vco_core does, but with the
-* amplifier outputs apart from the gates that they drive. Middlebrook's
-* voltage and current injections at that point give the loop gain with both
-* sides loaded as in the macro.
-.include spice/vco_top.spice
-
-.subckt core_broken VDD VSS TP TN XP XN VTUNE TAIL1 TAIL2 TAIL3 VBN VBNC VBP BIAS_EN
-xgyrator VDD VSS TP TN XP XN PGX PGT TAIL1 TAIL2 vco_gyrator
-xnegm TP TN TAIL3 VSS vco_negm
-xvaractor TP TN VTUNE VSS vco_varactor
-xcmfb_tank VDD VSS TP TN CMT AOUT_1 PGT VBN VBNC VBP BIAS_EN vco_cmfb
-xcmfb_x VDD VSS XP XN CMX AOUT_2 PGX VBN VBNC VBP BIAS_EN vco_cmfb
-vinject_1 PGT AOUT_1 dc 0 ac {inject_voltage*tank_loop}
-iinject_1 0 PGT dc 0 ac {inject_current*tank_loop}
-vinject_2 PGX AOUT_2 dc 0 ac {inject_voltage*(1-tank_loop)}
-iinject_2 0 PGX dc 0 ac {inject_current*(1-tank_loop)}
-.ends core_broken
+* vco_core brings each amplifier's output and the gates that it drives out
+* apart. Middlebrook's voltage and current injections between them give the
+* loop gain with both sides loaded as in the macro.
+.include spice/vco_core.spice
 
 .param band0=0 band1=0 band2=0 vtune=0.9 inject_voltage=1 inject_current=0 tank_loop=1
 
@@ -47,7 +34,11 @@ rloadn outn prescaler_bias 20k
 * vco_analog with the broken core
 xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias
 xdac vdd 0 vbn vbnc bias_en b0 b1 b2 tail1 tail2 tail3 vco_band_dac
-xcore vdd 0 tp tn xp xn vtune tail1 tail2 tail3 vbn vbnc vbp bias_en core_broken
+xcore vdd 0 tp tn xp xn vtune tail1 tail2 tail3 vbn vbnc vbp bias_en aout_t pgt aout_x pgx vco_core
+vinject_1 pgt aout_t dc 0 ac {inject_voltage*tank_loop}
+iinject_1 0 pgt dc 0 ac {inject_current*tank_loop}
+vinject_2 pgx aout_x dc 0 ac {inject_voltage*(1-tank_loop)}
+iinject_2 0 pgx dc 0 ac {inject_current*(1-tank_loop)}
 xclamp vdd 0 xp xn clamp vbn vbnc vbp vco_clamp
 xbufferp vdd 0 tp outp buf_en vbn vbnc vco_buffer
 xbuffern vdd 0 tn outn buf_en vbn vbnc vco_buffer
@@ -67,14 +58,18 @@ cwire_vbp vbp 0 40f
 .option rshunt=1e9
 
 * The oscillator's balanced operating point is unstable, so Newton is started
-* next to it. Left alone, the transient fallback starts the oscillation and
-* takes minutes.
-.nodeset v(tp)=1.0 v(tn)=1.0 v(xp)=1.0 v(xn)=1.0
+* next to it, bias lines and loop outputs included. With the tank and X alone
+* set, gmin and source stepping failed and the transient fallback started the
+* oscillation, which took ten minutes at tt.
+.nodeset v(tp)=1.04 v(tn)=1.04 v(xp)=1.05 v(xn)=1.05 v(pgt)={vdd-0.58} v(pgx)={vdd-0.56}
++ v(aout_t)={vdd-0.58} v(aout_x)={vdd-0.56} v(vbn)=0.78 v(vbnc)=1.02 v(vbp)={vdd-1.18}
++ v(tail1)=0.36 v(tail2)=0.39 v(tail3)=0.35
 
 .control
 set num_threads=1
 let margin_min = 1000
 let gain_min = 1000
+let failures = 0
 foreach loop 1 2
   if $loop = 1
     alterparam tank_loop=1
@@ -106,9 +101,9 @@ foreach loop 1 2
     reset
     ac dec 20 1e4 1e11
     if $loop = 1
-      let tv = -v(xcore.aout_1)/v(xcore.pgt)
+      let tv = -v(aout_t)/v(pgt)
     else
-      let tv = -v(xcore.aout_2)/v(xcore.pgx)
+      let tv = -v(aout_x)/v(pgx)
     end
     set voltage_plot = $curplot
 
@@ -117,14 +112,25 @@ foreach loop 1 2
     alterparam inject_current=1
     reset
     ac dec 20 1e4 1e11
-    let ti = i(v.xcore.vinject_$loop)/(1 - i(v.xcore.vinject_$loop))
+    let ti = i(vinject_$loop)/(1 - i(vinject_$loop))
     let tv = {$voltage_plot}.tv
     let loop_gain = (tv*ti - 1)/(tv + ti + 2)
     let loop_db = db(loop_gain)
     let loop_phase = 180/pi*cph(loop_gain)
+    * a failed meas keeps its old value, so each is reset and checked
+    let dc_gain_db = -1000
+    let ugb = -1
+    let phase_at_ugb = 1000
     meas ac dc_gain_db find loop_db at=1e4
     meas ac ugb when loop_db=0
-    meas ac phase_at_ugb find loop_phase at=ugb
+    if ugb > 0
+      meas ac phase_at_ugb find loop_phase at=ugb
+    end
+    if ugb <= 0 or phase_at_ugb > 999 or dc_gain_db < -999
+      echo "error: loop $label at code $code has no unity-gain crossing or no phase there"
+      let failures = failures + 1
+      continue
+    end
     let margin = 180 + phase_at_ugb
     let ugb_mhz = ugb/1e6
     echo "phase_margin_deg_$label$code = $&margin"
@@ -138,7 +144,9 @@ foreach loop 1 2
     end
   end
 end
-echo "phase_margin_deg = $&margin_min"
+if failures = 0
+  echo "phase_margin_deg = $&margin_min"
+end
 echo "dc_gain_db = $&gain_min"
 echo "runs = 12"
 .endc

@@ -20,6 +20,10 @@ PERIOD_NS = 31.25
 # the clock crosses VDD/2 at 0.1 ns + k x 31.25 ns; PD falls at its edge 1
 PHASES = {"after_edge": 0.1 + PERIOD_NS + 0.3, "before_edge": 0.1 + 2 * PERIOD_NS - 0.2}
 STOP_AFTER_PD_NS = 300
+# Final values come from the last 40 ns of the same run, 95 ns or more after
+# the clamp's release, and the window before it must agree to 0.1%.
+FINAL_WINDOW_NS = 40
+DRIFT_LIMIT_PCT = 0.1
 
 
 def search(directory):
@@ -35,16 +39,6 @@ def search(directory):
             # a code that does not oscillate within 30 ns cannot be nearest
             print(f"# code {code}: {error}")
     return nearest(found)
-
-
-def reference(directory, code):
-    """Final frequency and amplitude, from the enabled operating point."""
-    deck = analog_deck("wakeup: final value from the enabled operating point",
-                       [(code, MID_VTUNE, "final.txt")], 80, 1)
-    run(deck, directory, "final", outputs=["final.txt"])
-    wave = load_wrdata(directory / "final.txt", WAVE_NAMES)
-    return (frequency(wave["time"], wave["outp"], wave["outn"], 60e-9, 80e-9),
-            amplitude(wave["time"], wave["outp"], wave["outn"], 60e-9, 80e-9))
 
 
 def macro_deck(code, pd_fall_ns, wrdata, directory):
@@ -103,34 +97,54 @@ def wake(directory, code, name, pd_fall_ns):
     return wave, ready[0], ready[0] - pd_fall
 
 
+def final_values(wave):
+    """Frequency and amplitude of the last window, and the frequency drift from the one before."""
+    time, positive, negative = wave["time"], wave["outp"], wave["outn"]
+    end = time[-1]
+    window = 1e-9 * FINAL_WINDOW_NS
+    final_frequency = frequency(time, positive, negative, end - window, end)
+    final_amplitude = amplitude(time, positive, negative, end - window, end)
+    earlier = frequency(time, positive, negative, end - 2 * window, end - window)
+    drift = 100.0 * abs(final_frequency / earlier - 1.0)
+    return final_frequency, final_amplitude, drift
+
+
 def main():
     _, _, directory = signoff_paths()
     code = search(directory)
-    final_frequency, final_amplitude = reference(directory, code)
     print(f"code = {code}")
-    print(f"final_f_ghz = {1e-9 * final_frequency:.4f}")
-    print(f"final_amp_mvpp = {1e3 * final_amplitude:.1f}")
 
     worst = None
     errors = []
+    unsettled = []
     for name, pd_fall_ns in PHASES.items():
         wave, ready_time, delay = wake(directory, code, name, pd_fall_ns)
+        final_frequency, final_amplitude, drift = final_values(wave)
         frequency_error, amplitude_error = settle_errors(
             wave["time"], wave["outp"], wave["outn"], ready_time, final_frequency,
             final_amplitude)
         errors.append((frequency_error, amplitude_error))
-        end = wave["time"][-1]
-        settled = frequency(wave["time"], wave["outp"], wave["outn"], end - 40e-9, end)
         print(f"ready_{name}_ns = {1e9 * delay:.2f}")
-        print(f"f_{name}_ghz = {1e-9 * settled:.4f}")
+        print(f"f_{name}_ghz = {1e-9 * final_frequency:.4f}")
+        print(f"final_amp_{name}_mvpp = {1e3 * final_amplitude:.1f}")
+        print(f"final_drift_{name}_pct = {drift:.3f}")
+        print(f"freq_err_{name}_pct = {frequency_error:.3f}")
+        print(f"amp_err_{name}_pct = {amplitude_error:.2f}")
+        if drift > DRIFT_LIMIT_PCT:
+            unsettled.append(name)
         if worst is None or delay > worst[0]:
-            worst = (delay, settled)
+            worst = (delay, final_frequency, final_amplitude)
 
     print(f"f_ghz = {1e-9 * worst[1]:.4f}")
+    print(f"final_amp_mvpp = {1e3 * worst[2]:.1f}")
     print(f"ready_ns = {1e9 * worst[0]:.2f}")
     print(f"freq_err_pct = {max(error[0] for error in errors):.3f}")
     print(f"amp_err_pct = {max(error[1] for error in errors):.2f}")
-    print("runs = 11")
+    print(f"runs = {8 + len(PHASES)}")
+    if unsettled:
+        print(f"# not settled at the end of {', '.join(unsettled)}: the last two "
+              f"{FINAL_WINDOW_NS} ns windows differ by more than {DRIFT_LIMIT_PCT}%")
+        return 1
     return 0
 
 
