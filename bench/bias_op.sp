@@ -1,6 +1,6 @@
-bias_op: vco_bias with vco_band_dac at one band code, tails held at 0.4 V, V_DS - V_DSAT of every current source
+bias_op: vco_bias with vco_band_dac at code 7, tails held below their levels in the oscillating macro, V_DS - V_DSAT of every current source
 
-.param band=3
+.param band=7
 
 vdd vdd 0 {vdd}
 vref_supply vref_supply 0 {vdd}
@@ -9,9 +9,11 @@ rref vref_supply iref 1meg
 cref vref_supply iref 0.5p
 vload_supply load_supply 0 {vdd}
 
-* BIAS_EN rises at 10 ns, and the figures are read once the wake sequence is over
+* BIAS_EN rises at 10 ns and CLAMP falls at 100 ns, and the figures are read once the wake sequence is over
 ven en_source 0 pwl(0 0 10n 0 10.2n {vdd})
 ren en_source bias_en 1k
+vclamp clamp_source 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+rclamp clamp_source clamp 1k
 vband band_level 0 {band}
 vb0 b0_source 0 {vdd*(band-2*floor(band/2))}
 vb1 b1_source 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -21,18 +23,35 @@ rb1 b1_source b1 1k
 rb2 b2_source b2 1k
 
 xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias
-xdac vdd 0 vbn vbnc bias_en b0 b1 b2 tail1 tail2 tail3 vco_band_dac
+xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac
 
-* tails at the consumers' lowest level, VBP loaded by one PMOS unit on its own supply
-vtail1 tail1 0 0.4
-vtail2 tail2 0 0.4
-vtail3 tail3 0 0.4
+* Each tail is held 50 mV below the lowest level that it reaches in vco_analog at
+* code 7, VTUNE 0.9 V, CLAMP released at 1 ns, over 30 to 50 ns of a 50 ns
+* transient (schematic, 2026-12-24 11:45 UTC):
+*
+*   corner    TAIL1   TAIL2   TAIL3   (lowest, V)
+*   tt        0.286   0.317   0.325
+*   ss_cold   0.322   0.330   0.333
+*   ss_hot    0.333   0.358   0.366
+*   ff_cold   0.228   0.296   0.297
+*   ff_hot    0.233   0.305   0.311
+*
+* The deck knows its corner only by the supply (1.62, 1.8 or 1.98 V) and the
+* temperature, so the held levels are chosen from those two.
+btail1 tail1_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.272 : 0.283) : ({vdd} > 1.9 ? (temper < 0 ? 0.178 : 0.183) : 0.236)
+btail2 tail2_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.280 : 0.308) : ({vdd} > 1.9 ? (temper < 0 ? 0.246 : 0.255) : 0.267)
+btail3 tail3_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.283 : 0.316) : ({vdd} > 1.9 ? (temper < 0 ? 0.247 : 0.261) : 0.275)
+vtail1 tail1 tail1_held 0
+vtail2 tail2 tail2_held 0
+vtail3 tail3 tail3_held 0
+
+* VBP loaded by one PMOS unit on its own supply
 vpmos_drain pmos_drain 0 0.8
 xpmos pmos_drain vbp load_supply load_supply sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
 set num_threads=1
-save vdd#branch vtail1#branch vtail2#branch vtail3#branch vpmos_drain#branch v(band_level) v(vbn) v(vbnc) v(vbp)
+save vdd#branch vtail1#branch vtail2#branch vtail3#branch vpmos_drain#branch v(band_level) v(vbn) v(vbnc) v(vbp) v(tail1) v(tail2) v(tail3)
 save @m.xbias.xminm.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xminm.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xminc.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xminc.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xbias.xmpm.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmpm.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmpc.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmpc.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xbias.xmkf.msky130_fd_pr__pfet_01v8[vds] @m.xbias.xmkf.msky130_fd_pr__pfet_01v8[vdsat]
@@ -432,6 +451,11 @@ echo "vbnc_v = $&average_vbnc"
 let average_vbp = -99
 meas tran average_vbp avg v(vbp) from=190n to=200n
 echo "vbp_v = $&average_vbp"
+foreach t 1 2 3
+  let level = -99
+  meas tran level avg v(tail{$t}) from=190n to=200n
+  echo "vtail{$t}_v = $&level"
+end
 let isupply = -vdd#branch*1e6
 let average_supply = -99
 meas tran average_supply avg isupply from=190n to=200n

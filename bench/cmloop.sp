@@ -46,7 +46,7 @@ rloadn outn prescaler_bias 20k
 
 * vco_analog with the broken core
 xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias
-xdac vdd 0 vbn vbnc bias_en b0 b1 b2 tail1 tail2 tail3 vco_band_dac
+xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac
 xcore vdd 0 tp tn xp xn vtune tail1 tail2 tail3 vbn vbnc vbp bias_en core_broken
 xclamp vdd 0 xp xn clamp vbn vbnc vbp vco_clamp
 xbufferp vdd 0 tp outp buf_en vbn vbnc vco_buffer

@@ -66,6 +66,15 @@ class Sheet:
         if why:
             self.text(x + 110, y - 8, why)
 
+    def resistor(self, name, x, y, top, bottom, w, l, why=None):
+        body = f'name={name}\nW={w}\nL={l}\nmodel=res_high_po\nspiceprefix=X\nmult=1\n'
+        self.lines.append(f'C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{{body}}}')
+        self.label(x, y - 30, top, right=True)
+        self.label(x, y + 30, bottom, right=True)
+        self.label(x - 20, y, 'VSS', right=False)
+        if why:
+            self.text(x + 110, y - 8, why)
+
     def code(self, name, x, y, value):
         self.lines.append(f'C {{devices/code_shown.sym}} {x} {y} 0 0 {{name={name} only_toplevel=false value="{value}"}}')
 
@@ -213,14 +222,16 @@ SEGMENTS = (('base', 'on_base', "'tail{t}_base'"), ('bit0', 'on_bit0', "'tail{t}
 def vco_band_dac(path):
     s = Sheet()
     for kind, net in (('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'VBN'), ('ipin', 'VBNC'), ('ipin', 'BIAS_EN'),
-                      ('ipin', 'B0'), ('ipin', 'B1'), ('ipin', 'B2'),
+                      ('ipin', 'CLAMP'), ('ipin', 'B0'), ('ipin', 'B1'), ('ipin', 'B2'),
                       ('iopin', 'TAIL1'), ('iopin', 'TAIL2'), ('iopin', 'TAIL3')):
         s.port(kind, 60, -2700 + 40 * s.ports, net)
     s.code('SEGMENTS', 500, -2700,
            '* unit sinks per segment: I = base + BAND x step, 25 uA each\n'
            '.param tail1_base=8 tail1_step=2\n'
            '.param tail2_base=48 tail2_step=12\n'
-           '.param tail3_base=24 tail3_step=2')
+           '.param tail3_base=24 tail3_step=2\n'
+           '* mirror gate filter\n'
+           '.param filter_length=210 filter_plates=8')
 
     # segment enables
     s.text(-60, -1990, 'segment enables', 0.35)
@@ -230,6 +241,17 @@ def vco_band_dac(path):
         y = -1350 + 450 * k
         nand(s, f'MB{k}', 0, y, f'B{k}', 'BIAS_EN', f'bit{k}_n')
         inverter(s, f'MB{k}I', 700, y, f'bit{k}_n', f'on_bit{k}', wn=2, wp=6, why=f'B{k} AND BIAS_EN')
+
+    # mirror gate filter
+    s.text(-60, 200, 'mirror gate filter', 0.35)
+    s.resistor('RFILTER', 20, 400, 'VBN', 'vbn_filtered', 0.35, 'filter_length',
+               why='about 200 kohm: with CFILTER a pole near 80 kHz, so VBN noise at 1 MHz is cut about 12 times')
+    s.mim('CFILTER', 20, 600, 'vbn_filtered', 'VSS', 25, 25, 'filter_plates', why='about 10 pF')
+    inverter(s, 'MCL', 700, 400, 'CLAMP', 'clamp_n', wn=0.5, wp=1, why='long channels keep ff_hot leakage in nA')
+    s.fet('MFN', NL, 700, 700, 'vbn_filtered', 'CLAMP', 'VBN', 'VSS', 2, 0.15,
+          why='bypass while CLAMP is high, lvt so that it passes 0.85 V at ss_cold')
+    s.fet('MFP', PL, 700, 800, 'vbn_filtered', 'clamp_n', 'VBN', 'VDD', 2, 0.35,
+          why='p half of the bypass, its charge cancels most of the n half at release')
 
     # segments: cascode, switch, mirror
     for ti, (t, role) in enumerate(TAILS):
@@ -245,7 +267,7 @@ def vco_band_dac(path):
             s.fet(f'MS{t}{seg.upper()}', N, x, y + 100, mid, on, low, 'VSS', 4, 0.15, m,
                   why='switch under the cascode, so an off segment keeps its mirror in triode and kicks no charge into VBN at wake-up'
                   if first else None)
-            s.fet(f'MM{t}{seg.upper()}', N, x, y + 200, low, 'VBN', 'VSS', 'VSS', 4, 0.5, m,
+            s.fet(f'MM{t}{seg.upper()}', N, x, y + 200, low, 'vbn_filtered', 'VSS', 'VSS', 4, 0.5, m,
                   why='unit mirror' if first else None)
             s.text(x + 110, y + 260, f'{seg}: x {m.strip(chr(39))}')
     s.write(path)
