@@ -272,7 +272,7 @@ def main():
     print(f"pn_varactor_fm_dbc = {10 * math.log10(varactor_term):.2f}")
     print(f"pn_fm_tails_dbc = {10 * math.log10(tails_term):.2f}")
     print(f"pn_1mhz_dbc = {estimate:.2f}")
-    print("runs = 17")
+    print("runs = 19")
     return 0
 
 
