@@ -84,10 +84,60 @@ item stands in ``signoff/pending``.
    * - R2-2
      - A slow varactor gate leaves the frequency moving at READY, and a final value taken at the end of the same run hides it.
      - serious
-     - The gate resistor is 9 kohm, about 20 ns with its capacitors, and the final value comes from a run started at the enabled operating point.
-     - ``wakeup`` (``final`` run).
+     - The gate resistor is 9 kohm, about 20 ns with its capacitors. The final value now comes late in the same run, and a drift over 0.1% between its last two 40 ns windows fails the bench (R3-1, R3-2).
+     - ``wakeup`` (final_drift_*_pct).
    * - R2-3
      - F taken against Rp reads low by (T - 1)^2 where the negm pair is active.
      - serious
      - The .noise density is divided by the same netlist's impedance before it is compared with 4kT/Rp.
      - ``phasenoise``, and the test ``test_loop_gain_does_not_hide_noise``.
+   * - R3-1
+     - The wake-up reference deck instantiated vco_analog and the wake deck vco_top, so with the same seed the reference was another mismatch die (7.9% amplitude error at tt sample 4).
+     - serious
+     - Final frequency and amplitude come from the last 40 ns of the same wake run (doc/notes/wakeup-reference-die.md).
+     - ``wakeup`` over the 5 mismatch samples prints the same-die final values (final_amp_*, f_*).
+   * - R3-2
+     - The reference window sat at the same time after release as READY, so a slow drift cancelled.
+     - serious
+     - The final window ends 175 ns after the clamp's release, and the bench fails when its last two 40 ns windows differ by more than 0.1% in frequency.
+     - ``wakeup`` at every corner (final_drift_*_pct).
+   * - R3-3
+     - The DAC tails sit at 0.23 to 0.41 V in the oscillating core, where the cascoded units lose 3 to 8%.
+     - serious
+     - bias_op now judges the units at code 7 with each tail 50 mV below its lowest level in the macro. The unit itself is not reworked yet.
+     - ``bias_op`` at every corner (row bias_headroom, open).
+   * - R3-4
+     - Supply pushing 158 MHz/V at ss_hot, because L follows the headroom-limited swing through Gm1.
+     - serious
+     - Not fixed yet. A linear Gm1 or an amplitude loop is the planned fix.
+     - ``midband`` at every corner (row pushing, open).
+   * - R3-5
+     - The phase-noise estimate left out the DAC devices' own noise.
+     - serious
+     - Each tail's whole current noise from .noise, with df/dI per tail, summed as correlated. The DAC mirror gates sit on a filtered line, bypassed while CLAMP is high (doc/notes/vco_band_dac-mirror-gate-filter.md).
+     - ``phasenoise`` at tt prints each term.
+   * - R3-6
+     - The tuning gain changes sign below about 0.5 V of VTUNE.
+     - serious
+     - Not fixed yet.
+     - Open item varactor_dip. No VTUNE sweep row yet.
+   * - R3-7
+     - Least overlap 6.5 MHz and least amplitude 325 mVpp, too thin for extraction.
+     - serious
+     - Not fixed yet.
+     - Open item band_margins. ``tuning`` will cover it on the extracted core.
+   * - R3-8
+     - clamp_hold disturbs with 0.2 mA where the latched core pushes TAIL1(code 7)/2.
+     - minor
+     - Not changed yet.
+     - Open item clamp_disturbance.
+   * - R3-9
+     - A failed meas in cmloop kept the previous code's value.
+     - minor
+     - Every value is reset before its meas and checked after it, and no margin is printed when one failed (doc/notes/cmloop-operating-point.md).
+     - ``cmloop`` at every corner.
+   * - R3-10
+     - A PD pulse shorter than the reset chain's lead lets a gated clock edge through before reset.
+     - minor
+     - Not fixed yet. It belongs with the sequencer's own bench.
+     - Not covered yet.

@@ -54,9 +54,17 @@ earlier runs.
 | supply pushing | at most 100 MHz/V | 158 MHz/V | ss_hot | open |
 | supply pushing, stretch | at most 30 MHz/V | 158 MHz/V | ss_hot | missed, gates nothing |
 | phase margin of the common-mode loops | at least 45 deg | 57.2 deg | tt | met |
-| phase noise at 1 MHz, Leeson estimate (tt) | at most -82 dBc/Hz | -81.2 dBc/Hz | tt | open |
+| phase noise at 1 MHz, Leeson estimate (tt) | at most -82 dBc/Hz | -86.8 dBc/Hz (see below) | tt | met |
 | model against transistors | at most 2% | not built | | open |
 | sequencer bench, reset test, slack, routing | | not in the configuration yet | | open |
+
+Since that run, three changes have landed, each with its own runs on the schematic:
+
+- The band DAC's mirror gates sit on a filtered copy of VBN (about 200 kohm and 10 pF), bypassed while CLAMP is high. The phasenoise bench now takes each tail's whole current noise from .noise, with the frequency's sensitivity to each tail, and sums the three tails as correlated. It estimated -86.8 dBc/Hz at 1 MHz at tt (`signoff sim signoff/vco.toml phasenoise --corner tt`, 14:12 UTC), of which the three tails give -87.3 and the tank's thermal noise -97.0. The same change costs bias_settle_vbp 40.5 ns at ff_cold (limit 40 ns), which is open.
+- bias_op judges the DAC at code 7 with each tail 50 mV below its lowest level in the oscillating macro, which the bias_headroom row now misses at every corner (-11 to -215 mV). The unit is not reworked yet.
+- The wakeup bench reads its final values from the last 40 ns of the same run and fails when the last two 40 ns windows differ by more than 0.1%. At tt, before the DAC change, it read 0.945 GHz, READY at 188.5 ns, 0.31% frequency and 0.06% amplitude error, with 0.035% drift (`signoff sim signoff/vco.toml wakeup --corner tt --samples 0`, 14:12 UTC).
+
+The core is drawn by layout/vco_core.tcl and matches its schematic in LVS, but its wiring still breaks metal1 spacing and via enclosure rules, so the macro's benches still simulate the core's schematic. Its bounding box is 43,686 um2 (`signoff run signoff/vco_core.toml`, 14:13 UTC).
 
 Run count and CPU time of each bench in the same run. Command benches print
 their own CPU time (cpu_s). For plain decks the figure is the wall time of each
@@ -91,7 +99,7 @@ machine and is not part of this repository. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 on `signoff/pending` with its reason.
 
-Tools used: ngspice, xschem with the kit's xschemrc, Icarus Verilog (d_cosim
+Tools used: ngspice, xschem with the kit's xschemrc, Magic (the core's layout script), KLayout and netgen (through signoff), Icarus Verilog (d_cosim
 and RTL benches), Yosys (the sequencer's gate netlist), Python with numpy,
 scipy and pytest.
 
