@@ -11,7 +11,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 LOGIC := build/logic/vco_sequencer.vvp build/logic/vco_wake_gates.spice \
 	build/logic/reset_test.vvp build/logic/sequencer_sweep.vvp
 
-.PHONY: all netlists logic test pytest signoff logic-tests flow clean
+.PHONY: all netlists logic layout test pytest signoff logic-tests flow clean
 
 all: netlists logic
 
@@ -43,6 +43,16 @@ build/logic/reset_test.vvp: rtl/vco_sequencer.sv tests/logic/vco_sequencer_cosim
 
 build/logic/sequencer_sweep.vvp: rtl/vco_sequencer.sv tests/logic/sequencer_sweep.sv
 	iverilog -g2012 -o $@ $^
+
+# drawn core, flat on the kit's generated device cells
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vco_core.mag
+
+build/layout/vco_core.mag: layout/vco_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl > build/layout/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
 
 # RTL benches and the stock flow, outside signoff until their rows are wired in
 logic-tests: logic

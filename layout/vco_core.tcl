@@ -45,6 +45,9 @@ set generator {
     mim  sky130_fd_pr__cap_mim_m3_1
 }
 
+# Start from empty cells, as load would read an earlier run's files and draw over them.
+file mkdir build/layout
+foreach old [glob -nocomplain build/layout/vco_core*.mag] { file delete $old }
 drc off
 addpath build/layout
 
@@ -346,17 +349,21 @@ foreach channel $channels {
         set ty [dict get $tracks $net]
         switch $layer {
             m1 {
-                set h 0.115
-                rect metal1 [expr {$x - $h}] [expr {min($y0, $ty) - 0.13}] [expr {$x + $h}] [expr {max($y0, $ty) + 0.13}]
+                # Run the stub 0.2 um past the via, as via1 needs 0.085 um of m1 at two ends.
+                if {$direction eq "up"} {
+                    rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$ty + 0.2}]
+                } else {
+                    rect metal1 [expr {$x - 0.13}] [expr {$ty - 0.2}] [expr {$x + 0.13}] $y0
+                }
                 square via1 $x $ty 0.26
             }
             m3 {
-                rect metal3 [expr {$x - 0.2}] [expr {$ty - 0.25}] [expr {$x + 0.2}] $y0
+                rect metal3 [expr {$x - 0.25}] [expr {$ty - 0.25}] [expr {$x + 0.25}] $y0
                 square via2 $x $ty 0.4
             }
             m4 {
                 set via_y [expr {$ty + 0.6}]
-                rect metal4 [expr {$x - 0.2}] [expr {$via_y - 0.25}] [expr {$x + 0.2}] $y0
+                rect metal4 [expr {$x - 0.25}] [expr {$via_y - 0.25}] [expr {$x + 0.25}] $y0
                 square via3 $x $via_y 0.4
                 rect metal3 [expr {$x - 0.25}] [expr {$ty - 0.25}] [expr {$x + 0.25}] [expr {$via_y + 0.25}]
                 square via2 $x $ty 0.4
