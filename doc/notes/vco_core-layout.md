@@ -1,0 +1,70 @@
+# Layout of vco_core
+
+The core is drawn by layout/vco_core.tcl (`make layout`), which writes
+build/layout/vco_core.mag and one cell for each device size beside it. Every
+device is a cell from the kit's Magic generators (sky130::DEVICE_draw), drawn
+as single-finger units with their own guard ring. A size table at the top of
+the script gives each device's total width, length and number of units, and
+the procedures negm, gyrator, varactor and cmfb add the units to seven rows:
+the PMOS loads and mirrors, the gyrator and negm NMOS, the common-mode NMOS,
+the poly resistors, the MIM capacitors and two varactor rows.
+
+Every pair is placed as ABBA groups with a dummy at each end (gate, source and
+drain on the row's rail). The varactor pair is split over two rows, the second
+starting with B, so that both sides share one centroid. Each row gets a
+channel of metal2 tracks above it for the gates (and resistor tops) and one
+below for sources, drains and bulk. Stubs run down or up in metal1 (metal3 or
+metal4 from a MIM), and every port or net that uses two channels has a metal3
+spine left of the rows, where its port label sits. TP and TN, and XP and XN,
+have neighbouring spines.
+
+To add a resistor pair, for example source degeneration of Gm1, add a row to
+the size table and one `lappend resistors` line in the gyrator procedure.
+
+## Results
+
+From `signoff run signoff/vco_core.toml` on 2026-12-24 at 14:22 UTC, with the
+sizes of the schematic at that time.
+
+| Check | Result |
+|---|---|
+| DRC, Magic full rules and the kit's KLayout deck | clean |
+| LVS against spice/vco_core.spice and its four leaf netlists | matched |
+| Planted fault tests/faults/vco_core_negm_strap.patch | caught by lvs |
+| Bounding box | 208.6 um x 209.4 um, 43686 um2 |
+
+Wiring capacitance of the extracted netlist (`signoff extract
+signoff/vco_core.toml vco_core`, same time), summed over every coupling
+capacitor that touches the net:
+
+| Net | Total (fF) | To VSS (fF) |
+|---|---|---|
+| TP | 272.0 | 53.3 |
+| TN | 271.8 | 39.4 |
+| XP | 120.3 | 34.1 |
+| XN | 127.7 | 39.0 |
+| TAIL1 | 21.6 | 10.8 |
+| TAIL2 | 121.2 | 52.9 |
+| TAIL3 | 28.7 | 11.3 |
+
+TP and TN differ by 14 fF to VSS, because their spines sit at different
+distances from the VSS spine and their tracks take different places in each
+channel. Mirrored track order in each channel is still to be done.
+
+## Failures met
+
+Devices all drawn at the origin. The generators reset the box to the origin
+before drawing, so a box moved beforehand is ignored. Each size is now drawn
+into its own cell, which is placed with getcell.
+
+Shapes drawn twice. `load vco_core` read the previous run's file from
+build/layout and the script drew over it, which left the old, narrower stubs
+under the new ones and gave about 900 metal1 spacing errors. The script now
+deletes its own .mag files before drawing.
+
+Via1 enclosure. A 0.23 um stub under a 0.26 um via1 leaves the via's corners
+without the metal1 overlap that Magic asks for in one direction (via.5a).
+The stubs are 0.26 um wide and run 0.2 um past each via.
+
+Via2 and via3 on 0.4 um metal3 and metal4 stubs gave overlap errors (met3.4,
+met4.3). Those stubs are 0.5 um wide.
