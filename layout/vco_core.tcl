@@ -72,8 +72,8 @@ proc dummy {device rail} {
     return [unit $device [list g $rail s $rail d $rail b $rail]]
 }
 
-# A pair as ABBA groups between two dummies. A flipped pair starts with B, and rows
-# greater than one splits the pair over that many rows.
+# A pair as ABBA groups between two dummies. A flipped pair starts with B, and a pair
+# with rows = 2 is split over two rows.
 proc pair {row device nets_a nets_b rail {flip 0} {rows 1}} {
     upvar #0 rows($row) list
     lassign [size $device] kind w l units
