@@ -12,7 +12,7 @@ vco_band_dac sets the Gm1, Gm2 and negm tails from the band code, I = base + BAN
 | B0, B1, B2 | input | band code, static, changed only in power-down |
 | TAIL1 | output | Gm1 tail, base 8 units, step 2 |
 | TAIL2 | output | Gm2 tail, base 48 units, step 12 |
-| TAIL3 | output | negm tail, base 16 units, step 4 |
+| TAIL3 | output | negm tail, base 24 units, step 2 (since the negm step was halved, see pushing-amplitude.md) |
 
 The unit counts are `.param` lines in one code block on the schematic (tail1_base, tail1_step and so on), and every segment's mult refers to them, so retuning a tail is a one-line change. For example, `tail2_step=12` gives TAIL2 a bit-2 segment of 48 units.
 
@@ -39,6 +39,8 @@ Tail currents in uA with every tail at 0.4 V, from `bench/dac_sweep.sp`. One uni
 | ss_hot | 1207 | 1509 | 1811 | 2113 | 2415 | 2717 | 3018 | 3320 |
 | ff_cold | 1223 | 1528 | 1834 | 2140 | 2445 | 2751 | 3057 | 3362 |
 | ff_hot | 1218 | 1523 | 1828 | 2132 | 2437 | 2741 | 3046 | 3351 |
+
+The TAIL3 table below predates the halved negm step, and a dac_sweep run of 2026-12-24 (schematic) read TAIL3 from about 608 to 959 uA over the codes.
 
 | TAIL3 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
