@@ -64,6 +64,8 @@ Since that run, three changes have landed, each with its own runs on the schemat
 - bias_op judges the DAC at code 7 with each tail 50 mV below its lowest level in the oscillating macro, which the bias_headroom row now misses at every corner (-11 to -215 mV). The unit is not reworked yet.
 - The wakeup bench reads its final values from the last 40 ns of the same run and fails when the last two 40 ns windows differ by more than 0.1%. At tt, before the DAC change, it read 0.945 GHz, READY at 188.5 ns, 0.31% frequency and 0.06% amplitude error, with 0.035% drift (`signoff sim signoff/vco.toml wakeup --corner tt --samples 0`, 14:12 UTC).
 
+A clean-clone CI run started at 14:24 UTC (`bash .ci/run`, schematic, every corner and the 5 mismatch samples, about 43 minutes of wall time on 8 cores) gave with all of this: bands 0.788 to 1.338 GHz, least overlap 6.5 MHz (ff_cold) and 13.8 MHz over the samples, least amplitude 325 mVpp (ff_cold), 0.916 to 1.041 GHz after wake-up, READY at 188.7 ns (ss_cold), 0.336% frequency and 0.23% amplitude error at READY, 0.024 uA in power-down, 6.78 mW, 58.6 deg of common-mode margin, -86.8 dBc/Hz, and pushing 154.9 MHz/V at ss_hot (open). In that run cmloop's operating point fell back to ngspice's transient solution, which is open.
+
 The core is drawn by layout/vco_core.tcl (doc/vco_core_layout.png). It has no DRC error in Magic's rules or the kit's KLayout deck and matches its schematic in LVS, and a planted layout fault (a negm drain strap on the wrong side) is caught by LVS (`signoff run signoff/vco_core.toml`, 14:22 UTC). Its bounding box is 43,686 um2. The macro's benches still simulate the core's schematic, because vco_core is not yet a listed cell of the configuration vco, and the core's own stability bench is not written yet.
 
 Run count and CPU time of each bench in the same run. Command benches print
