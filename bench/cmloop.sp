@@ -3,7 +3,6 @@
 * vco_core brings each amplifier's output and the gates that it drives out
 * apart. Middlebrook's voltage and current injections between them give the
 * loop gain with both sides loaded as in the macro.
-.include spice/vco_core.spice
 
 .param band0=0 band1=0 band2=0 vtune=0.9 inject_voltage=1 inject_current=0 tank_loop=1
 
@@ -42,25 +41,25 @@ iinject_2 0 pgx dc 0 ac {inject_current*(1-tank_loop)}
 xclamp vdd 0 xp xn clamp vbn vbnc vbp vco_clamp
 xbufferp vdd 0 tp outp buf_en vbn vbnc vco_buffer
 xbuffern vdd 0 tn outn buf_en vbn vbnc vco_buffer
-cwire_tp tp 0 20f
-cwire_tn tn 0 20f
-cwire_xp xp 0 10f
-cwire_xn xn 0 10f
-cwire_tail1 tail1 0 15f
-cwire_tail2 tail2 0 30f
-cwire_tail3 tail3 0 15f
 cwire_vbn vbn 0 40f
 cwire_vbnc vbnc 0 40f
 cwire_vbp vbp 0 40f
 
-* A 1 Gohm shunt on every node lets the operating point converge without
-* ngspice's transient fallback, and changes the loop gain by nothing visible.
-.option rshunt=1e9
+* The damping resistor carries no common-mode current, so it leaves both loops
+* as they are, but it kills the differential negative resistance. The balanced
+* point is then the only one, and no latched state can take the operating point.
+rdamp tp tn 100
 
-* The oscillator's balanced operating point is unstable, so Newton is started
-* next to it, bias lines and loop outputs included. With the tank and X alone
-* set, gmin and source stepping failed and the transient fallback started the
-* oscillation, which took ten minutes at tt.
+* The bias cell's wake-up logic has latched states of its own. Newton is
+* started with its nodes at their awake rails, and next to the balanced point
+* elsewhere. Without them, gmin and source stepping failed under the kit's
+* HSPICE compatibility mode, and the transient operating point that ngspice
+* fell back to left the 2 us filter of the DAC's gate line unsettled.
+.nodeset v(xbias.detect)={vdd} v(xbias.charging_n)={vdd} v(xbias.charging_stack)={vdd}
++ v(xbias.en_buf)={vdd} v(xbias.vbp_wake)={vdd} v(xbias.wake_gate)={vdd} v(xbias.wake_n)={vdd}
++ v(xbias.wake_n_stack)={vdd} v(xbias.charging)=0 v(xbias.en_n)=0 v(xbias.hold)=0
++ v(xbias.hold_stack)=0 v(xbias.vbnc_wake)=0 v(xbias.wake)=0 v(xbias.wake_timer)=0
++ v(xbias.timer_sink)=0 v(xbias.reservoir)=0 v(xbias.vbp_wake_low)=0 v(xbias.wake_mirror)=0
 .nodeset v(tp)=1.04 v(tn)=1.04 v(xp)=1.05 v(xn)=1.05 v(pgt)={vdd-0.58} v(pgx)={vdd-0.56}
 + v(aout_t)={vdd-0.58} v(aout_x)={vdd-0.56} v(vbn)=0.78 v(vbnc)=1.02 v(vbp)={vdd-1.18}
 + v(tail1)=0.36 v(tail2)=0.39 v(tail3)=0.35

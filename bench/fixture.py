@@ -19,6 +19,10 @@ from measure.ngspice import signoff_paths  # noqa: E402
 WAVE_NODES = "v(outp) v(outn) v(xdut.tp) v(xdut.tn)"
 WAVE_NAMES = ["outp", "outn", "tankp", "tankn"]
 
+# A hundred steps a period at 1 GHz. Against 5 ps, the tuning bench's band
+# edges moved by under 0.1% at tt on the extracted core, for 60% of the time.
+STEP_PS = 10
+
 
 def header_lines(extra_includes=()):
     header, netlist, _ = signoff_paths()
@@ -32,6 +36,25 @@ def header_lines(extra_includes=()):
 # converge without it and costs well under 1 nA a node, so it stays out of the
 # power-down bench.
 CONVERGENCE = ".option rshunt=1e9"
+
+
+# bias cell's wake-up logic once awake
+AWAKE_HIGH = ("detect", "charging_n", "charging_stack", "en_buf", "vbp_wake", "wake_gate", "wake_n",
+              "wake_n_stack")
+AWAKE_LOW = ("charging", "en_n", "hold", "hold_stack", "vbnc_wake", "wake", "wake_timer",
+             "timer_sink", "reservoir", "vbp_wake_low", "wake_mirror")
+
+
+def awake_nodeset(bias, vdd="{vdd}"):
+    """Newton starts with the bias cell's wake-up logic at its awake rails.
+
+    Without it, gmin and source stepping fail under the kit's HSPICE
+    compatibility mode and ngspice falls back to a transient operating point.
+    With DETECT alone, tt converged and ff_hot did not.
+    """
+    nodes = [f"v({bias}.{net})={vdd}" for net in AWAKE_HIGH]
+    nodes += [f"v({bias}.{net})=0" for net in AWAKE_LOW]
+    return ".nodeset " + " ".join(nodes)
 
 
 def cpu_seconds():
@@ -81,7 +104,7 @@ rloadn outn prescaler_bias 20k
 """
 
 
-def run_lines(runs, stop_ns, nodes=WAVE_NODES, step_ps=5):
+def run_lines(runs, stop_ns, nodes=WAVE_NODES, step_ps=STEP_PS):
     """One transient for each (code, vtune, file) in runs, in a single ngspice process."""
     lines = []
     for code, vtune, wrdata in runs:
@@ -93,14 +116,15 @@ def run_lines(runs, stop_ns, nodes=WAVE_NODES, step_ps=5):
     return "\n".join(lines)
 
 
-def analog_deck(title, runs, stop_ns, release_ns, vdd="{vdd}", extra="", nodes=WAVE_NODES):
+def analog_deck(title, runs, stop_ns, release_ns, vdd="{vdd}", extra="", nodes=WAVE_NODES,
+                step_ps=STEP_PS):
     """vco_analog alone, enabled, with CLAMP released at release_ns.
 
     The enables come from the bench through 1 kohm with 200 ps edges, as the
     sequencer's kit drivers would give them.
     """
     return f"""* {title}
-{header_lines(["spice/vco_core.spice", "spice/vco_top.spice"])}
+{header_lines(["spice/vco_top.spice"])}
 .param band0=0 band1=0 band2=0 vtune=0.9
 {common_sources(vdd)}
 * enables, as the sequencer leaves them once awake
@@ -113,10 +137,11 @@ rclamp clamp_source clamp 1k
 xdut vdd 0 iref vtune b0 b1 b2 bias_en clamp buf_en outp outn vco_analog
 {extra}
 {CONVERGENCE}
+{awake_nodeset("xdut.xbias", vdd)}
 .control
 set num_threads=1
 save {nodes}
-{run_lines(runs, stop_ns, nodes)}
+{run_lines(runs, stop_ns, nodes, step_ps)}
 .endc
 .end
 """

@@ -1,6 +1,5 @@
 * pdcurrent: the macro in power-down with the clock running, every block as transistors
 
-.include spice/vco_core.spice
 .include spice/vco_top.spice
 .include build/logic/vco_wake_gates.spice
 

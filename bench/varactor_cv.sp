@@ -1,5 +1,6 @@
 * varactor_cv: tank-side capacitance of one varactor branch against VTUNE
 
+.include build/xschem/vco_varactor.spice
 .param vtune=0.9
 vdd vdd 0 {vdd}
 vtank tp 0 dc 1.0 ac 1

@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import (CONVERGENCE, ROOT, WAVE_NAMES, analog_deck, bits, common_sources,  # noqa: E402
-                     cpu_seconds, header_lines)
+from fixture import (CONVERGENCE, ROOT, STEP_PS, WAVE_NAMES, analog_deck, bits,  # noqa: E402
+                     common_sources, cpu_seconds, header_lines)
 from measure.bands import nearest  # noqa: E402
 from measure.ngspice import run, signoff_paths  # noqa: E402
 from measure.waveform import (MeasureError, amplitude, check_polarity, frequency,  # noqa: E402
@@ -55,7 +55,7 @@ def macro_deck(code, pd_fall_ns, wrdata, directory):
     stop = pd_fall_ns + STOP_AFTER_PD_NS
     nodes = "v(outp) v(outn) v(xdut.xanalog.tp) v(xdut.xanalog.tn) v(ready) v(xdut.clamp) v(pd)"
     return f"""* wakeup: whole macro from power-down
-{header_lines(["spice/vco_core.spice", "spice/vco_top.spice"])}
+{header_lines(["spice/vco_top.spice"])}
 {cosim}
 .param band0={b0} band1={b1} band2={b2} vtune={MID_VTUNE}
 {common_sources()}
@@ -70,7 +70,7 @@ cready ready 0 50f
 .control
 set num_threads=1
 save {nodes}
-tran 5p {stop}n 0 5p
+tran {STEP_PS}p {stop}n 0 {STEP_PS}p
 wrdata {wrdata} {nodes}
 .endc
 .end

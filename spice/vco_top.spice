@@ -1,8 +1,9 @@
 * vco_top: the macro, and vco_analog, everything of it but the wake-up logic
 
-* Estimated wire loads, one capacitor per long net. They are estimates, not
-* devices, so they stay here and out of every leaf's LVS. The core's share
-* (tank, X, tails) goes once its extracted netlist is simulated.
+* Estimated wire loads of the nets between blocks, one capacitor per long net.
+* They are estimates, not devices, so they stay out of every leaf's LVS. The
+* tank, X and tail nets carry none here, as the core's extracted netlist
+* holds their wiring.
 .subckt vco_analog VDD VSS IREF VTUNE B0 B1 B2 BIAS_EN CLAMP BUF_EN OUTP OUTN
 xbias VDD VSS IREF BIAS_EN VBN VBNC VBP vco_bias
 xdac VDD VSS VBN VBNC BIAS_EN CLAMP B0 B1 B2 TAIL1 TAIL2 TAIL3 vco_band_dac
@@ -12,13 +13,6 @@ xbufferp VDD VSS TP OUTP BUF_EN VBN VBNC vco_buffer
 xbuffern VDD VSS TN OUTN BUF_EN VBN VBNC vco_buffer
 
 * wire loads
-cwire_tp TP VSS 20f
-cwire_tn TN VSS 20f
-cwire_xp XP VSS 10f
-cwire_xn XN VSS 10f
-cwire_tail1 TAIL1 VSS 15f
-cwire_tail2 TAIL2 VSS 30f
-cwire_tail3 TAIL3 VSS 15f
 cwire_vbn VBN VSS 40f
 cwire_vbnc VBNC VSS 40f
 cwire_vbp VBP VSS 40f
