@@ -57,6 +57,13 @@ def awake_nodeset(bias, vdd="{vdd}"):
     return ".nodeset " + " ".join(nodes)
 
 
+def clamped_nodeset(analog, vdd="{vdd}"):
+    """Newton starts in the state that the clamp holds: XP above XN, so the
+    latched tank sits with TP low and TN high."""
+    return (f".nodeset v({analog}.tp)=0.4 v({analog}.tn)={{{vdd.strip('{}')}-0.45}} "
+            f"v({analog}.xp)=1.05 v({analog}.xn)=0.85")
+
+
 def cpu_seconds():
     """CPU time of this bench and the ngspice runs that it waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -138,6 +145,7 @@ xdut vdd 0 iref vtune b0 b1 b2 bias_en clamp buf_en outp outn vco_analog
 {extra}
 {CONVERGENCE}
 {awake_nodeset("xdut.xbias", vdd)}
+{clamped_nodeset("xdut", vdd)}
 .control
 set num_threads=1
 save {nodes}

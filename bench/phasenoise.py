@@ -14,8 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import (WAVE_NAMES, analog_deck, bits, common_sources,  # noqa: E402
-                     cpu_seconds, header_lines)
+from fixture import (WAVE_NAMES, analog_deck, awake_nodeset, bits,  # noqa: E402
+                     common_sources, cpu_seconds, header_lines)
 from measure.leeson import BOLTZMANN, fm_term, noise_factor, phase_noise  # noqa: E402
 from measure.ngspice import SimulationError, run, signoff_paths  # noqa: E402
 from measure.waveform import amplitude, frequency, load_wrdata  # noqa: E402
@@ -26,8 +26,7 @@ VTUNE_STEP = 0.05
 TAILS = (1, 2, 3)
 # about 2% of each tail at the middle codes
 TAIL_STEPS = {1: 8e-6, 2: 50e-6, 3: 16e-6}
-BLOCKS = ("xdac", "xbias", "xgyrator", "xnegm", "xvaractor", "xcmfb_tank", "xcmfb_x", "xclamp",
-          "xbufferp", "xbuffern")
+BLOCKS = ("xdac", "xbias", "xcore", "xclamp", "xbufferp", "xbuffern")
 
 
 def built_analog(core_lines, tail_steps=(0, 0, 0), frequency_gains=None):
@@ -56,25 +55,18 @@ def built_analog(core_lines, tail_steps=(0, 0, 0), frequency_gains=None):
 xclamp vdd 0 xp xn clamp vbn vbnc vbp vco_clamp
 xbufferp vdd 0 tp outp buf_en vbn vbnc vco_buffer
 xbuffern vdd 0 tn outn buf_en vbn vbnc vco_buffer
-cwire_tp tp 0 20f
-cwire_tn tn 0 20f
-cwire_xp xp 0 10f
-cwire_xn xn 0 10f
-cwire_tail1 tail1 0 15f
-cwire_tail2 tail2 0 30f
-cwire_tail3 tail3 0 15f
 cwire_vbn vbn 0 40f
 cwire_vbnc vbnc 0 40f
 cwire_vbp vbp 0 40f
 """
 
 
-CORE = """xgyrator vdd 0 tp tn xp xn pgx pgt tail1 tail2 vco_gyrator
-xnegm tp tn {negm_tail} 0 vco_negm
-xvaractor tp tn vtune 0 vco_varactor
-xcmfb_tank vdd 0 tp tn cmt pgt pgt vbn vbnc vbp bias_en vco_cmfb
-xcmfb_x vdd 0 xp xn cmx pgx pgx vbn vbnc vbp bias_en vco_cmfb
+# the drawn core, with the negm tail apart so that it can be opened
+CORE = """xcore vdd 0 tp tn xp xn vtune tail1 tail2 {negm_tail} vbn vbnc vbp bias_en pgt pgt pgx pgx
++ vco_core
 """
+# the varactor's gate as the extracted netlist names it
+VARACTOR_GATE = "xcore.xvaractor_gp"
 
 
 def deck(title, code, vtune, body, control, tail_steps=(0, 0, 0), frequency_gains=None,
@@ -89,6 +81,7 @@ rbias_en en_source bias_en 1k
 rbuf_en en_source buf_en 1k
 {body}
 {built_analog(CORE.format(negm_tail=negm_tail), tail_steps, frequency_gains)}
+{awake_nodeset("xbias")}
 .control
 set num_threads=1
 {control}
@@ -145,7 +138,7 @@ echo "zmag = $&zmag"
 noise v(tp,tn) iinject lin 1 {carrier} {carrier}
 let tank_density = onoise_spectrum
 echo "tank_noise = $&tank_density"
-noise v(xvaractor.gp) iinject lin 1 {OFFSET} {OFFSET}
+noise v({VARACTOR_GATE}) iinject lin 1 {OFFSET} {OFFSET}
 let gate_density = onoise_spectrum
 echo "gate_noise = $&gate_density"
 """

@@ -11,9 +11,11 @@ from measure.bands import summarize
 from measure.ngspice import run, signoff_paths
 from measure.waveform import amplitude, frequency, load_wrdata
 
-STOP_NS = 80
+# Between 40-55 ns and 60-80 ns the bands agreed to 0.07% in frequency and 0.1% in
+# amplitude (tt, extracted core), so the last 15 ns of a 60 ns run serve.
+STOP_NS = 60
 RELEASE_NS = 1
-WINDOW_NS = (60, 80)
+WINDOW_NS = (45, 60)
 VTUNE_ENDS = (0.2, 1.6)
 
 

@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import (CONVERGENCE, ROOT, STEP_PS, WAVE_NAMES, analog_deck, bits,  # noqa: E402
-                     common_sources, cpu_seconds, header_lines)
+from fixture import (CONVERGENCE, ROOT, WAVE_NAMES, analog_deck, bits, common_sources,  # noqa: E402
+                     cpu_seconds, header_lines)
 from measure.bands import nearest  # noqa: E402
 from measure.ngspice import run, signoff_paths  # noqa: E402
 from measure.waveform import (MeasureError, amplitude, check_polarity, frequency,  # noqa: E402
@@ -24,6 +24,9 @@ STOP_AFTER_PD_NS = 300
 # the clamp's release, and the window before it must agree to 0.1%.
 FINAL_WINDOW_NS = 40
 DRIFT_LIMIT_PCT = 0.1
+# With 10 ps the co-simulated run stopped on "timestep too small" at a clock edge
+# (tt, extracted core).
+WAKE_STEP_PS = 5
 
 
 def search(directory):
@@ -70,7 +73,7 @@ cready ready 0 50f
 .control
 set num_threads=1
 save {nodes}
-tran {STEP_PS}p {stop}n 0 {STEP_PS}p
+tran {WAKE_STEP_PS}p {stop}n 0 {WAKE_STEP_PS}p
 wrdata {wrdata} {nodes}
 .endc
 .end
