@@ -135,15 +135,16 @@ def vco_bias(path):
 
     # column 2: VBNC keeper
     x = 900
-    s.text(x - 60, -1990, 'VBNC keeper (25 uA)', 0.35)
-    s.fet('MKM', N, x, -1800, 'keep_mirror', 'VBN', 'VSS', 'VSS', 4, 0.5, why='plain unit mirror, needs no VBNC to start')
-    s.fet('MKS', N, x, -1700, 'keep_gate', 'en_buf', 'keep_mirror', 'VSS', 4, 0.15, why='enable, DAC switch size')
-    s.fet('MKD', P, x, -1600, 'keep_gate', 'keep_gate', 'VDD', 'VDD', 8, 0.5, why='PMOS unit diode')
+    s.text(x - 60, -1990, 'VBNC keeper (three stacks, 75 uA)', 0.35)
+    s.fet('MKM', N, x, -1800, 'keep_mirror', 'VBN', 'VSS', 'VSS', 4, 0.5, 3, why='plain unit mirrors, need no VBNC to start')
+    s.fet('MKS', N, x, -1700, 'keep_gate', 'en_buf', 'keep_mirror', 'VSS', 4, 0.15, 3, why='enable, DAC switch size')
+    s.fet('MKD', P, x, -1600, 'keep_gate', 'keep_gate', 'VDD', 'VDD', 8, 0.5, 3, why='PMOS unit diodes')
     s.fet('MKU', P, x, -1500, 'keep_gate', 'en_buf', 'VDD', 'VDD', 0.42, 0.35, why='off in power-down')
-    s.fet('MKF', P, x, -1400, 'VBNC', 'keep_gate', 'VDD', 'VDD', 8, 0.5, why='feeds 25 uA into the VBNC stack')
-    s.fet('MKX', N, x, -1300, 'VBNC', 'VBNC', 'keep_source', 'VSS', 4, 0.5, why='copy of the unit cascode')
-    s.fet('MKT', N, x, -1200, 'keep_source', 'en_buf', 'keep_bottom', 'VSS', 4, 0.15, why='copy of the DAC switch')
-    s.fet('MKY', N, x, -1100, 'keep_bottom', 'VBNC', 'VSS', 'VSS', 1.15, 0.5,
+    s.fet('MKF', P, x, -1400, 'VBNC', 'keep_gate', 'VDD', 'VDD', 8, 0.5, 3, why='feeds 75 uA into the VBNC stacks')
+    s.fet('MKX', N, x, -1300, 'VBNC', 'VBNC', 'keep_source', 'VSS', 4, 0.5, 3,
+          why='three stacks, so VBNC recovers from the hand-over of the wake copy three times faster than with one')
+    s.fet('MKT', N, x, -1200, 'keep_source', 'en_buf', 'keep_bottom', 'VSS', 4, 0.15, 3, why='copy of the DAC switch')
+    s.fet('MKY', N, x, -1100, 'keep_bottom', 'VBNC', 'VSS', 'VSS', 1.15, 0.5, 3,
           why='triode foot sets the mirror V_DS near V_DSAT + 45 mV at tt, sharing the margin with the cascode at 0.4 V')
     s.fet('MKP', N, x, -1000, 'VBNC', 'en_n', 'VSS', 'VSS', 1, 0.15, why='VBNC low in power-down')
 
@@ -248,9 +249,9 @@ def vco_band_dac(path):
                why='about 200 kohm: with CFILTER a pole near 80 kHz, so VBN noise at 1 MHz is cut about 12 times')
     s.mim('CFILTER', 20, 600, 'vbn_filtered', 'VSS', 25, 25, 'filter_plates', why='about 10 pF')
     inverter(s, 'MCL', 700, 400, 'CLAMP', 'clamp_n', wn=0.5, wp=1, why='long channels keep ff_hot leakage in nA')
-    s.fet('MFN', NL, 700, 700, 'vbn_filtered', 'CLAMP', 'VBN', 'VSS', 2, 0.15,
+    s.fet('MFN', NL, 700, 700, 'vbn_filtered', 'CLAMP', 'VBN', 'VSS', 1.75, 0.15,
           why='bypass while CLAMP is high, lvt so that it passes 0.85 V at ss_cold')
-    s.fet('MFP', PL, 700, 800, 'vbn_filtered', 'clamp_n', 'VBN', 'VDD', 2, 0.35,
+    s.fet('MFP', PL, 700, 800, 'vbn_filtered', 'clamp_n', 'VBN', 'VDD', 1.75, 0.35,
           why='p half of the bypass, its charge cancels most of the n half at release')
 
     # segments: cascode, switch, mirror
