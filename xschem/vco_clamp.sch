@@ -6,13 +6,13 @@ V {}
 S {}
 E {}
 T {vco_clamp: floating offset across P and N} -120 -760 0 0 0.4 0.4 {}
-T {source, 16 units from VBP, 0.4 mA} 340 -700 0 0 0.3 0.3 {}
+T {source, 20 units from VBP, 0.5 mA} 340 -700 0 0 0.3 0.3 {}
 T {offset path, 0.65 to 1 kohm} 340 -460 0 0 0.3 0.3 {}
-T {sink, 16 units from VBN/VBNC} 340 -220 0 0 0.3 0.3 {}
-T {The 0.4 mA enters at P and leaves at N, so it crosses
-R1, M3 and R2 together with any disturbance. With
-0.2 mA pushed against it the offset keeps
-0.2 mA x 0.65 kohm or more, above 100 mV.} 560 -760 0 0 0.2 0.2 {}
+T {sink, 20 units from VBN/VBNC} 340 -220 0 0 0.3 0.3 {}
+T {The 0.5 mA enters at P and leaves at N, so it crosses
+R1, M3 and R2 together with any disturbance. The latched
+core pushes half the Gm1 tail, about 0.28 mA at code 7,
+so the offset keeps 0.22 mA x 0.65 kohm or more.} 560 -760 0 0 0.2 0.2 {}
 T {Native switches: with the gate at VDD they conduct
 from 0.6 to 1.3 V at ss_cold, where an LVT gate
 has no overdrive left} 560 -600 0 0 0.2 0.2 {}
@@ -37,7 +37,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 -640 0 0 {name=M1
 W=8
 L=0.5
 nf=1
-mult=16
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -127,7 +127,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 -40 0 0 {name=M5
 W=4
 L=0.5
 nf=1
-mult=16
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -145,7 +145,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 70 0 0 {name=M6
 W=4
 L=0.5
 nf=1
-mult=16
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
