@@ -17,7 +17,7 @@ vco_bias turns the 50 uA reference into the three gate lines that every current 
 
 IREF feeds two unit stacks in the wide-swing (Sooch) connection, so VBN sits on the cascode's drain and the input mirrors see the same V_DS as every unit they copy. A metal tie (res_generic_m1) joins IREF and VBN, because two port labels on one xschem net silently drop one port. The input stack carries its own copy of the DAC switch, gate at VDD, so the switch drop cancels in the ratio.
 
-The keeper makes VBNC. A plain unit mirror on VBN feeds a PMOS unit diode, whose copy drives 25 uA into a stack of a unit cascode, a switch copy and a W=1.15 L=0.5 foot that runs in triode on VBNC. The foot sets the mirror's V_DS at about V_DSAT + 45 mV at tt, and the cascode's own V_GS tracks the units because it is one of them. We chose the keeper feed from VBN rather than from VBP, so that nothing in the chain depends on VBNC to start.
+The keeper makes VBNC. Three plain unit mirrors on VBN feed three PMOS unit diodes, whose copies drive 75 uA into three stacks of a unit cascode, a switch copy and a W=1.15 L=0.5 foot that runs in triode on VBNC. Three stacks rather than one let VBNC recover three times faster after the wake copy lets go (vco_bias-wake-settle-charge.md). The foot sets the mirror's V_DS at about V_DSAT + 45 mV at tt, and the cascode's own V_GS tracks the units because it is one of them. We chose the keeper feed from VBN rather than from VBP, so that nothing in the chain depends on VBNC to start.
 
 VBP is one PMOS unit diode over one cascoded unit sink. At ss_cold the diode takes 1.29 V, which leaves 0.33 V for its sink, so its cascode has only 45 mV over V_DSAT there.
 

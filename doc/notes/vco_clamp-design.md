@@ -1,6 +1,6 @@
 # vco_clamp
 
-The clamp is a floating offset source across the tank nodes P and N. Sixteen PMOS unit sources from VBP push 0.4 mA into P, sixteen cascoded NMOS unit sinks from VBN and VBNC pull the same current out of N, and between P and N the current crosses a resistor path of 0.65 to 1 kohm over corners (R1, native switch M3, R2). V(P) - V(N) is then the path current times its resistance, while the two equal currents leave the common mode to the tank's own loop. All three switches are NMOS with their gates on CLAMP, so no inverter is needed. When CLAMP falls, M2 and M4 cut the source and the sink off P and N, M3 opens the resistor path, and P and N are left with the switches' junctions and overlaps.
+The clamp is a floating offset source across the tank nodes P and N. Twenty PMOS unit sources from VBP push 0.5 mA into P, twenty cascoded NMOS unit sinks from VBN and VBNC pull the same current out of N, and between P and N the current crosses a resistor path of 0.65 to 1 kohm over corners (R1, native switch M3, R2). V(P) - V(N) is then the path current times its resistance, while the two equal currents leave the common mode to the tank's own loop. All three switches are NMOS with their gates on CLAMP, so no inverter is needed. When CLAMP falls, M2 and M4 cut the source and the sink off P and N, M3 opens the resistor path, and P and N are left with the switches' junctions and overlaps.
 
 ## Ports
 
@@ -19,8 +19,8 @@ The clamp is a floating offset source across the tank nodes P and N. Sixteen PMO
 
 | Device | Size | Why |
 |---|---|---|
-| M1 source | 16 x pfet_01v8 W=8 L=0.5 | 0.4 mA from VBP |
-| M5, M6 sink | 16 units, cascode over mirror | 0.4 mA from VBN and VBNC |
+| M1 source | 20 x pfet_01v8 W=8 L=0.5 | 0.5 mA from VBP |
+| M5, M6 sink | 20 units, cascode over mirror | 0.5 mA from VBN and VBNC |
 | M2 source switch | nfet_03v3_nvt W=10 L=0.5 nf=2 | conducts at P up to 1.3 V at ss_cold |
 | M3 path switch | nfet_03v3_nvt W=10 L=0.5 nf=2 | 250 to 470 ohm over corners and common mode |
 | M4 sink switch | nfet_01v8_lvt W=10 L=0.15 nf=2 | its source stays below 0.9 V, so an LVT device is enough |
@@ -28,28 +28,17 @@ The clamp is a floating offset source across the tank nodes P and N. Sixteen PMO
 
 The native devices are there because nothing else conducts at a 0.95 V common mode on a 1.62 V supply. At ss_cold an LVT transmission gate of W=10 on each side measures 1.5 kohm there, while the native switch measures 250 ohm.
 
-The ±0.2 mA that the core can push through the clamp flows through the same path as the 0.4 mA, so the offset is (0.4 mA ± 0.2 mA) times the path. Holding 100 mV with 0.2 mA against us needs at least 500 ohm, which makes the undisturbed offset 250 to 400 mV rather than 150 mV. A lower undisturbed offset would need at least 0.6 mA with a path under 250 ohm.
+While clamped the tank is latched, and the Gm1 pair pushes half its tail, about 0.28 mA at code 7, through the same path as the 0.5 mA. The offset is then (0.5 mA ± 0.28 mA) times the path. Holding 100 mV with 0.28 mA against us needs at least 450 ohm, which makes the undisturbed offset 320 to 490 mV rather than 150 mV. The clamp had 16 units until the bench pushed the real Gm1 current (vco_clamp-latched-disturbance.md).
 
 ## Results
 
-From bench/clamp_hold.sp, with 20 kohm from each node to 0.95 V, the bias lines from bench stand-ins, and a differential current source across P and N stepping to +0.2 mA and then -0.2 mA.
+From bench/clamp_hold.sp, which builds vco_bias and vco_band_dac at code 7, pushes half of the measured TAIL1 current first against and then along the offset, and ties each node through 20 kohm to a level that puts the clamped common mode on the replica level of vco_cmfb. The figures by corner are in vco_clamp-latched-disturbance.md. The worst-case offset is 141 mV (ff_cold) and the slowest release 0.78 ns (ss_cold).
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| offset_mv (worst of ±0.2 mA) | 163 | 162 | 203 | 131 | 165 |
-| offset_nom_mv (no disturbance) | 320 | 323 | 402 | 254 | 320 |
-| offset_max_mv (+0.2 mA) | 480 | 487 | 604 | 379 | 476 |
-| release_ns | 0.64 | 0.68 | 0.57 | 0.66 | 0.56 |
-| cap_ff per node, released | 12.0 | 13.0 | 12.8 | 11.1 | 10.7 |
-| cm_shift_mv while clamped | -190 | -264 | -227 | -158 | -111 |
-| idd_ua while clamped | 397 | 385 | 388 | 403 | 409 |
-| ipd_ua, power-down | 1.4e-5 | 1.1e-5 | 2.2e-4 | 1.6e-5 | 2.3e-4 |
-
-release_ns is the time from the CLAMP edge's midpoint until P - N stays below a tenth of its clamped value. The offset itself collapses within 0.1 ns. The rest is a bump of about 40 mV from the switches' channel charge on the bench's bare 20 kohm nodes, which the real tank's 0.6 pF shrinks about fiftyfold. The capacitance is taken at 1 GHz with P and N driven in antiphase, so it includes the coupling across the open path switch.
+release_ns is the time from the CLAMP edge's midpoint until P - N stays below a tenth of its clamped value. The offset itself collapses within 0.1 ns. The rest is a bump of about 40 mV from the switches' channel charge on the bench's bare 20 kohm nodes, which the real tank's 0.6 pF shrinks about fiftyfold. The capacitance is taken at 1 GHz with P and N driven in antiphase and the bias off, so it includes the coupling across the open path switch.
 
 ## Common mode
 
-The source and the sink are equal only to the accuracy of two different mirrors. In the bench the sink wins by 11 to 26 uA, which pulls the common mode 0.1 to 0.26 V below 0.95 V through the 10 kohm that the two resistors make together. In the macro the common-mode loop supplies this current instead.
+The figures in this section were taken with 16 units and bench stand-ins for the bias. The source and the sink are equal only to the accuracy of two different mirrors. In the bench the sink wins by 11 to 26 uA, which pulls the common mode 0.1 to 0.26 V below 0.95 V through the 10 kohm that the two resistors make together. In the macro the common-mode loop supplies this current instead.
 
 In a development run with an ideal common-mode servo in place of the resistors, at all five corners, the worst-case offset stays above 106 mV from 0.6 to 1.3 V. The servo current is what the tank's loop would have to supply.
 
