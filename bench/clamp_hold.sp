@@ -161,8 +161,9 @@ else
   echo "error: release not measured"
 end
 
-* power-down, CLAMP high with the bias off
+* power-down, CLAMP high with the bias off and X tied at the replica level
 alterparam pd=1
+alterparam xtie = $replica_level
 reset
 tran 1n 200n
 let ipd = 1e30

@@ -28,8 +28,9 @@ Source and sink are now 20 units each (0.5 mA), so I is again about 1.8 times th
 | cap_ff per node, released | 11.7 | 12.1 | 12.1 | 10.9 | 10.8 |
 | cm_shift_mv from the replica level | -27 | -158 | -210 | -7 | -6 |
 | idd_ua while clamped | 469 | 417 | 403 | 489 | 496 |
+| ipd_ua, power-down | 1.5e-5 | 9.7e-6 | 2.7e-4 | 2.0e-5 | 2.8e-4 |
 
-From `signoff sim signoff/vco.toml clamp_hold --corner CORNER` (schematic, 2026-12-24 16:58 to 17:01 UTC). At ff_hot the switches' charge bump stays under a tenth of the larger offset, so release_ns is the collapse of the offset itself.
+From `signoff sim signoff/vco.toml clamp_hold --corner CORNER` (schematic, 2026-12-24 17:31 to 17:33 UTC). In power-down the X nodes are tied at the replica level itself. At ff_hot the switches' charge bump stays under a tenth of the larger offset, so release_ns is the collapse of the offset itself.
 
 ## Open point
 At the slow corners the replica level is 1.11 to 1.14 V on a 1.62 V supply. With P another 0.2 V higher, the PMOS source and its native switch run out of headroom, the source delivers 0.40 to 0.42 mA against the sink's 0.5 mA, and the ties cannot lift the common mode to the replica level (it stays 0.16 to 0.21 V below). In the macro the X loop would have to supply this 80 to 100 uA through the X loads while clamped. A native source switch of W=30 halves the shortfall (cm_shift -65 and -96 mV at ss_cold and ss_hot, plain ngspice, 17:02 UTC) but adds 5 fF to P, so we left it at W=10. The whole-macro wakeup bench is the check that the X loop copes.
