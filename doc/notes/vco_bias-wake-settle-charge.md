@@ -35,6 +35,6 @@ The keeper now has three stacks (75 uA), so VBNC recovers from the wake copy's h
 | bias_settle_vbp (ns) | 27.4 | 30.1 | 34.5 | 33.9 | 35.1 |
 | ion_ua, bias and DAC supply | 203 | 194 | 197 | 212 | 212 |
 
-From `signoff sim signoff/vco.toml bias_wake --corner CORNER` (schematic, 2026-12-24 17:03 to 17:04 UTC), with 86 NMOS and 24 PMOS unit loads since the clamp grew to 20 units (vco_clamp-latched-disturbance.md). The phase noise at tt reads -87.8 dBc/Hz (`signoff sim signoff/vco.toml phasenoise --corner tt`, 16:38 to 16:44 UTC, before the clamp change), 1 dB better than before because the keeper's noise on VBNC falls with its impedance.
+From `signoff sim signoff/vco.toml bias_wake --corner CORNER` (schematic, 2026-12-24 17:03 to 17:04 UTC), with 86 NMOS and 24 PMOS unit loads since the clamp grew to 20 units (vco_clamp-latched-disturbance.md). The phase noise at tt read -87.8 dBc/Hz with this change alone (`signoff sim signoff/vco.toml phasenoise --corner tt`, 16:38 to 16:44 UTC) and -87.3 dBc/Hz once the clamp had grown as well (17:25 to 17:30 UTC), against -86.8 before. The power at tt is 6.98 mW (`signoff sim signoff/vco.toml midband --corner tt`, 17:27 to 17:30 UTC), of which the extra keeper stacks take 0.09 mW.
 
 The two charges are still there and still nearly cancel. Removing both would need the self-biased input together with a DAC whose mirrors do not release charge at wake-up, which we did not try.
