@@ -104,8 +104,8 @@ item stands in ``signoff/pending``.
    * - R3-3
      - The DAC tails sit at 0.23 to 0.41 V in the oscillating core, where the cascoded units lose 3 to 8%.
      - serious
-     - bias_op now judges the units at code 7 with each tail 50 mV below its lowest level in the macro. The unit itself is not reworked yet.
-     - ``bias_op`` at every corner (row bias_headroom, open).
+     - bias_op judges the units at code 7 with each tail 50 mV below its lowest level in the macro. Two lower-density units were tried and still lose 1 to 3% at 0.2 V, and release three to four times the gate charge at wake-up (doc/notes/vco_band_dac-low-density-unit.md). Not fixed. A higher TAIL1 level from the core is the next route.
+     - ``bias_op`` at every corner (row bias_headroom, open after three recorded attempts).
    * - R3-4
      - Supply pushing 158 MHz/V at ss_hot, because L follows the headroom-limited swing through Gm1.
      - serious
@@ -129,13 +129,13 @@ item stands in ``signoff/pending``.
    * - R3-8
      - clamp_hold disturbs with 0.2 mA where the latched core pushes TAIL1(code 7)/2.
      - minor
-     - Not changed yet.
-     - Open item clamp_disturbance.
+     - clamp_hold builds the real bias and DAC at code 7, pushes half of TAIL1 both ways with X tied to the X loop's replica level, and the clamp grew from 16 to 20 units (doc/notes/vco_clamp-latched-disturbance.md).
+     - ``clamp_hold`` at every corner (row clamp_offset).
    * - R3-9
      - A failed meas in cmloop kept the previous code's value.
      - minor
-     - Every value is reset before its meas and checked after it, and no margin is printed when one failed (doc/notes/cmloop-operating-point.md).
-     - ``cmloop`` at every corner.
+     - Every value is reset before its meas and checked after it, and no margin is printed when one failed. The operating point now starts at the bias logic's awake rails with the tank damped differentially, and no longer falls back to a transient at tt (doc/notes/cmloop-operating-point.md).
+     - ``cmloop`` and ``core_cmloop`` at every corner.
    * - R3-10
      - A PD pulse shorter than the reset chain's lead lets a gated clock edge through before reset.
      - minor
