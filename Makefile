@@ -11,7 +11,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 LOGIC := build/logic/vco_sequencer.vvp build/logic/vco_wake_gates.spice \
 	build/logic/reset_test.vvp build/logic/sequencer_sweep.vvp
 
-.PHONY: all netlists logic layout test pytest signoff logic-tests flow clean
+.PHONY: all netlists logic layout test pytest signoff logic-tests flow gyrator-drive clean
 
 all: netlists logic layout
 
@@ -61,6 +61,13 @@ logic-tests: logic
 
 flow: logic
 	sh flow/run_flow.sh
+
+# the gyrator alone at 1 GHz and the planned swing, at the two cold corners
+gyrator-drive: netlists
+	@for corner in ss_cold ff_cold; do \
+	  signoff sim signoff/vco.toml gyrator_drive --corner $$corner --schematic \
+	    --out build/signoff/gyrator_drive_$$corner || exit 1; \
+	done
 
 test: all pytest signoff
 

@@ -8,14 +8,16 @@
 # w is the total width of one schematic device and units the number of equal fingers it is drawn as.
 # For a resistor w and l are the body, for a MIM the plate.
 set sizes {
-    gm1         {nlvt  20    0.5   2}
+    gm1         {nlvt  40    0.5   4}
+    gm1_cap     {mim   5.3   5.3   1}
+    gm1_res     {res   0.35  40    1}
     gm2         {nlvt  120   0.15  12}
     xload       {plvt  20    0.35  2}
     tankload    {plvt  160   0.35  8}
-    cx          {mim   6.3   6.3   1}
+    cx          {mim   2     2     1}
     cpgx        {mim   8     8     1}
     negm        {nlvt  30    0.15  2}
-    var_mos     {psvt  240   0.35  60}
+    var_mos     {nsvt  64    1.0   32}
     var_cap     {mim   30    30    1}
     var_res     {res   0.35  5     1}
     cm_sense_r  {res   0.35  20    1}
@@ -34,7 +36,7 @@ set sizes {
 set ports {VDD VSS TP TN XP XN VTUNE TAIL1 TAIL2 TAIL3 VBN VBNC VBP BIAS_EN AOUT_T PGT AOUT_X PGX}
 
 # Spines that come first, so that each differential pair runs side by side
-set spine_order {VSS VDD TP TN XP XN GP GN PGT PGX AOUT_T AOUT_X CMT CMX TAIL1 TAIL2 TAIL3 VTUNE VBN VBNC VBP BIAS_EN}
+set spine_order {VSS VDD TP TN XP XN G1P G1N GP GN PGT PGX AOUT_T AOUT_X CMT CMX TAIL1 TAIL2 TAIL3 VTUNE VBN VBNC VBP BIAS_EN}
 
 set generator {
     nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -104,18 +106,20 @@ proc negm {} {
 }
 
 proc gyrator {} {
-    pair nmos_core gm1 [mos TP TAIL1 XN VSS] [mos TN TAIL1 XP VSS] VSS
+    pair nmos_core gm1 [mos G1P TAIL1 XN VSS] [mos G1N TAIL1 XP VSS] VSS
     pair nmos_core gm2 [mos XP TAIL2 TP VSS] [mos XN TAIL2 TN VSS] VSS
     pair pmos xload [mos PGX VDD XP VDD] [mos PGX VDD XN VDD] VDD
     pair pmos tankload [mos PGT VDD TP VDD] [mos PGT VDD TN VDD] VDD
-    upvar #0 rows(mim) caps
+    upvar #0 rows(mim) caps rows(res) resistors
     lappend caps [unit cx {top XP bot XN}] [unit cx {top XN bot XP}]
+    lappend caps [unit gm1_cap {top TP bot G1P}] [unit gm1_cap {top TN bot G1N}]
+    lappend resistors [unit gm1_res {top TP bot G1P b VSS}] [unit gm1_res {top TN bot G1N b VSS}]
     lappend caps [unit cpgx {top XP bot PGX}] [unit cpgx {top XN bot PGX}]
 }
 
 proc varactor {} {
-    pair var_a var_mos [mos GP VTUNE VTUNE VTUNE] [mos GN VTUNE VTUNE VTUNE] VTUNE 0 2
-    pair var_b var_mos [mos GP VTUNE VTUNE VTUNE] [mos GN VTUNE VTUNE VTUNE] VTUNE 1 2
+    pair var_a var_mos [mos VTUNE GP GP VSS] [mos VTUNE GN GN VSS] VSS 0 2
+    pair var_b var_mos [mos VTUNE GP GP VSS] [mos VTUNE GN GN VSS] VSS 1 2
     upvar #0 rows(mim) caps rows(res) resistors
     lappend caps [unit var_cap {top TP bot GP}] [unit var_cap {top TN bot GN}]
     lappend resistors [unit var_res {top GP bot VSS b VSS}] [unit var_res {top GN bot VSS b VSS}]

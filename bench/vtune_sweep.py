@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""vtune_sweep: one middle band code over eight VTUNE points, started from the clamp."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from fixture import analog_deck, cpu_seconds
+from measure.ngspice import run, signoff_paths
+from measure.waveform import frequency, load_wrdata
+
+CODE = 3
+VTUNE_POINTS = [round(0.2 + 0.2 * step, 1) for step in range(8)]
+RELEASE_NS = 1
+STOP_NS = 41
+WINDOW_NS = (29, 41)
+NODES = "v(outp) v(outn)"
+
+
+def main():
+    _, _, directory = signoff_paths()
+    runs = [(CODE, vtune, f"vtune_{vtune}.txt") for vtune in VTUNE_POINTS]
+    deck = analog_deck(f"vtune_sweep: code {CODE} over VTUNE", runs, STOP_NS, RELEASE_NS,
+                       nodes=NODES)
+    run(deck, directory, "vtune_sweep", outputs=[name for _, _, name in runs])
+
+    start, stop = (1e-9 * edge for edge in WINDOW_NS)
+    frequencies = []
+    for vtune in VTUNE_POINTS:
+        wave = load_wrdata(directory / f"vtune_{vtune}.txt", ["outp", "outn"])
+        frequencies.append(frequency(wave["time"], wave["outp"], wave["outn"], start, stop))
+        print(f"f_vtune{vtune}_ghz = {1e-9 * frequencies[-1]:.5f}")
+
+    # tuning gain as -df/dVTUNE, so that the intended sign reads positive
+    gains = []
+    for index in range(1, len(VTUNE_POINTS)):
+        step = VTUNE_POINTS[index] - VTUNE_POINTS[index - 1]
+        gains.append(-(frequencies[index] - frequencies[index - 1]) / step)
+    print(f"wrong_sign_steps = {sum(1 for gain in gains if gain <= 0)}")
+    print(f"gain_min_mhz_per_v = {1e-6 * min(gains):.1f}")
+    print(f"gain_max_mhz_per_v = {1e-6 * max(gains):.1f}")
+    print(f"runs = {len(runs)}")
+    return 0
+
+
+if __name__ == "__main__":
+    status = main()
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    sys.exit(status)
