@@ -18,36 +18,41 @@ metal4 from a MIM), and every port or net that uses two channels has a metal3
 spine left of the rows, where its port label sits. TP and TN, and XP and XN,
 have neighbouring spines.
 
-To add a resistor pair, for example source degeneration of Gm1, add a row to
-the size table and one `lappend resistors` line in the gyrator procedure.
+To add a resistor pair, add a row to the size table and one `lappend
+resistors` line in the procedure of its block, as was done for Gm1's gate
+bias (gm1_res) beside its coupling capacitors (gm1_cap). The varactor units
+are nfet_01v8 now, so their two rows get no n-well and their dummies sit on
+VSS. Lengths in the size table are written with a decimal point (1.0, not 1),
+because Tcl divides two integers as integers and the stub offsets use l / 2.
 
 ## Results
 
-From `signoff run signoff/vco_core.toml` on 2026-12-24 at 14:22 UTC, with the
-sizes of the schematic at that time.
+From `signoff run signoff/vco_core.toml --only drc,lvs` on 2026-12-24 at
+16:36 UTC, with Gm1 fed through its capacitive divider and the nfet_01v8
+varactor. The planted fault was last run at 14:22 UTC, before these changes.
 
 | Check | Result |
 |---|---|
 | DRC, Magic full rules and the kit's KLayout deck | clean |
 | LVS against spice/vco_core.spice and its four leaf netlists | matched |
 | Planted fault tests/faults/vco_core_negm_strap.patch | caught by lvs |
-| Bounding box | 208.6 um x 209.4 um, 43686 um2 |
+| Bounding box | 199.7 um x 234.4 um, 46817 um2 (43686 um2 before the new Gm1 resistors and varactor) |
 
 Wiring capacitance of the extracted netlist (`signoff extract
-signoff/vco_core.toml vco_core`, same time), summed over every coupling
+signoff/vco_core.toml vco_core`, 16:40 UTC), summed over every coupling
 capacitor that touches the net:
 
 | Net | Total (fF) | To VSS (fF) |
 |---|---|---|
-| TP | 272.0 | 53.3 |
-| TN | 271.8 | 39.4 |
-| XP | 120.3 | 34.1 |
-| XN | 127.7 | 39.0 |
-| TAIL1 | 21.6 | 10.8 |
-| TAIL2 | 121.2 | 52.9 |
-| TAIL3 | 28.7 | 11.3 |
+| TP | 283.5 | 58.2 |
+| TN | 286.1 | 43.4 |
+| XP | 131.0 | 42.1 |
+| XN | 141.0 | 44.3 |
+| TAIL1 | 37.4 | 19.0 |
+| TAIL2 | 123.6 | 53.5 |
+| TAIL3 | 29.2 | 11.4 |
 
-TP and TN differ by 14 fF to VSS, because their spines sit at different
+TP and TN differ by 15 fF to VSS, because their spines sit at different
 distances from the VSS spine and their tracks take different places in each
 channel. Mirrored track order in each channel is still to be done.
 
@@ -68,3 +73,8 @@ The stubs are 0.26 um wide and run 0.2 um past each via.
 
 Via2 and via3 on 0.4 um metal3 and metal4 stubs gave overlap errors (met3.4,
 met4.3). Those stubs are 0.5 um wide.
+
+Integer lengths. The first nfet_01v8 varactor units, entered as l = 1, were
+drawn with their source and drain stubs at the gate, because `1 / 2` is 0 in
+Tcl. DRC found 68 metal1 and via spacing errors and LVS found every varactor's
+source and drain on VSS. The size table now gives 1.0.
