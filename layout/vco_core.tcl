@@ -11,6 +11,8 @@ set sizes {
     gm1         {nlvt  40    0.5   4}
     gm1_cap     {mim   5.3   5.3   1}
     gm1_res     {res   0.35  40    1}
+    gm1_gate_r  {res   0.35  0.8   2}
+    gm1_lead_r  {res   0.35  19    1}
     gm2         {nlvt  120   0.15  12}
     xload       {plvt  20    0.35  2}
     tankload    {plvt  160   0.35  8}
@@ -36,7 +38,7 @@ set sizes {
 set ports {VDD VSS TP TN XP XN VTUNE TAIL1 TAIL2 TAIL3 VBN VBNC VBP BIAS_EN AOUT_T PGT AOUT_X PGX}
 
 # Spines that come first, so that each differential pair runs side by side
-set spine_order {VSS VDD TP TN XP XN G1P G1N GP GN PGT PGX AOUT_T AOUT_X CMT CMX TAIL1 TAIL2 TAIL3 VTUNE VBN VBNC VBP BIAS_EN}
+set spine_order {VSS VDD TP TN XP XN F1P F1N G1P G1N GP GN PGT PGX AOUT_T AOUT_X CMT CMX TAIL1 TAIL2 TAIL3 VTUNE VBN VBNC VBP BIAS_EN}
 
 set generator {
     nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -112,8 +114,12 @@ proc gyrator {} {
     pair pmos tankload [mos PGT VDD TP VDD] [mos PGT VDD TN VDD] VDD
     upvar #0 rows(mim) caps rows(res) resistors
     lappend caps [unit cx {top XP bot XN}] [unit cx {top XN bot XP}]
-    lappend caps [unit gm1_cap {top TP bot G1P}] [unit gm1_cap {top TN bot G1N}]
-    lappend resistors [unit gm1_res {top TP bot G1P b VSS}] [unit gm1_res {top TN bot G1N b VSS}]
+    lappend caps [unit gm1_cap {top TP bot F1P}] [unit gm1_cap {top TN bot F1N}]
+    lappend resistors [unit gm1_res {top TP bot F1P b VSS}] [unit gm1_res {top TN bot F1N b VSS}]
+    foreach copy {1 2} {
+        lappend resistors [unit gm1_gate_r {top F1P bot G1P b VSS}] [unit gm1_gate_r {top F1N bot G1N b VSS}]
+    }
+    lappend resistors [unit gm1_lead_r {top F1P bot F1N b VSS}]
     lappend caps [unit cpgx {top XP bot PGX}] [unit cpgx {top XN bot PGX}]
 }
 
