@@ -22,6 +22,8 @@ set sizes {
     var_mos     {nsvt  64    1.0   32}
     var_cap     {mim   30    30    1}
     var_res     {res   0.35  5     1}
+    var_top_r   {res   0.35  50    1}
+    var_bot_r   {res   0.35  9     1}
     cm_sense_r  {res   0.35  20    1}
     cm_ref_r    {res   0.35  12    1}
     cm_ref_p    {psvt  8     0.5   1}
@@ -128,7 +130,8 @@ proc varactor {} {
     pair var_b var_mos [mos VTUNE GP GP VSS] [mos VTUNE GN GN VSS] VSS 1 2
     upvar #0 rows(mim) caps rows(res) resistors
     lappend caps [unit var_cap {top TP bot GP}] [unit var_cap {top TN bot GN}]
-    lappend resistors [unit var_res {top GP bot VSS b VSS}] [unit var_res {top GN bot VSS b VSS}]
+    lappend resistors [unit var_res {top GP bot VB b VSS}] [unit var_res {top GN bot VB b VSS}]
+    lappend resistors [unit var_top_r {top TP bot VB b VSS}] [unit var_bot_r {top VB bot VSS b VSS}] [unit var_top_r {top TN bot VB b VSS}]
 }
 
 # One common-mode amplifier. Its inner nets get the prefix, as in the extracted netlist.
