@@ -6,15 +6,15 @@ S {}
 E {}
 T {differential gyrator-C active inductor, L = Cx / (Gm1 Gm2)} -400 -460 0 0 0.3 0.3 {}
 T {Gm1: 40/0.5 lvt, nf=4, gates fed from the tank through C5 and C6, so it sees about a third of the tank swing and stays linear} -400 -430 0 0 0.2 0.2 {}
-T {C5, C6: 5.3x5.3 MIMs, about 60 fF, against about 120 fF of Gm1 gate; R1, R2: res_high_po 40/0.35, about 38 kohm, hold the gates at the tank level} -400 -410 0 0 0.2 0.2 {}
-T {R3, R4: two res_high_po 0.8/0.35 in parallel, about 0.9 kohm, in series with each Gm1 gate: a lag that grows with frequency lifts the inductor Q at the fast, high codes, where the swing is smallest} -400 -400 0 0 0.2 0.2 {}
-T {R5: res_high_po 19/0.35, about 20 kohm across the divider: a lead that falls with frequency trims the Q at the slow, low codes, where the swing is largest} -400 -395 0 0 0.2 0.2 {}
-T {Gm1 drains cross to X, which makes the loop inductive rather than a negative inductor} -400 -390 0 0 0.2 0.2 {}
-T {Gm2: 120/0.15 lvt, tail at least twice the peak inductor current, nf=12 keeps the tank junctions small} -400 -370 0 0 0.2 0.2 {}
-T {X loads: 20/0.35 lvt, gates from the X common-mode loop} -400 -350 0 0 0.2 0.2 {}
-T {Cx: two 2x2 MIMs across X, anti-parallel so both sides see the same bottom plate; the X nodes are mostly Gm2 gate, C3 and C4} -400 -330 0 0 0.2 0.2 {}
-T {C3, C4: 8x8 MIMs from X to the X load gates, the Miller compensation of the X common-mode loop} -400 -310 0 0 0.2 0.2 {}
-T {tank pull-ups: 160/0.35 lvt, nf=8, 1.3 mA each at the middle code with V_SD near 0.45 V at ss_cold} -400 -290 0 0 0.2 0.2 {}
+T {C5, C6: 5.3x5.3 MIMs, about 60 fF, against about 120 fF of Gm1 gate; R1, R2: res_high_po 40/0.35, about 38 kohm, hold F1P and F1N at the tank level} -400 -410 0 0 0.2 0.2 {}
+T {R3, R4: two res_high_po 0.8/0.35 in parallel, about 0.9 kohm, in series with each Gm1 gate: a lag that grows with frequency lifts the inductor Q at the fast, high codes, where the swing is smallest} -400 -390 0 0 0.2 0.2 {}
+T {R5: res_high_po 19/0.35, about 20 kohm across the divider: a lead that falls with frequency trims the Q at the slow, low codes, where the swing is largest} -400 -370 0 0 0.2 0.2 {}
+T {Gm1 drains cross to X, which makes the loop inductive rather than a negative inductor} -400 -350 0 0 0.2 0.2 {}
+T {Gm2: 120/0.15 lvt, tail at least twice the peak inductor current, nf=12 keeps the tank junctions small} -400 -330 0 0 0.2 0.2 {}
+T {X loads: 20/0.35 lvt, gates from the X common-mode loop} -400 -310 0 0 0.2 0.2 {}
+T {Cx: two 2x2 MIMs across X, anti-parallel so both sides see the same bottom plate; the X nodes are mostly Gm2 gate, C3 and C4} -400 -290 0 0 0.2 0.2 {}
+T {C3, C4: 8x8 MIMs from X to the X load gates, the Miller compensation of the X common-mode loop} -400 -270 0 0 0.2 0.2 {}
+T {tank pull-ups: 160/0.35 lvt, nf=8, 1.3 mA each at the middle code with V_SD near 0.45 V at ss_cold} -400 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 100 0 0 {name=M1 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
 C {devices/lab_pin.sym} -280 70 0 1 {name=l1 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} -320 100 0 0 {name=l2 sig_type=std_logic lab=G1P}

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {nfet_01v8 inversion-mode varactors: gate on VTUNE, source and drain coupled to the tank, body on VSS} -260 -300 0 0 0.3 0.3 {}
-T {source and drain rest at VB, so the channel inverts once VTUNE passes VB + Vt, and with the body on VSS there is no accumulation side and no dip} -260 -270 0 0 0.2 0.2 {}
-T {VB: R3, R4 (res_high_po 50/0.35, about 51 kohm) from TP and TN and R5 (9/0.35, about 10 kohm) to VSS, about 0.3 V from the tank level, which puts the C-V edge near 0.8 V} -260 -265 0 0 0.2 0.2 {}
-T {32 x 2/1: L = 1 um keeps the overlap and junction share small, about 0.14 pF depleted and 0.5 pF inverted} -260 -250 0 0 0.2 0.2 {}
+T {nfet_01v8 inversion-mode varactors: gate on VTUNE, source and drain coupled to the tank, body on VSS} -260 -320 0 0 0.3 0.3 {}
+T {source and drain rest at VB, so the channel inverts once VTUNE passes VB + Vt, and with the body on VSS there is no accumulation side and no dip} -260 -290 0 0 0.2 0.2 {}
+T {VB: R3, R4 (res_high_po 50/0.35, about 51 kohm) from TP and TN and R5 (9/0.35, about 10 kohm) to VSS, about 0.3 V from the tank level, which puts the C-V edge near 0.8 V} -260 -270 0 0 0.2 0.2 {}
+T {32 x 2/1: L = 1 um keeps the overlap and junction share small, about 0.1 pF depleted and 0.5 pF inverted} -260 -250 0 0 0.2 0.2 {}
 T {30x30 MIM, about 1.8 pF, so the tank keeps most of the varactor's span} -260 -230 0 0 0.2 0.2 {}
 T {R1, R2: res_high_po 5/0.35, about 6 kohm: the coupled node settles in about 14 ns after a tank common-mode step} -260 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -60 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}

@@ -19,8 +19,9 @@ spine left of the rows, where its port label sits. TP and TN, and XP and XN,
 have neighbouring spines.
 
 To add a resistor pair, add a row to the size table and one `lappend
-resistors` line in the procedure of its block, as was done for Gm1's gate
-bias (gm1_res) beside its coupling capacitors (gm1_cap). The varactor units
+resistors` line in the procedure of its block, as was done for Gm1's divider
+(gm1_cap, gm1_res, gm1_gate_r, gm1_lead_r) and the varactor's bias divider
+(var_top_r, var_bot_r). The varactor units
 are nfet_01v8 now, so their two rows get no n-well and their dummies sit on
 VSS. Lengths in the size table are written with a decimal point (1.0, not 1),
 because Tcl divides two integers as integers and the stub offsets use l / 2.
@@ -28,31 +29,31 @@ because Tcl divides two integers as integers and the stub offsets use l / 2.
 ## Results
 
 From `signoff run signoff/vco_core.toml --only drc,lvs` on 2026-12-24 at
-16:36 UTC, with Gm1 fed through its capacitive divider and the nfet_01v8
-varactor. The planted fault was last run at 14:22 UTC, before these changes.
+17:09 UTC, with Gm1 fed through its capacitive divider and gate resistors and
+the nfet_01v8 varactor with its bias divider. The planted fault was last run at 14:22 UTC, before these changes.
 
 | Check | Result |
 |---|---|
 | DRC, Magic full rules and the kit's KLayout deck | clean |
 | LVS against spice/vco_core.spice and its four leaf netlists | matched |
 | Planted fault tests/faults/vco_core_negm_strap.patch | caught by lvs |
-| Bounding box | 199.7 um x 234.4 um, 46817 um2 (43686 um2 before the new Gm1 resistors and varactor) |
+| Bounding box | 203.6 um x 249.8 um, 50867 um2 (43686 um2 before the Gm1 divider and the new varactor) |
 
 Wiring capacitance of the extracted netlist (`signoff extract
-signoff/vco_core.toml vco_core`, 16:40 UTC), summed over every coupling
+signoff/vco_core.toml vco_core`, 17:24 UTC), summed over every coupling
 capacitor that touches the net:
 
 | Net | Total (fF) | To VSS (fF) |
 |---|---|---|
-| TP | 283.5 | 58.2 |
-| TN | 286.1 | 43.4 |
-| XP | 131.0 | 42.1 |
-| XN | 141.0 | 44.3 |
-| TAIL1 | 37.4 | 19.0 |
-| TAIL2 | 123.6 | 53.5 |
-| TAIL3 | 29.2 | 11.4 |
+| TP | 295.5 | 61.3 |
+| TN | 298.2 | 47.1 |
+| XP | 136.8 | 44.2 |
+| XN | 145.2 | 47.8 |
+| TAIL1 | 37.7 | 19.1 |
+| TAIL2 | 124.0 | 53.5 |
+| TAIL3 | 29.5 | 11.5 |
 
-TP and TN differ by 15 fF to VSS, because their spines sit at different
+TP and TN differ by 14 fF to VSS, because their spines sit at different
 distances from the VSS spine and their tracks take different places in each
 channel. Mirrored track order in each channel is still to be done.
 
