@@ -36,5 +36,18 @@ All figures are from the schematic on 2026-12-24. "dev deck" means the macro dec
 
 Between attempts 4 and 5 the series resistance was chosen on dev decks (ss_hot code 4 at 1.62 and 1.98 V, and ff_cold code 7 at VTUNE 1.6 V, 16:50 to 17:05 UTC). With an ideal 730 ohm and 20 kohm they gave 42 MHz/V and 313 mVpp, and with 880 ohm and 20 kohm 50 MHz/V and 338 mVpp. The least amplitude and the pushing move against each other through the Q, because the swing at ss_hot's low codes is about twice that at ff_cold's high codes.
 
+## Results
+With attempt 6, from `signoff sim signoff/vco.toml midband --corner CORNER --samples 0`, one corner at a time, started between 17:10 and 17:23 UTC on 2026-12-24, schematic:
+
+| Corner | Code | Swing at 1.62 / 1.8 / 1.98 V (mVpp per side) | Pushing (MHz/V, signed) | Power at the corner's own run (mW) |
+|---|---|---|---|---|
+| tt | 3 | 367 / 394 / 408 | +16.3 | 7.56 |
+| ss_cold | 2 | 397 / 433 / 450 | -18.9 | 6.83 |
+| ss_hot | 5 | 438 / 559 / 610 | -47.4 | 9.00 |
+| ff_cold | 1 | 238 / 247 / 254 | +26.4 | 6.11 |
+| ff_hot | 4 | 271 / 280 / 292 | -37.6 | 8.17 |
+
+The power row is judged at tt only (7.56 mW against 9 mW).
+
 ## Status
-The pushing row (100 MHz/V) holds at every corner run (below). The stretch row (30 MHz/V) is missed at ss_hot after six recorded attempts. The swing at ss_hot still grows by about 27% from 1.62 to 1.8 V, because it stays limited by the pull-ups' headroom at 1.62 V. Two changes would remove the rest, and both lie outside these cells: a Gm2 tail about 1.5 times larger, so that Gm2 no longer switches fully at the crest, and an amplitude loop on the negm tail, so that the swing is set by current at every corner.
+The pushing row (100 MHz/V) holds at every corner. The stretch row (30 MHz/V) is missed at ss_hot (47.4 MHz/V) and ff_hot (37.6 MHz/V) after six recorded attempts. The swing at ss_hot still grows by about 27% from 1.62 to 1.8 V, because it stays limited by the pull-ups' headroom at 1.62 V. Two changes would remove the rest, and both lie outside these cells: a Gm2 tail about 1.5 times larger, so that Gm2 no longer switches fully at the crest, and an amplitude loop on the negm tail, so that the swing is set by current at every corner.

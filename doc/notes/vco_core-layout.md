@@ -29,7 +29,7 @@ because Tcl divides two integers as integers and the stub offsets use l / 2.
 ## Results
 
 From `signoff run signoff/vco_core.toml --only drc,lvs` on 2026-12-24 at
-17:09 UTC, with Gm1 fed through its capacitive divider and gate resistors and
+17:41 UTC, with Gm1 fed through its capacitive divider and gate resistors and
 the nfet_01v8 varactor with its bias divider. The planted fault was last run at 14:22 UTC, before these changes.
 
 | Check | Result |
