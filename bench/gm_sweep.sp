@@ -1,6 +1,8 @@
 * gm_sweep: Gm1 and Gm2 of the gyrator against their tail currents over the band codes
 
+* the leaf schematic, as the drawn core is one flat cell
 .include build/xschem/vco_gyrator.spice
+
 * The tails are ideal sinks scaled as the band DAC scales them, and the tank
 * and X nodes are held at the replica level by sources, so each Gm is read as
 * a short-circuit current.

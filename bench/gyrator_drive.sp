@@ -5,6 +5,11 @@
 * no negm pair or varactor, so nothing else can hold the swing. The drive is
 * set from an AC run and corrected four times, so that the tank reaches
 * 0.35 Vpp per side.
+
+* the leaf schematics, as the drawn core is one flat cell
+.include build/xschem/vco_gyrator.spice
+.include build/xschem/vco_cmfb.spice
+
 .param band0=0 band1=0 band2=0 drive=0
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 * varactor_cv: tank-side capacitance of one varactor branch against VTUNE
 
+* the leaf schematic, as the drawn core is one flat cell
 .include build/xschem/vco_varactor.spice
 .param vtune=0.9
 vdd vdd 0 {vdd}
