@@ -12,10 +12,10 @@ from measure.ngspice import run, signoff_paths
 from measure.waveform import amplitude, frequency, load_wrdata
 
 # Between 40-55 ns and 60-80 ns the bands agreed to 0.07% in frequency and 0.1% in
-# amplitude (tt, extracted core), so the last 15 ns of a 60 ns run serve.
+# amplitude (tt, extracted core). A 20 ns window still holds six periods at 0.3 GHz.
 STOP_NS = 60
 RELEASE_NS = 1
-WINDOW_NS = (45, 60)
+WINDOW_NS = (40, 60)
 VTUNE_ENDS = (0.2, 1.6)
 
 

@@ -13,8 +13,9 @@ from measure.waveform import frequency, load_wrdata
 CODE = 3
 VTUNE_POINTS = [round(0.2 + 0.2 * step, 1) for step in range(8)]
 RELEASE_NS = 1
-STOP_NS = 41
-WINDOW_NS = (29, 41)
+STOP_NS = 45
+# 20 ns holds six periods down to 0.3 GHz
+WINDOW_NS = (25, 45)
 NODES = "v(outp) v(outn)"
 
 
