@@ -62,6 +62,16 @@ logic-tests: logic
 flow: logic
 	sh flow/run_flow.sh
 
+# long runs outside CI: the block benches at the crossing corners, and 30
+# mismatch samples at tt; each writes its table into doc/
+.PHONY: crossings mismatch
+
+crossings: all
+	$(PYTHON) bench/crossings.py
+
+mismatch: all
+	$(PYTHON) bench/mismatch_run.py
+
 test: all pytest signoff
 
 pytest:
