@@ -37,7 +37,8 @@ def rows():
                 bench, _, figure = spec["figure"].partition(".")
                 if bench in BENCHES and not spec.get("samples"):
                     found.append((bench, figure, spec))
-    return found
+    order = list(BENCHES)
+    return sorted(found, key=lambda row: order.index(row[0]))
 
 
 def figures(bench, corner):
