@@ -35,3 +35,24 @@ tuning and wakeup benches of the whole macro are left out.
 
 <!-- table from bench/crossings.py -->
 <!-- end of table -->
+
+## Findings
+
+No block stops working at a crossing. Every bench ran and printed its
+figures, and the rows that fail are rows that already fail, or nearly fail, at
+the locked corners:
+
+- bias_headroom (vco_bias with vco_band_dac) fails at all four crossings. It
+  is worst with fast devices, -114 mV at ff_hot_low_vdd and -215 mV at
+  ff_high_rc, which equals the locked ff_hot figure, so the passives do not
+  move it. This is the DAC unit's tail compliance that is already open.
+- bias_settle_vbp (vco_bias) reads 40.97 ns at ff_hot_low_vdd against its
+  40 ns limit. The locked corners miss it at ff_cold (40.5 ns), and the low
+  supply with fast devices is a little worse.
+- cmloop (vco_cmfb) falls back to ngspice's transient operating point at
+  ff_high_rc, as it does at ff_hot and tt.
+
+Of the rows that pass, the clamp's held offset is the one the passives move
+most. It falls from 162 mV at ss_cold to 133 mV at ss_low_rc, still above its
+100 mV limit. gm_sweep measures transconductances, which the gyrator's MIM
+capacitors do not set, so it reads the same at ss_cold and ss_low_rc.

@@ -11,6 +11,20 @@ first:
 - the frequency and amplitude errors at READY against the final values, after
   one wake-up of the whole macro at code 2 and mid-VTUNE.
 
+The band ends run on the macro with the enables driven by the bench
+(vco_top_open in bench/mismatch.py), and the wake-up runs on vco_top with the
+co-simulated sequencer, as in the wakeup bench. ngspice draws mismatch in the
+order in which the netlist expands, so vco_top_open keeps vco_top's instance
+order and both decks see the same die. The die check in the table is the
+wake-up's final frequency over the open macro's at code 2 and mid-VTUNE. It
+moves by 0.24% (one sigma) from sample to sample while the frequency itself
+moves by about 2%, so the two decks do simulate one die. Codes 2 and 3 come
+from the band search at tt without mismatch (0.957 and 1.081 GHz at
+mid-VTUNE), and every sample keeps them. One sample costs about 5.2
+CPU-minutes (six transients, 293 to 322 s of CPU in the first eight samples).
+
+## Results
+
 <!-- table from bench/mismatch_run.py -->
 Run: `signoff sim -j 2 --out build/mismatch bench/mismatch.toml mismatch --corner tt --samples 30` from commit 0aa2b2e, started 2026-12-24 16:47 UTC.
 
@@ -46,3 +60,23 @@ Run: `signoff sim -j 2 --out build/mismatch bench/mismatch.toml mismatch --corne
 | tt_sample_21 | none | none | none | none | none | none | none | none | none | none | none | no result: see the run folder |
 | tt_sample_22 | none | none | none | none | none | none | none | none | none | none | none | no result: see the run folder |
 <!-- end of table -->
+
+## Notes on this run
+
+The run was stopped at 17:51 UTC after sample 20, to leave the machine's two
+simulation slots to the crossing runs, so samples 21 and 22 were cut and 23 to
+30 have not run. `make mismatch` repeats all 30 with the same seeds.
+
+Sample 7 gave no result. Its band-end deck finished code 2 at VTUNE 0.2 V in
+36 s and then made no progress on code 2 at 1.6 V until the bench's 20-minute
+limit ended it. The same kind of stall hit code 4 at mid-VTUNE in a trial of
+the band search at tt without mismatch (over 4 CPU-minutes for 30 ns, against
+12 s for codes 0 to 3). Both were on vco_top_open, and the tuning bench, which
+simulates vco_analog alone, has not shown it, so the cause is not known yet.
+
+Every sample that finished passes by a wide margin. The least overlap of codes
+2 and 3 is 87.8 MHz, the start polarity is right in all of them (the tank reads
+about -1.3 V at the release), and the worst amplitude error at READY is 0.28%
+against the 10% limit. The final frequency at code 2 spans 0.900 to 0.976 GHz,
+so in the slowest sample code 2 sits right at the bottom of the band at
+mid-VTUNE, where code 3 would be the nearer code.
