@@ -27,7 +27,7 @@ vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 15.425n 31.25n)
 rclock clock_source clk32 1k
 
 * PD falls just after clock edge 1, READY follows at about 220 ns, and PD
-* rises again at 260 ns, 20 ns into a settled swing and off any clock edge
+* rises again at 260 ns, 40 ns after READY and off any clock edge
 vpd pd_source 0 pwl(0 {vdd} 31.55n {vdd} 31.75n 0 260n 0 260.2n {vdd})
 rpd pd_source pd 1k
 
