@@ -92,7 +92,7 @@ Rows that fail or give no value:
 
 ## Findings
 
-The whole run took 18 minutes of wall time on two simulation slots. Every
+The whole run took 14 minutes of wall time on two simulation slots. Every
 bench but cmloop finished within the first three minutes.
 
 No block stops working at a crossing. Every bench ran and printed its
@@ -107,7 +107,7 @@ the locked corners:
   40 ns limit. The locked corners miss it at ff_cold (40.5 ns), and the low
   supply with fast devices is a little worse.
 - cmloop (vco_cmfb) falls back to ngspice's transient operating point 8
-  times at ff_high_rc, as it does at ff_hot and tt, and takes about 17 minutes
+  times at ff_high_rc, as it does at ff_hot and tt, and takes about 13 minutes
   there. Its margin of 65.2 deg still passes, but it rests on those operating
   points.
 
