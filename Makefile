@@ -62,10 +62,20 @@ logic-tests: logic
 flow: logic
 	sh flow/run_flow.sh
 
+# long runs outside CI: the block benches at the crossing corners, and 30
+# mismatch samples at tt; each writes its table into doc/
+.PHONY: crossings mismatch gyrator-drive
+
+crossings: all
+	$(PYTHON) bench/crossings.py
+
+mismatch: all
+	$(PYTHON) bench/mismatch_run.py
+
 # the gyrator alone at 1 GHz and the planned swing, at the two cold corners
 gyrator-drive: netlists
 	@for corner in ss_cold ff_cold; do \
-	  signoff sim signoff/vco.toml gyrator_drive --corner $$corner --schematic \
+	  signoff sim bench/crossings.toml gyrator_drive --corner $$corner --schematic \
 	    --out build/signoff/gyrator_drive_$$corner || exit 1; \
 	done
 
