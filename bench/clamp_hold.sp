@@ -1,4 +1,6 @@
 clamp_hold: vco_clamp on two 20 kohm X nodes at the X replica level, disturbed by half the Gm1 tail at code 7
+* vco_cmfb from its leaf schematic for the X replica level, as the drawn core is one flat cell
+.include build/xschem/vco_cmfb.spice
 vdd vdd 0 {vdd}
 vss vss 0 0
 .param pd=0

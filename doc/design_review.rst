@@ -109,8 +109,8 @@ item stands in ``signoff/pending``.
    * - R3-4
      - Supply pushing 158 MHz/V at ss_hot, because L follows the headroom-limited swing through Gm1.
      - serious
-     - Not fixed yet. A linear Gm1 or an amplitude loop is the planned fix.
-     - ``midband`` at every corner (row pushing, open).
+     - Gm1 is fed from the tank through a capacitive divider, so it sees about a third of the swing, with series gate resistors and a resistor across the divider to keep the inductor's Q (doc/notes/pushing-amplitude.md). On the schematic the worst corner fell to 47.4 MHz/V (ss_hot). On the extracted core the divider's nodes and the X nodes carry wiring of the order of their own capacitors, and the bands fall far below the plan (doc/notes/vco_core-extracted-band.md).
+     - ``midband`` at every corner (rows pushing and pushing_stretch).
    * - R3-5
      - The phase-noise estimate left out the DAC devices' own noise.
      - serious
@@ -119,13 +119,13 @@ item stands in ``signoff/pending``.
    * - R3-6
      - The tuning gain changes sign below about 0.5 V of VTUNE.
      - serious
-     - Not fixed yet.
-     - Open item varactor_dip. No VTUNE sweep row yet.
+     - The varactor is an nfet_01v8 with its gate on VTUNE and its coupled source and drain biased near 0.3 V from the tank level, so it has no accumulation side and no dip (doc/notes/varactor-low-vtune-dip.md).
+     - ``vtune_sweep`` at every corner (row vtune_monotonic), and ``varactor_cv``.
    * - R3-7
      - Least overlap 6.5 MHz and least amplitude 325 mVpp, too thin for extraction.
      - serious
-     - Not fixed yet.
-     - Open item band_margins. ``tuning`` will cover it on the extracted core.
+     - On the schematic the least overlap rose to 100.7 MHz (doc/notes/band-margins.md). On the extracted core the bands fall well below 0.9 to 1.1 GHz, so the finding stands, now as a layout and recentring task (doc/notes/vco_core-extracted-band.md).
+     - ``tuning`` at every corner on the extracted core (rows band_high and band_overlap, open).
    * - R3-8
      - clamp_hold disturbs with 0.2 mA where the latched core pushes TAIL1(code 7)/2.
      - minor

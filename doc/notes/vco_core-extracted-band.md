@@ -29,3 +29,16 @@ Doubling the metal2 track pitch and metal3 spine pitch of the layout script cut 
 
 ## Status
 Open. The band law has to be recentred with the extracted capacitance in the loop, and the layout needs shorter tank and X routes (rows folded around the tank, X kept local to Gm2's gates). Both rows stay on the pending list with their figures.
+
+## After the gyrator and varactor rework
+The rework (Gm1 fed through a capacitive divider, Cx cut to two 2x2 MIMs, the nfet varactor) spans 0.583 to 1.695 GHz at tt on the schematic, but it leans even harder on small capacitors. On the extracted core, the X nodes carry 137 to 145 fF of wiring, the divider's nodes (F1P, F1N, G1P, G1N) about 48 fF each, and the varactor's coupled nodes about 220 fF each. The full run of 2026-12-24 started 18:15 UTC (`signoff run signoff/vco.toml`, extracted core, the other blocks on their schematics) gave:
+
+| Corner | Lowest (GHz) | Highest (GHz) | Least overlap (MHz) | Least amplitude (mVpp) |
+|---|---|---|---|---|
+| tt | 0.299 | 0.759 | -6.5 | 595 |
+| ss_cold | 0.334 | 0.838 | -4.6 | 590 |
+| ss_hot | no value | no value | no value | no value |
+| ff_cold | 0.363 | 0.908 | -10.6 | 386 |
+| ff_hot | 0.268 | 0.663 | -8.9 | 458 |
+
+At ss_hot code 0 runs below 0.3 GHz, so the tuning bench finds fewer than six periods in its window and stops. The divider's ratio and Cx are set by capacitors that the wiring now matches, so the next cut must be designed on the extracted netlist, with a layout that keeps these nodes short.
