@@ -18,73 +18,56 @@ pin, and wakes through a 32 MHz sequencer that raises READY.
 
 The inductance follows L = Cx / (Gm1 Gm2). A three-bit current DAC sets the
 tails of Gm1, Gm2 and the negative-gm pair together and picks one of eight
-bands. The pfet_01v8 varactors, coupled to the tank through MIM capacitors,
-tune within a band. Two common-mode loops hold the tank and the gyrator's
+bands. The nfet_01v8 varactors, with their gates on VTUNE and coupled to the
+tank through MIM capacitors, tune within a band. Two common-mode loops hold the tank and the gyrator's
 internal X nodes at a replica level referred to VSS. While CLAMP is high the
 clamp holds a differential offset on X, which is the inductor's state, so the
 oscillation starts the same way at every release.
 
 ## Results
 
-All figures are from transistor-level simulation of the schematic netlists
-(nothing is drawn yet), in the sign-off run of 2026-12-24 started at 05:49 UTC
-(`signoff run signoff/vco.toml`, folder build/signoff/vco), worst over the
-corners tt, ss_cold, ss_hot, ff_cold and ff_hot unless a row names one corner.
-The phase noise comes from a separate run of the phasenoise bench at tt
-(`signoff sim signoff/vco.toml phasenoise --corner tt`, 06:20 UTC), because in
-the full run its AC operating point ran past 12 minutes and the run was
-stopped. The bench's convergence settings were then put back to those of the
-earlier runs.
+The core (vco_core) is drawn by layout/vco_core.tcl (doc/vco_core_layout.png, 50,867 um2). It has no DRC error in Magic's rules or the kit's KLayout deck, matches its schematic in LVS, and a planted LVS fault is caught (`signoff run signoff/vco_core.toml`, 2026-12-24, 19:04 UTC). Every bench of the macro now simulates the core's extracted netlist (capacitance only), with the bias, band DAC, clamp, buffers and wake-up logic on their schematics. The block benches of the core's own leaves (varactor_cv, gm_sweep) read the leaf schematics.
+
+On the extracted core the macro does not meet its specification yet. Its wiring (272 to 298 fF on each tank node, 137 to 145 fF on each X node, about 220 fF on each varactor node) is of the order of the capacitors that set the band, so the bands fell far below 0.9 to 1.1 GHz (doc/notes/vco_core-extracted-band.md). The figures below come from the full run started 18:15 UTC (`signoff run signoff/vco.toml`, extracted core, worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless a row names one corner). Every open row is on signoff/pending with its reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| lowest frequency, all codes and VTUNE 0.2 to 1.6 V | at most 0.9 GHz | 0.789 GHz | ff_cold | met |
-| highest frequency, all codes and VTUNE | at least 1.1 GHz | 1.340 GHz | ss_hot | met |
-| least overlap of adjacent bands | at least 0 MHz | 6.5 MHz | ff_cold | met |
-| least overlap of adjacent bands, 5 mismatch samples | at least 0 MHz | 14 MHz | tt sample 4 | met |
-| least output amplitude into the load | at least 300 mVpp | 325 mVpp | ff_cold | met |
-| whole macro after wake-up, frequency (tt) | 0.9 to 1.1 GHz | 0.945 GHz | tt | met |
-| whole macro after wake-up, frequency (every corner) | 0.9 to 1.1 GHz | 0.932 to 1.003 GHz | | met |
-| PD falling to READY | at most 200 ns | 188.7 ns | ss_cold | met |
-| frequency error at READY | at most 1% | 0.28% | tt | met |
-| amplitude error at READY | at most 10% | 0.76% | ss_hot | met |
-| amplitude error at READY, 5 mismatch samples | at most 10% | 7.9% | tt sample 4 | met |
-| supply current in power-down, without IREF | at most 2 uA | 0.024 uA | ff_hot | met |
-| power at the 1.0 GHz code (tt, 1.8 V) | at most 9 mW | 6.78 mW | tt | met |
-| supply pushing | at most 100 MHz/V | 158 MHz/V | ss_hot | open |
-| supply pushing, stretch | at most 30 MHz/V | 158 MHz/V | ss_hot | missed, gates nothing |
-| phase margin of the common-mode loops | at least 45 deg | 57.2 deg | tt | met |
-| phase noise at 1 MHz, Leeson estimate (tt) | at most -82 dBc/Hz | -86.8 dBc/Hz (see below) | tt | met |
-| model against transistors | at most 2% | not built | | open |
-| sequencer bench, reset test, slack, routing | | not in the configuration yet | | open |
+| lowest frequency, all codes and VTUNE 0.2 to 1.6 V | at most 0.9 GHz | 0.363 GHz | ff_cold | no value at ss_hot |
+| highest frequency | at least 1.1 GHz | 0.663 GHz | ff_hot | open |
+| least overlap of adjacent bands | at least 0 MHz | -10.6 MHz | ff_cold | open |
+| least overlap, 5 mismatch samples | at least 0 MHz | -6.6 MHz | tt sample 2 | open |
+| least output amplitude into the load | at least 300 mVpp | 386 mVpp | ff_cold | no value at ss_hot |
+| whole macro after wake-up | 0.9 to 1.1 GHz, READY within 200 ns | | | open: the bench's settling check fails at 4 of 5 corners |
+| supply current in power-down, without IREF | at most 2 uA | 43.6 uA | ff_hot | open |
+| power at the code nearest 1.0 GHz (tt) | at most 9 mW | 10.65 mW | tt | open |
+| supply pushing | at most 100 MHz/V | 69.3 MHz/V | ss_cold | met |
+| phase margin of the common-mode loops | at least 45 deg | 28.4 deg | ff_cold | open |
+| phase noise at 1 MHz, Leeson estimate (tt) | at most -82 dBc/Hz | no value | tt | open: the bench ran past 30 minutes |
+| VTUNE sweep at code 3, steps with the wrong sign | 0 | 0 | every corner | met |
+| clamp offset against half the Gm1 tail at code 7 | at least 100 mV | 141 mV | ff_cold | met (`signoff sim ... clamp_hold`, 19:10 UTC) |
+| bias settling, Gm2 tail and PMOS unit | at most 40 ns | met | every corner | met |
+| DAC headroom at the macro's tail levels | at least 0 V | -215 mV | ff_hot | open |
+| model, sequencer bench, reset test, flow | | not built | | open |
 
-Since that run, three changes have landed, each with its own runs on the schematic:
+On the schematic, before extraction, the reworked core met the band rows with at least 100.7 MHz of overlap and pushing of 47.4 MHz/V at worst (doc/notes/band-margins.md and doc/notes/pushing-amplitude.md, runs named there). The first extracted runs of the core as it stood before that rework gave 0.400 to 1.119 GHz at tt, and the whole macro woke at tt to 0.987 GHz with READY at 188.5 ns and 0.01% frequency error (`signoff sim signoff/vco.toml wakeup --corner tt --samples 0`, started 16:48 UTC).
 
-- The band DAC's mirror gates sit on a filtered copy of VBN (about 200 kohm and 10 pF), bypassed while CLAMP is high. The phasenoise bench now takes each tail's whole current noise from .noise, with the frequency's sensitivity to each tail, and sums the three tails as correlated. It estimated -86.8 dBc/Hz at 1 MHz at tt (`signoff sim signoff/vco.toml phasenoise --corner tt`, 14:12 UTC), of which the three tails give -87.3 and the tank's thermal noise -97.0. The same change costs bias_settle_vbp 40.5 ns at ff_cold (limit 40 ns), which is open.
-- bias_op judges the DAC at code 7 with each tail 50 mV below its lowest level in the oscillating macro, which the bias_headroom row now misses at every corner (-11 to -215 mV). The unit is not reworked yet.
-- The wakeup bench reads its final values from the last 40 ns of the same run and fails when the last two 40 ns windows differ by more than 0.1%. At tt, before the DAC change, it read 0.945 GHz, READY at 188.5 ns, 0.31% frequency and 0.06% amplitude error, with 0.035% drift (`signoff sim signoff/vco.toml wakeup --corner tt --samples 0`, 14:12 UTC).
+CPU time of each bench in the full run started 18:15 UTC, with every core busy. Command benches print their own CPU time (cpu_s). For plain decks the figure is the wall time of each run folder, which runs one ngspice thread, so it is close to its CPU time.
 
-A clean-clone CI run started at 14:24 UTC (`bash .ci/run`, schematic, every corner and the 5 mismatch samples, about 43 minutes of wall time on 8 cores) gave with all of this: bands 0.788 to 1.338 GHz, least overlap 6.5 MHz (ff_cold) and 13.8 MHz over the samples, least amplitude 325 mVpp (ff_cold), 0.916 to 1.041 GHz after wake-up, READY at 188.7 ns (ss_cold), 0.336% frequency and 0.23% amplitude error at READY, 0.024 uA in power-down, 6.78 mW, 58.6 deg of common-mode margin, -86.8 dBc/Hz, and pushing 154.9 MHz/V at ss_hot (open). In that run cmloop's operating point fell back to ngspice's transient solution, which is open.
+| Bench | Corners and samples | CPU minutes |
+|---|---|---|
+| tuning | 10 | 45.4 |
+| wakeup | 10 | 96.9 |
+| midband | 5 | 12.3 |
+| vtune_sweep | 5 | 10.2 |
+| phasenoise | 1 | 30 (stopped by its time-out) |
+| pdcurrent | 5 | 3.4 |
+| cmloop | 5 | 1.9 |
+| sequencer_cosim | 5 | 1.1 |
+| bias_wake, dac_sweep, bias_op | 5 each | 2.2 |
+| clamp_hold, buffer_drive, varactor_cv, gm_sweep | 3 to 5 each | under 0.5 |
+| total | | about 205 |
 
-The core is drawn by layout/vco_core.tcl (doc/vco_core_layout.png). It has no DRC error in Magic's rules or the kit's KLayout deck and matches its schematic in LVS, and a planted layout fault (a negm drain strap on the wrong side) is caught by LVS (`signoff run signoff/vco_core.toml`, 14:22 UTC). Its bounding box is 43,686 um2. The macro's benches still simulate the core's schematic, because vco_core is not yet a listed cell of the configuration vco, and the core's own stability bench is not written yet.
-
-Run count and CPU time of each bench in the same run. Command benches print
-their own CPU time (cpu_s). For plain decks the figure is the wall time of each
-run folder, which runs one ngspice thread, so it is close to its CPU time.
-
-| Bench | Corners and samples | Simulations | CPU minutes |
-|---|---|---|---|
-| tuning | 10 | 160 transients of 80 ns | 58.1 |
-| wakeup | 10 | 110 (80 short searches, 10 finals, 20 whole-macro runs of 300 ns) | 55.4 |
-| midband | 5 | 55 | 11.9 |
-| cmloop | 5 | 60 AC runs | 11.0 (wall) |
-| pdcurrent | 5 | 5 transients of 250 ns | 1.8 (wall) |
-| phasenoise | 1 | 15 | 3.1 (the separate run at 06:20 UTC) |
-| sequencer_cosim | 5 | 5 | 1.0 (wall) |
-| dac_sweep, bias_wake, bias_op | 5 each | 50 | 2.0 (wall) |
-| varactor_cv, gm_sweep, buffer_drive, clamp_hold | 3 to 5 each | 163 | 0.2 (wall) |
-| total | | | about 145 |
-
+The spec group took 49 minutes of wall time on 8 cores in that run, above the 30-minute aim, and the total is above the 180 CPU-minute budget. Both stand as an open item. pd_running joined the configuration after that run. In its own run (19:10 UTC) it stopped on "timestep too small" at three corners and read 47.1 uA at ff_hot, both open.
 
 ## Use
 
