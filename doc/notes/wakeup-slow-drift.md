@@ -18,7 +18,7 @@ We read the tt after_edge run of the clean-clone CI run started 19:25 UTC (extra
 The frequency falls by 2.4% over 100 ns after READY, with a time constant of some tens of ns, while the amplitude stays within 1%. The 180 ns window reads 0.53 GHz because BUF_EN rises inside it.
 
 ## Cause
-The cause is not traced yet. Candidates are nodes with a long RC that move with the clamp's release: the varactor's source and drain bias divider (VB, from the tank level through about 290 kohm), the Gm1 divider's bias resistors (about 38 kohm with the divider capacitors), and the band DAC's gate filter once its bypass opens.
+The cause is not traced yet. Candidates are nodes with a long RC that move with the clamp's release: the varactor's source and drain bias (VB, from the tank level through about 51 kohm, with 10 kohm to VSS and the coupled nodes behind 6 kohm), the Gm1 divider's bias resistors (about 38 kohm with the divider capacitors), and the band DAC's gate filter once its bypass opens.
 
 ## Status
 Open, on the pending list under the wake-up rows.
