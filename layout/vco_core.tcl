@@ -8,16 +8,15 @@
 # w is the total width of one schematic device and units the number of equal fingers it is drawn as.
 # For a resistor w and l are the body, for a MIM the plate.
 set sizes {
-    gm1         {nlvt  40    0.5   4}
-    gm1_cap     {mim   5.3   5.3   1}
+    gm1         {nlvt  20    0.25  4}
+    gm1_cap     {mim   8     8     1}
     gm1_res     {res   0.35  40    1}
     gm1_gate_r  {res   0.35  0.8   2}
     gm1_lead_r  {res   0.35  19    1}
     gm2         {nlvt  120   0.15  12}
     xload       {plvt  20    0.35  2}
     tankload    {plvt  160   0.35  8}
-    cx          {mim   2     2     1}
-    cpgx        {mim   8     8     1}
+    cpgx        {mim   5.3   5.3   1}
     negm        {nlvt  30    0.15  2}
     var_mos     {nsvt  64    1.0   32}
     var_cap     {mim   30    30    1}
@@ -39,8 +38,11 @@ set sizes {
 
 set ports {VDD VSS TP TN XP XN VTUNE TAIL1 TAIL2 TAIL3 VBN VBNC VBP BIAS_EN AOUT_T PGT AOUT_X PGX}
 
-# Spines that come first, so that each differential pair runs side by side
-set spine_order {VSS VDD TP TN XP XN F1P F1N G1P G1N GP GN PGT PGX AOUT_T AOUT_X CMT CMX TAIL1 TAIL2 TAIL3 VTUNE VBN VBNC VBP BIAS_EN}
+# Spine order, mirrored about VSS
+# A quiet net sits between any two signal nets: coupling from P to N counts twice in
+# the differential mode, and it cost about a fifth of the top frequency.
+set spine_order {GP VTUNE G1P VBN F1P TAIL1 XP VBP TP VSS TN VDD XN TAIL2 F1N VBNC G1N TAIL3 GN PGT PGX AOUT_T AOUT_X CMT CMX BIAS_EN}
+set signal_nets {TP TN XP XN F1P F1N G1P G1N GP GN}
 
 set generator {
     nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -58,7 +60,8 @@ drc off
 addpath build/layout
 
 # Rows from top to bottom, each a list of units {kind w l nets}
-set row_names {pmos nmos_core nmos_cmfb res mim var_a var_b}
+# The divider's rows (res, mim) sit next to Gm1 to keep F1 and G1 short
+set row_names {pmos nmos_cmfb nmos_core res mim var_a var_b}
 foreach name $row_names { set rows($name) {} }
 
 proc size {device} {
@@ -115,7 +118,6 @@ proc gyrator {} {
     pair pmos xload [mos PGX VDD XP VDD] [mos PGX VDD XN VDD] VDD
     pair pmos tankload [mos PGT VDD TP VDD] [mos PGT VDD TN VDD] VDD
     upvar #0 rows(mim) caps rows(res) resistors
-    lappend caps [unit cx {top XP bot XN}] [unit cx {top XN bot XP}]
     lappend caps [unit gm1_cap {top TP bot F1P}] [unit gm1_cap {top TN bot F1N}]
     lappend resistors [unit gm1_res {top TP bot F1P b VSS}] [unit gm1_res {top TN bot F1N b VSS}]
     foreach copy {1 2} {
@@ -242,6 +244,25 @@ proc place_unit {kind w l nets x y} {
     }
 }
 
+# Tracks of a channel in spine order, with an empty slot between two signal nets
+proc track_order {nets} {
+    global spine_order signal_nets
+    set keyed {}
+    foreach net [lsort -unique $nets] {
+        set index [lsearch $spine_order $net]
+        lappend keyed [list [expr {$index < 0 ? 1000 : $index}] $net]
+    }
+    set ordered {}
+    set previous ""
+    foreach item [lsort -integer -index 0 [lsort -index 1 $keyed]] {
+        set net [lindex $item 1]
+        if {$net in $signal_nets && $previous in $signal_nets} { lappend ordered - }
+        lappend ordered $net
+        set previous $net
+    }
+    return $ordered
+}
+
 # Placement
 
 load vco_core
@@ -265,6 +286,8 @@ foreach name $row_names {
         set gap [expr {$kind eq "mim" ? 2.0 : 0.4}]
         if {[llength $placed] > 0} {
             set x [expr {$x + $previous_right + $gap + $left}]
+        } else {
+            set x [expr {$row_left + $left}]
         }
         set previous_right $right
         lappend placed [list $kind $w $l $nets $x]
@@ -283,13 +306,13 @@ foreach name $row_names {
             default { lappend up_nets [dict get $nets g]; lappend down_nets [dict get $nets s] [dict get $nets d] [dict get $nets b] }
         }
     }
-    set up_nets [lsort -unique $up_nets]
-    set down_nets [lsort -unique $down_nets]
+    set up_nets [track_order $up_nets]
+    set down_nets [track_order $down_nets]
 
     set up_tracks {}
     foreach net $up_nets {
         set cursor [expr {$cursor - $track_pitch}]
-        lappend up_tracks $net $cursor
+        if {$net ne "-"} { lappend up_tracks $net $cursor }
     }
     set y [expr {$cursor - 1.2 - $above}]
     set clearance [expr {[string match mim $name] ? 2.6 : 1.2}]
@@ -297,7 +320,7 @@ foreach name $row_names {
     set down_tracks {}
     foreach net $down_nets {
         set cursor [expr {$cursor - $track_pitch}]
-        lappend down_tracks $net $cursor
+        if {$net ne "-"} { lappend down_tracks $net $cursor }
     }
     set cursor [expr {$cursor - 2.0}]
 

@@ -228,16 +228,16 @@ def vco_band_dac(path):
         s.port(kind, 60, -2700 + 40 * s.ports, net)
     s.code('SEGMENTS', 500, -2700,
            '* unit sinks per segment: I = base + BAND x step, 25 uA each\n'
-           '.param tail1_base=8 tail1_step=2\n'
-           '.param tail2_base=48 tail2_step=12\n'
-           '.param tail3_base=24 tail3_step=2\n'
+           '.param tail1_base=13 tail1_step=3\n'
+           '.param tail2_base=52 tail2_step=9\n'
+           '.param tail3_base=30 tail3_step=2\n'
            '* mirror gate filter\n'
            '.param filter_length=210 filter_plates=8')
 
     # segment enables
     s.text(-60, -1990, 'segment enables', 0.35)
     inverter(s, 'MEA', 0, -1800, 'BIAS_EN', 'en_n', wn=1, wp=2, why='long channels keep ff_hot leakage in nA')
-    inverter(s, 'MEB', 0, -1600, 'en_n', 'on_base', wn=2, wp=6, why='drives the 72 base switches')
+    inverter(s, 'MEB', 0, -1600, 'en_n', 'on_base', wn=2, wp=6, why='drives the 95 base switches')
     for k in range(3):
         y = -1350 + 450 * k
         nand(s, f'MB{k}', 0, y, f'B{k}', 'BIAS_EN', f'bit{k}_n')

@@ -5,22 +5,22 @@ V {}
 S {}
 E {}
 T {differential gyrator-C active inductor, L = Cx / (Gm1 Gm2)} -400 -460 0 0 0.3 0.3 {}
-T {Gm1: 40/0.5 lvt, nf=4, gates fed from the tank through C5 and C6, so it sees about a third of the tank swing and stays linear} -400 -430 0 0 0.2 0.2 {}
-T {C5, C6: 5.3x5.3 MIMs, about 60 fF, against about 120 fF of Gm1 gate; R1, R2: res_high_po 40/0.35, about 38 kohm, hold F1P and F1N at the tank level} -400 -410 0 0 0.2 0.2 {}
+T {Gm1: 20/0.25 lvt, nf=4, gates fed from the tank through C5 and C6, so it sees about a third of the tank swing and stays linear; the short gate keeps its input small against the divider's wiring} -400 -430 0 0 0.2 0.2 {}
+T {C5, C6: 8x8 MIMs, about 140 fF, against about 30 fF of Gm1 gate and about 80 fF of drawn wiring on F1 and G1; R1, R2: res_high_po 40/0.35, about 38 kohm, hold F1P and F1N at the tank level} -400 -410 0 0 0.2 0.2 {}
 T {R3, R4: two res_high_po 0.8/0.35 in parallel, about 0.9 kohm, in series with each Gm1 gate: a lag that grows with frequency lifts the inductor Q at the fast, high codes, where the swing is smallest} -400 -390 0 0 0.2 0.2 {}
 T {R5: res_high_po 19/0.35, about 20 kohm across the divider: a lead that falls with frequency trims the Q at the slow, low codes, where the swing is largest} -400 -370 0 0 0.2 0.2 {}
 T {Gm1 drains cross to X, which makes the loop inductive rather than a negative inductor} -400 -350 0 0 0.2 0.2 {}
 T {Gm2: 120/0.15 lvt, tail at least twice the peak inductor current, nf=12 keeps the tank junctions small} -400 -330 0 0 0.2 0.2 {}
 T {X loads: 20/0.35 lvt, gates from the X common-mode loop} -400 -310 0 0 0.2 0.2 {}
-T {Cx: two 2x2 MIMs across X, anti-parallel so both sides see the same bottom plate; the X nodes are mostly Gm2 gate, C3 and C4} -400 -290 0 0 0.2 0.2 {}
-T {C3, C4: 8x8 MIMs from X to the X load gates, the Miller compensation of the X common-mode loop} -400 -270 0 0 0.2 0.2 {}
+T {Cx is the X nodes' own capacitance: Gm2 gate, C3, C4 and the drawn wiring} -400 -290 0 0 0.2 0.2 {}
+T {C3, C4: 5.3x5.3 MIMs from X to the X load gates, the Miller compensation of the X common-mode loop} -400 -270 0 0 0.2 0.2 {}
 T {tank pull-ups: 160/0.35 lvt, nf=8, 1.3 mA each at the middle code with V_SD near 0.45 V at ss_cold} -400 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 100 0 0 {name=M1 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 100 0 0 {name=M1 L=0.25 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
 C {devices/lab_pin.sym} -280 70 0 1 {name=l1 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} -320 100 0 0 {name=l2 sig_type=std_logic lab=G1P}
 C {devices/lab_pin.sym} -280 130 0 1 {name=l3 sig_type=std_logic lab=TAIL1}
 C {devices/lab_pin.sym} -280 100 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -150 100 0 0 {name=M2 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -150 100 0 0 {name=M2 L=0.25 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
 C {devices/lab_pin.sym} -130 70 0 1 {name=l5 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} -170 100 0 0 {name=l6 sig_type=std_logic lab=G1N}
 C {devices/lab_pin.sym} -130 130 0 1 {name=l7 sig_type=std_logic lab=TAIL1}
@@ -45,12 +45,6 @@ C {devices/lab_pin.sym} -130 -130 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -170 -100 0 0 {name=l22 sig_type=std_logic lab=PGX}
 C {devices/lab_pin.sym} -130 -70 0 1 {name=l23 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} -130 -100 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 50 -100 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 50 -130 0 0 {name=l25 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 50 -70 0 0 {name=l26 sig_type=std_logic lab=XN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -100 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 150 -130 0 0 {name=l27 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 150 -70 0 0 {name=l28 sig_type=std_logic lab=XP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=M7 L=0.35 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=lM7s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=lM7g sig_type=std_logic lab=PGT}
@@ -61,16 +55,16 @@ C {devices/lab_pin.sym} 470 -130 0 1 {name=lM8s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 430 -100 0 0 {name=lM8g sig_type=std_logic lab=PGT}
 C {devices/lab_pin.sym} 470 -70 0 1 {name=lM8d sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 470 -100 0 1 {name=lM8b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=C3 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -130 0 0 {name=lC3a sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=lC3b sig_type=std_logic lab=PGX}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=C4 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=C4 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -130 0 0 {name=lC4a sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 700 -70 0 0 {name=lC4b sig_type=std_logic lab=PGX}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 300 0 0 {name=C5 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 300 0 0 {name=C5 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 270 0 0 {name=lC5a sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} -300 330 0 0 {name=lC5b sig_type=std_logic lab=F1P}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -150 300 0 0 {name=C6 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -150 300 0 0 {name=C6 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -150 270 0 0 {name=lC6a sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} -150 330 0 0 {name=lC6b sig_type=std_logic lab=F1N}
 C {sky130_fd_pr/res_high_po.sym} 50 300 0 0 {name=R1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
