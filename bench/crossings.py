@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 """Runs the block benches at the crossing corners and writes their table into doc/crossings.md."""
 
-import argparse
-import datetime
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.runs import last_run, options, stamped_run, write_table  # noqa: E402
+
 CONFIG = "bench/crossings.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
@@ -106,43 +107,17 @@ def table(run_label):
     return lines, failures
 
 
-def write_doc(lines, failures):
-    text = DOC.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit(f"{DOC} has no table markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
+def main():
+    args = options()
+    if not args.table_only:
+        stamped_run(["signoff", "sim", "-j", args.j, "--out", str(OUT.relative_to(ROOT)),
+                     "--corner", ",".join(CORNERS), CONFIG, *BENCHES], OUT)
+    stamp, _ = last_run(OUT)
+    lines, failures = table(stamp)
     body = "\n".join(lines)
     body += "\n\nRows that fail or give no value:\n\n" + ("\n".join(failures) if failures
                                                           else "- none")
-    DOC.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--table-only", action="store_true",
-                        help="rewrite the table from the last run's folder")
-    parser.add_argument("-j", default="2", help="cores for signoff sim")
-    args = parser.parse_args()
-
-    stamp = OUT / "run.txt"
-    if not args.table_only:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                                capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=ROOT, capture_output=True, text=True).stdout.strip()
-        started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        command = ["signoff", "sim", "-j", args.j, "--out", str(OUT.relative_to(ROOT)),
-                   "--corner", ",".join(CORNERS), CONFIG, *BENCHES]
-        print(" ".join(command), flush=True)
-        # signoff empties the folder, so the stamp is written after it
-        subprocess.run(command, cwd=ROOT)
-        OUT.mkdir(parents=True, exist_ok=True)
-        stamp.write_text(f"{commit}{' with local changes' if dirty else ''}, started {started}\n")
-    if not stamp.is_file():
-        sys.exit("no run to tabulate: run without --table-only first")
-    lines, failures = table(stamp.read_text().strip())
-    write_doc(lines, failures)
+    write_table(DOC, BEGIN, END, body)
     print("\n".join(lines + [""] + failures))
     return 0
 

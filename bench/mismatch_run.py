@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 """Runs the mismatch bench on 30 fixed-seed samples at tt and writes every sample into doc/mismatch.md."""
 
-import argparse
-import datetime
 import re
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.runs import last_run, options, stamped_run, write_table  # noqa: E402
+
 CONFIG = "bench/mismatch.toml"
 OUT = ROOT / "build" / "mismatch"
 DOC = ROOT / "doc" / "mismatch.md"
@@ -106,41 +107,15 @@ def summary(results):
     return lines
 
 
-def write_doc(lines):
-    text = DOC.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit(f"{DOC} has no table markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    DOC.write_text(f"{head}{BEGIN}\n" + "\n".join(lines) + f"\n{END}{tail}")
-
-
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--table-only", action="store_true",
-                        help="rewrite the table from the last run's folder")
-    parser.add_argument("-j", default="2", help="cores for signoff sim")
-    args = parser.parse_args()
-
-    stamp = OUT / "run.txt"
+    args = options()
     if not args.table_only:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                                capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=ROOT, capture_output=True, text=True).stdout.strip()
-        started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        command = ["signoff", "sim", "-j", args.j, "--out", str(OUT.relative_to(ROOT)),
-                   CONFIG, "mismatch", "--corner", "tt", "--samples", str(SAMPLES)]
-        print(" ".join(command), flush=True)
-        subprocess.run(command, cwd=ROOT)
-        OUT.mkdir(parents=True, exist_ok=True)
-        stamp.write_text(f"`{' '.join(command)}` from commit {commit}"
-                         f"{' with local changes' if dirty else ''}, started {started}\n")
-    if not stamp.is_file():
-        sys.exit("no run to tabulate: run without --table-only first")
+        stamped_run(["signoff", "sim", "-j", args.j, "--out", str(OUT.relative_to(ROOT)),
+                     CONFIG, "mismatch", "--corner", "tt", "--samples", str(SAMPLES)], OUT)
+    stamp, command = last_run(OUT)
     lines, results = table()
-    text = ["Run: " + stamp.read_text().strip() + ".", ""] + summary(results) + [""] + lines
-    write_doc(text)
+    text = [f"Run: `{command}` from commit {stamp}.", ""] + summary(results) + [""] + lines
+    write_table(DOC, BEGIN, END, "\n".join(text))
     print("\n".join(text))
     return 0
 
