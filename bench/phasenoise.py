@@ -6,6 +6,7 @@ The terms are printed one by one.
 """
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -14,63 +15,46 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import (WAVE_NAMES, analog_deck, awake_nodeset, bits,  # noqa: E402
-                     common_sources, cpu_seconds, header_lines)
-from measure.leeson import BOLTZMANN, fm_term, noise_factor, phase_noise  # noqa: E402
+from fixture import awake_nodeset, bits, common_sources, cpu_seconds, header_lines  # noqa: E402
+from measure.bands import nearest  # noqa: E402
+from measure.leeson import fm_term, noise_factor, phase_noise  # noqa: E402
 from measure.ngspice import SimulationError, run, signoff_paths  # noqa: E402
-from measure.waveform import amplitude, frequency, load_wrdata  # noqa: E402
-from wakeup import MID_VTUNE, search  # noqa: E402
+from measure.waveform import MeasureError, amplitude, frequency, load_wrdata  # noqa: E402
+from wakeup import MID_VTUNE  # noqa: E402
 
 OFFSET = 1e6
 VTUNE_STEP = 0.05
 TAILS = (1, 2, 3)
-# about 2% of each tail at the middle codes
-TAIL_STEPS = {1: 8e-6, 2: 50e-6, 3: 16e-6}
+TAIL_STEP = 0.02
 BLOCKS = ("xdac", "xbias", "xcore", "xclamp", "xbufferp", "xbuffern")
+WAVES = ["outp", "outn", "tankp", "tankn"]
+
+# The balanced point is symmetric to well under this, and the undamped decks
+# must land on it to within the same.
+BALANCE_LIMIT = 1e-3
+
+# the varactor's source and drain node as the extracted netlist names it
+VARACTOR_NODE = "xcore.xvaractor_gp"
+
+runs = 0
 
 
-def built_analog(core_lines, tail_steps=(0, 0, 0), frequency_gains=None):
-    """vco_analog built here from its cells, so that a bench can open the core.
+def simulate(deck_text, directory, name, outputs=()):
+    """run() that also refuses ngspice's transient operating point.
 
-    Each DAC tail reaches the core through a 0 V source (vsense1 to vsense3), and
-    a DC source beside it (istep1 to istep3) adds current to that tail. With
-    frequency_gains (Hz per A), the node fm carries the sum of the three tail
-    currents weighted by their df/dI, so .noise on it adds the tails' noise with
-    its correlation.
+    The fallback gives a point that depends on how far its ramp got, so a
+    figure taken from it cannot be trusted.
     """
-    lines = [
-        "xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias",
-        "xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1_dac tail2_dac tail3_dac vco_band_dac",
-    ]
-    for tail, step in zip(TAILS, tail_steps):
-        lines += [f"vsense{tail} tail{tail} tail{tail}_dac 0",
-                  f"istep{tail} tail{tail} 0 dc {step}",
-                  f"hsense{tail} sense{tail} 0 vsense{tail} 1"]
-    if frequency_gains:
-        lines += [f"hfm1 fm fm_12 vsense1 {frequency_gains[0]:.6e}",
-                  f"hfm2 fm_12 fm_23 vsense2 {frequency_gains[1]:.6e}",
-                  f"hfm3 fm_23 0 vsense3 {frequency_gains[2]:.6e}"]
-    return "\n".join(lines) + f"""
-{core_lines}
-xclamp vdd 0 xp xn clamp vbn vbnc vbp vco_clamp
-xbufferp vdd 0 tp outp buf_en vbn vbnc vco_buffer
-xbuffern vdd 0 tn outn buf_en vbn vbnc vco_buffer
-cwire_vbn vbn 0 40f
-cwire_vbnc vbnc 0 40f
-cwire_vbp vbp 0 40f
-"""
+    global runs
+    log = run(deck_text, directory, name, outputs=outputs)
+    runs += 1
+    if "transient op started" in log.lower():
+        raise SimulationError(f"{name}: the operating point fell back to a transient, "
+                              f"see {Path(directory) / name}.log")
+    return log
 
 
-# the drawn core, with the negm tail apart so that it can be opened
-CORE = """xcore vdd 0 tp tn xp xn vtune tail1 tail2 {negm_tail} vbn vbnc vbp bias_en pgt pgt pgx pgx
-+ vco_core
-"""
-# the varactor's gate as the extracted netlist names it
-VARACTOR_GATE = "xcore.xvaractor_gp"
-
-
-def deck(title, code, vtune, body, control, tail_steps=(0, 0, 0), frequency_gains=None,
-         negm_tail="tail3"):
+def deck(title, code, vtune, circuit, control, nodeset=""):
     b0, b1, b2 = bits(code)
     return f"""* phasenoise: {title}
 {header_lines()}
@@ -79,9 +63,8 @@ def deck(title, code, vtune, body, control, tail_steps=(0, 0, 0), frequency_gain
 ven en_source 0 {{vdd}}
 rbias_en en_source bias_en 1k
 rbuf_en en_source buf_en 1k
-{body}
-{built_analog(CORE.format(negm_tail=negm_tail), tail_steps, frequency_gains)}
-{awake_nodeset("xbias")}
+{circuit}
+{nodeset}
 .control
 set num_threads=1
 {control}
@@ -90,22 +73,39 @@ set num_threads=1
 """
 
 
-def transient(directory, name, code, vtune, tail_steps=(0, 0, 0)):
-    body = "vclamp clamp_source 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)\nrclamp clamp_source clamp 1k"
-    nodes = "v(outp) v(outn) v(tp) v(tn)"
-    currents = " ".join(f"vsense{tail}#branch" for tail in TAILS)
-    control = f"save {nodes} {currents}\ntran 5p 60n 0 5p\nwrdata {name}.txt {nodes}"
-    control += "".join(f"\nlet current = vsense{tail}#branch\nlet average = 0\n"
-                       f"meas tran average avg current from=40n to=60n\n"
-                       f"echo \"itail{tail} = $&average\"" for tail in TAILS)
-    log = run(deck(f"transient {name}", code, vtune, body, control, tail_steps), directory, name,
-              outputs=[f"{name}.txt"])
-    wave = load_wrdata(Path(directory) / f"{name}.txt", WAVE_NAMES)
-    currents = [read_value(log, f"itail{tail}") for tail in TAILS]
-    if min(currents) <= 0:
-        raise SimulationError(f"{name}: a tail current was not measured")
-    return (frequency(wave["time"], wave["outp"], wave["outn"], 40e-9, 60e-9),
-            amplitude(wave["time"], wave["tankp"], wave["tankn"], 40e-9, 60e-9), currents)
+def analog(tail_steps=(0, 0, 0), frequency_gains=None, negm_tail="tail3", bias=True):
+    """vco_analog built here from its cells, so that a bench can open the core.
+
+    Each DAC tail reaches the core through a 0 V source (vsense1 to vsense3),
+    and a DC source beside it (istep1 to istep3) adds current to that tail.
+    With frequency_gains (Hz per A), node fm carries the three tail currents
+    weighted by their df/dI, so .noise on it adds the tails' noise with its
+    correlation. Without bias, VBN, VBNC and VBP are left for the caller.
+    """
+    lines = []
+    if bias:
+        lines.append("xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias")
+    lines.append("xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1_dac tail2_dac tail3_dac "
+                 "vco_band_dac")
+    for tail, step in zip(TAILS, tail_steps):
+        lines += [f"vsense{tail} tail{tail} tail{tail}_dac 0",
+                  f"istep{tail} tail{tail} 0 dc {step:.6e}",
+                  f"hsense{tail} sense{tail} 0 vsense{tail} 1"]
+    if frequency_gains:
+        lines += [f"hfm1 fm fm_12 vsense1 {frequency_gains[0]:.6e}",
+                  f"hfm2 fm_12 fm_23 vsense2 {frequency_gains[1]:.6e}",
+                  f"hfm3 fm_23 0 vsense3 {frequency_gains[2]:.6e}"]
+    lines += [
+        f"xcore vdd 0 tp tn xp xn vtune tail1 tail2 {negm_tail} vbn vbnc vbp bias_en "
+        "pgt pgt pgx pgx vco_core",
+        "xclamp vdd 0 xp xn clamp vbn vbnc vbp vco_clamp",
+        "xbufferp vdd 0 tp outp buf_en vbn vbnc vco_buffer",
+        "xbuffern vdd 0 tn outn buf_en vbn vbnc vco_buffer",
+        "cwire_vbn vbn 0 40f",
+        "cwire_vbnc vbnc 0 40f",
+        "cwire_vbp vbp 0 40f",
+    ]
+    return "\n".join(lines)
 
 
 def read_value(log, name):
@@ -115,19 +115,185 @@ def read_value(log, name):
     return float(match.group(1))
 
 
-def small_signal(directory, code, carrier, negm_on, frequency_gains=None):
+def node_voltages(path):
+    """Node voltages from 'print all' after an op, without branch currents and
+    the devices' internal nodes."""
+    voltages = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)
+        if match and "#" not in match.group(1):
+            voltages[match.group(1).lower()] = float(match.group(2))
+    if not voltages:
+        raise SimulationError(f"{path} holds no node voltage")
+    return voltages
+
+
+def nodeset_lines(voltages, leave_out=()):
+    entries = [f"+ v({node})={value:.9g}" for node, value in sorted(voltages.items())
+               if node not in leave_out and not node.endswith("_source")]
+    return ".nodeset\n" + "\n".join(entries)
+
+
+# Operating point
+#
+# The undamped tank has a balanced point (TP = TN, XP = XN) and two latched
+# ones, and from a cold start Newton, gmin and source stepping all failed on it
+# under the kit's HSPICE compatibility mode. We reach the balanced point in
+# three steps that each converge on their own, with no voltage of today's core
+# written in:
+#   1. bias cell and band DAC alone, the DAC tails held at VDD/2;
+#   2. DAC, core, clamp and buffers, with VBN, VBNC and VBP forced to the
+#      levels from step 1 and 100 ohm between TP and TN;
+#   3. the whole circuit with the same 100 ohm, started from steps 1 and 2.
+# The 100 ohm carries no current at a symmetric point, so the point of step 3
+# is also the balanced point of the undamped circuit. Every small-signal deck
+# then starts Newton there and checks that it stayed.
+
+DAMPER = "rdamp tp tn 100"
+
+
+def operating_point(directory, name, title, code, circuit, nodeset=""):
+    simulate(deck(title, code, MID_VTUNE, circuit, f"op\nprint all > {name}.txt", nodeset),
+             directory, name, outputs=[f"{name}.txt"])
+    return node_voltages(Path(directory) / f"{name}.txt")
+
+
+def balanced_point(directory, code):
+    bias_circuit = "\n".join([
+        "vclamp clamp 0 0",
+        "xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias",
+        "xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac",
+        *(f"vpark{tail} tail{tail} 0 {{vdd/2}}" for tail in TAILS),
+        "cwire_vbn vbn 0 40f",
+        "cwire_vbnc vbnc 0 40f",
+        "cwire_vbp vbp 0 40f",
+    ])
+    bias = operating_point(directory, f"bias_op_{code}", "bias lines", code, bias_circuit,
+                           awake_nodeset("xbias"))
+
+    forced = [f"vforce_{line} {line} 0 {bias[line]:.9g}" for line in ("vbn", "vbnc", "vbp")]
+    core_circuit = "\n".join(["vclamp clamp 0 0", *forced, analog(bias=False), DAMPER])
+    core = operating_point(directory, f"core_op_{code}", "core on forced bias lines", code,
+                           core_circuit)
+
+    # IREF has no load in step 2 and floats far above VDD there
+    core.pop("iref")
+    circuit = "\n".join(["vclamp clamp 0 0", analog(), DAMPER])
+    point = operating_point(directory, f"balanced_op_{code}", "balanced point, damped", code,
+                            circuit, nodeset_lines({**bias, **core}))
+    for first, second in (("tp", "tn"), ("xp", "xn")):
+        if abs(point[first] - point[second]) > BALANCE_LIMIT:
+            raise SimulationError(f"the damped point is not balanced: {first} - {second} = "
+                                  f"{point[first] - point[second]:.3e} V")
+    return point
+
+
+def balance_check(log, point, name):
+    for node in ("tp", "tn", "xp", "xn"):
+        value = read_value(log, f"op_{node}")
+        if abs(value - point[node]) > BALANCE_LIMIT:
+            raise SimulationError(f"{name}: {node} = {value:.4f} V, {point[node]:.4f} V at the "
+                                  "balanced point")
+
+
+BALANCE_ECHO = "op\n" + "\n".join(f'let op_{node} = v({node})\necho "op_{node} = $&op_{node}"'
+                                  for node in ("tp", "tn", "xp", "xn"))
+
+
+# Transients
+#
+# Every transient starts at the balanced point of its code, with the clamp off
+# so that the nodeset holds. The clamp is then pulsed to set the X offset and
+# released, which starts the oscillation the same way in every run. With the
+# clamp held at t = 0 instead, two of the tail runs fell back to a transient
+# operating point at tt.
+CLAMP_PULSE = "vclamp clamp_source 0 pwl(0 0 0.2n 0 0.4n {vdd} 2n {vdd} 2.2n 0)"
+
+
+def transient(directory, name, code, vtune, point, tail_steps=(0, 0, 0), stop_ns=60,
+              window_ns=20, step_ps=5):
+    """Frequency, tank swing and DAC tail currents once the clamp has let go."""
+    circuit = f"{CLAMP_PULSE}\nrclamp clamp_source clamp 1k\n{analog(tail_steps)}"
+    start = stop_ns - window_ns
+    nodes = "v(outp) v(outn) v(tp) v(tn)"
+    currents = " ".join(f"vsense{tail}#branch" for tail in TAILS)
+    control = f"save {nodes} {currents}\ntran {step_ps}p {stop_ns}n 0 {step_ps}p\n"
+    control += f"wrdata {name}.txt {nodes}"
+    for tail in TAILS:
+        control += (f"\nlet current = vsense{tail}#branch\nlet average = 0\n"
+                    f"meas tran average avg current from={start}n to={stop_ns}n\n"
+                    f'echo "itail{tail} = $&average"')
+    log = simulate(deck(f"transient {name}", code, vtune, circuit, control,
+                        nodeset_lines(point)),
+                   directory, name, outputs=[f"{name}.txt"])
+    wave = load_wrdata(Path(directory) / f"{name}.txt", WAVES)
+    currents = [read_value(log, f"itail{tail}") for tail in TAILS]
+    if min(currents) <= 0:
+        raise SimulationError(f"{name}: a tail current was not measured")
+    window = (start * 1e-9, stop_ns * 1e-9)
+    return (frequency(wave["time"], wave["outp"], wave["outn"], *window),
+            amplitude(wave["time"], wave["tankp"], wave["tankn"], *window), currents)
+
+
+def band_search(directory, target=1.0):
+    """Code nearest the target at mid-VTUNE, and its balanced point.
+
+    The band DAC raises every tail with the code, so the frequency rises with
+    it. We bisect for the lowest code at or above the target and compare it
+    with the code below: four short runs instead of eight.
+    """
+    found, points = {}, {}
+
+    def measured(code):
+        if code not in found:
+            points[code] = balanced_point(directory, code)
+            try:
+                carrier, _, _ = transient(directory, f"search_{code}", code, MID_VTUNE,
+                                          points[code], stop_ns=30, window_ns=15, step_ps=10)
+                found[code] = 1e-9 * carrier
+            except MeasureError as error:
+                # a code that does not oscillate within 30 ns cannot be nearest
+                print(f"# code {code}: {error}")
+                found[code] = 0.0
+        return found[code]
+
+    low, high = 0, 8
+    while low < high:
+        middle = (low + high) // 2
+        if measured(middle) >= target:
+            high = middle
+        else:
+            low = middle + 1
+    candidates = {code: measured(code) for code in (low - 1, low) if 0 <= code <= 7}
+    candidates = {code: value for code, value in candidates.items() if value > 0}
+    for code, value in sorted(found.items()):
+        print(f"# search: code {code} at {value:.4f} GHz")
+    if not candidates:
+        raise SimulationError("no code oscillates near the target")
+    code = nearest(candidates, target)
+    return code, points[code]
+
+
+# Small-signal decks
+
+def small_signal(directory, code, carrier, point, negm_on, frequency_gains=None):
     """Differential tank impedance near the carrier; with the negm pair on, also .noise."""
     name = "active" if negm_on else "passive"
-    body = "vclamp clamp 0 0\niinject tn tp dc 0 ac 1"
-    if not negm_on:
-        # the negm pair's tail is opened and the DAC output parked at its working level
-        body += "\nvtail3_park tail3 0 0.35\nrnegm_open negm_open 0 1e9"
+    circuit = "vclamp clamp 0 0\niinject tn tp dc 0 ac 1\n"
+    leave_out = ()
+    if negm_on:
+        circuit += analog(frequency_gains=frequency_gains)
+    else:
+        # the negm pair's tail is opened and the DAC output parked at its balanced level
+        circuit += analog(negm_tail="negm_open")
+        circuit += f"\nvtail3_park tail3 0 {point['tail3']:.9g}\nrnegm_open negm_open 0 1e9"
+        leave_out = ("tail3",)
     start, stop = 0.5 * carrier, 2.0 * carrier
-    control = f"""ac lin 301 {start} {stop}
+    control = f"""{BALANCE_ECHO}
+ac lin 301 {start} {stop}
 wrdata {name}_z.txt real(v(tp,tn)) imag(v(tp,tn))"""
     if negm_on:
-        # every device's share of the frequency noise, for the breakdown by block; this
-        # noise run goes first so that its spectrum is the plot noise1
+        # this noise run goes first, so that its spectrum is the plot noise1
         control += f"""
 noise v(fm) iinject lin 1 {OFFSET} {OFFSET} 1
 setplot noise1
@@ -138,7 +304,7 @@ echo "zmag = $&zmag"
 noise v(tp,tn) iinject lin 1 {carrier} {carrier}
 let tank_density = onoise_spectrum
 echo "tank_noise = $&tank_density"
-noise v({VARACTOR_GATE}) iinject lin 1 {OFFSET} {OFFSET}
+noise v({VARACTOR_NODE}) iinject lin 1 {OFFSET} {OFFSET}
 let gate_density = onoise_spectrum
 echo "gate_noise = $&gate_density"
 """
@@ -147,10 +313,12 @@ echo "gate_noise = $&gate_density"
 let tail_density = onoise_spectrum
 echo "tail{tail}_noise = $&tail_density"
 """
-    log = run(deck(f"{name} tank", code, MID_VTUNE, body, control,
-                   frequency_gains=frequency_gains,
-                   negm_tail="tail3" if negm_on else "negm_open"),
-              directory, name, outputs=[f"{name}_z.txt"] + (["fm_sources.txt"] if negm_on else []))
+    outputs = [f"{name}_z.txt"] + (["fm_sources.txt"] if negm_on else [])
+    log = simulate(deck(f"{name} tank", code, MID_VTUNE, circuit, control,
+                        nodeset_lines(point, leave_out)),
+                   directory, name, outputs=outputs)
+    if negm_on:
+        balance_check(log, point, name)
     data = np.loadtxt(Path(directory) / f"{name}_z.txt", ndmin=2)
     frequencies, impedance = data[:, 0], data[:, 1] + 1j * data[:, 3]
     return frequencies, impedance, log
@@ -159,30 +327,34 @@ echo "tail{tail}_noise = $&tail_density"
 def frequency_noise_by_block(path):
     """Frequency noise power (Hz^2/Hz) at the offset from each block's own devices.
 
-    ngspice prints each device's output noise (V/rtHz) on one line and each of its
-    mechanisms on lines below that name, so only the lines that no other line
-    extends are device totals. Devices are independent, so their powers add.
+    ngspice prints a device's output noise (V/rtHz) under its own name and each
+    mechanism under that name plus a suffix: onoise.m.x.y and onoise.m.x.y.id
+    for a MOSFET, onoise_r.x.y and onoise_r.x.y_thermal for a resistor. Devices
+    are independent, so their powers add.
     """
     densities = {}
     total = None
     for line in path.read_text().splitlines():
-        match = re.match(r"\s*onoise([._])(\S+)\s*=\s*(\S+)", line)
+        match = re.match(r"\s*onoise[._](\S+)\s*=\s*(\S+)", line)
         if not match:
             continue
-        if match.group(1) == "_":
-            if match.group(2).lower() == "spectrum":
-                total = float(match.group(3)) ** 2
-            continue
-        densities[match.group(2).lower()] = float(match.group(3))
+        name = match.group(1).lower()
+        if name == "spectrum":
+            total = float(match.group(2)) ** 2
+        else:
+            densities[name] = float(match.group(2))
     if total is None:
         raise SimulationError(f"{path} holds no onoise_spectrum")
-    parents = {name.rsplit(".", 1)[0] for name in densities if "." in name}
     shares = {}
     for name, density in densities.items():
-        if name in parents:
+        cut = max(name.rfind("."), name.rfind("_"))
+        if cut > 0 and name[:cut] in densities:
             continue
         block = next((block for block in BLOCKS if f".{block}." in f".{name}."), "other")
         shares[block] = shares.get(block, 0.0) + density ** 2
+    if not 0.9 * total < sum(shares.values()) < 1.1 * total:
+        raise SimulationError(f"{path}: the devices add up to {sum(shares.values()):.3e}, "
+                              f"not to the total {total:.3e}")
     return total, shares
 
 
@@ -203,29 +375,34 @@ def resonance(frequencies, impedance):
 
 def main():
     _, _, directory = signoff_paths()
-    temperature = 273.15 + float(__import__("os").environ.get("SIGNOFF_TEMP", "27"))
-    code = search(directory)
-    carrier, tank_swing, currents = transient(directory, "carrier", code, MID_VTUNE)
+    temperature = 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))
+    code, point = band_search(directory)
+    carrier, tank_swing, currents = transient(directory, "carrier", code, MID_VTUNE, point)
 
-    # tuning gain and each tail's df/dI, from pairs of short transients
-    low, _, _ = transient(directory, "vtune_low", code, MID_VTUNE - VTUNE_STEP)
-    high, _, _ = transient(directory, "vtune_high", code, MID_VTUNE + VTUNE_STEP)
+    # Tuning gain and each tail's df/dI by central differences. One-sided steps
+    # of 2% gave tail2's gain 10% apart up and down (tt, extracted core).
+    # The start and the window are the same in every run, so the slow settling
+    # after the clamp's release drops out of the differences.
+    low, _, _ = transient(directory, "vtune_low", code, MID_VTUNE - VTUNE_STEP, point)
+    high, _, _ = transient(directory, "vtune_high", code, MID_VTUNE + VTUNE_STEP, point)
     kvco = (high - low) / (2 * VTUNE_STEP)
     gains = []
     for index, tail in enumerate(TAILS):
-        step = TAIL_STEPS[tail]
-        steps = [0, 0, 0]
-        steps[index] = -step
-        below, _, below_currents = transient(directory, f"tail{tail}_low", code, MID_VTUNE, steps)
-        steps[index] = step
-        above, _, above_currents = transient(directory, f"tail{tail}_high", code, MID_VTUNE, steps)
-        # the core's own tail current is the DAC's plus the step
-        delta = (above_currents[index] + step) - (below_currents[index] - step)
-        gains.append((above - below) / delta)
+        ends = []
+        for side, sign in (("low", -1), ("high", 1)):
+            steps = [0.0, 0.0, 0.0]
+            steps[index] = sign * TAIL_STEP * currents[index]
+            moved, _, moved_currents = transient(directory, f"tail{tail}_{side}", code,
+                                                 MID_VTUNE, point, steps)
+            # the core's own tail current is the DAC's plus the step
+            ends.append((moved, moved_currents[index] + steps[index]))
+        (below, current_below), (above, current_above) = ends
+        gains.append((above - below) / (current_above - current_below))
 
-    frequencies, passive, _ = small_signal(directory, code, carrier, negm_on=False)
+    frequencies, passive, _ = small_signal(directory, code, carrier, point, negm_on=False)
     resonant, parallel_resistance, quality = resonance(frequencies, passive)
-    _, _, log = small_signal(directory, code, carrier, negm_on=True, frequency_gains=gains)
+    _, _, log = small_signal(directory, code, carrier, point, negm_on=True,
+                             frequency_gains=gains)
     zmag = read_value(log, "zmag")
     tank_noise = read_value(log, "tank_noise")
     gate_noise = read_value(log, "gate_noise")
@@ -247,6 +424,7 @@ def main():
     print(f"code = {code}")
     print(f"carrier_ghz = {1e-9 * carrier:.4f}")
     print(f"tank_swing_mvpp = {1e3 * tank_swing:.1f}")
+    print(f"tank_cm_v = {point['tp']:.4f}")
     print(f"resonance_ghz = {1e-9 * resonant:.4f}")
     print(f"tank_rp_ohm = {parallel_resistance:.1f}")
     print(f"tank_q = {quality:.2f}")
@@ -265,7 +443,7 @@ def main():
     print(f"pn_varactor_fm_dbc = {10 * math.log10(varactor_term):.2f}")
     print(f"pn_fm_tails_dbc = {10 * math.log10(tails_term):.2f}")
     print(f"pn_1mhz_dbc = {estimate:.2f}")
-    print("runs = 19")
+    print(f"runs = {runs}")
     return 0
 
 
