@@ -7,4 +7,4 @@ The phasenoise bench at tt (schematic, full signoff run started 04:26 UTC) estim
 Every DAC tail hangs on VBN, so its low-frequency noise (about 20 nV/rtHz at 1 MHz) modulates Gm1, Gm2 and the negm tail together. This is finding DR-9.
 
 ## Status
-Open. The planned fix is a filtered DAC gate line, an RC of about 200 kohm and 10 pF, bypassed until READY so that the wake-up kicks of the other blocks do not settle through it. The estimate does not yet count the DAC devices' own noise, which adds to the same term, so the figure is optimistic by an amount not yet known.
+The filtered DAC gate line is in place (see "vco_band_dac: filtered mirror gate line"). The bench now takes each tail's current noise from .noise on the whole circuit, so the DAC devices' own noise and the filter resistor's are counted. The estimate on the extracted core and its terms are in "Phase-noise bench and its operating point", section Result.
