@@ -42,8 +42,8 @@ runs = 0
 def simulate(deck_text, directory, name, outputs=()):
     """run() that also refuses ngspice's transient operating point.
 
-    The fallback gives a point that depends on how far its ramp got, so a
-    figure taken from it cannot be trusted.
+    In a trial the fallback left the tank 0.5 mV away from the point that Newton
+    finds, and in the active deck it made the bench overrun CI's time limit.
     """
     global runs
     log = run(deck_text, directory, name, outputs=outputs)
@@ -146,8 +146,8 @@ def nodeset_lines(voltages, leave_out=()):
 #      levels from step 1 and 100 ohm between TP and TN;
 #   3. the whole circuit with the same 100 ohm, started from steps 1 and 2.
 # The 100 ohm carries no current at a symmetric point, so the point of step 3
-# is also the balanced point of the undamped circuit. Every small-signal deck
-# then starts Newton there and checks that it stayed.
+# is also the balanced point of the undamped circuit. Every other deck of the
+# code starts Newton there, and the active deck checks that it stayed.
 
 DAMPER = "rdamp tp tn 100"
 
@@ -176,7 +176,8 @@ def balanced_point(directory, code):
     core = operating_point(directory, f"core_op_{code}", "core on forced bias lines", code,
                            core_circuit)
 
-    # IREF has no load in step 2 and floats far above VDD there
+    # IREF has no load in step 2 and floats far above VDD there. Step 3 fell
+    # back to a transient with that level in its nodeset.
     core.pop("iref")
     circuit = "\n".join(["vclamp clamp 0 0", analog(), DAMPER])
     point = operating_point(directory, f"balanced_op_{code}", "balanced point, damped", code,

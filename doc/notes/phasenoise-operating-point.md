@@ -53,6 +53,13 @@ Each term at 1 MHz offset:
 
 The row (at most -82 dBc/Hz) is met. The stretch target (-90 dBc/Hz) is missed by 0.27 dB.
 
+The row is set at tt only, but we ran the bench at two more corners to see that every operating point converges there too (same command with `--corner ss_cold -j 1` and `--corner ff_hot -j 1`, both started 21:58 UTC). Neither fell back.
+
+| Corner | Carrier (code 7) | Thermal | Tails' FM | pn_1mhz_dbc | CPU |
+|---|---|---|---|---|---|
+| ss_cold | 0.7791 GHz | -94.64 | -92.33 | -90.03 | 378 s |
+| ff_hot | 0.5902 GHz | -88.80 | -90.01 | -86.34 | 390 s |
+
 ## What sets the figure
 The thermal term and the tails' FM term are about equal. Of the tails' FM power, 74% is flicker noise. By device it comes from:
 
