@@ -241,7 +241,7 @@ def band_search(directory, target=1.0):
 
     The band DAC raises every tail with the code, so the frequency rises with
     it. We bisect for the lowest code at or above the target and compare it
-    with the code below: four short runs instead of eight.
+    with the code below: at most four short runs instead of eight.
     """
     found, points = {}, {}
 

@@ -29,7 +29,7 @@ The bench searches every ngspice log for "Transient op started" and stops with a
 Each tail's df/dI comes from two transients with the tail moved by 2% of its own current either way, and the tuning gain from VTUNE 0.85 and 0.95 V. Every run has the same start and the same window (40 to 60 ns), so the slow drift after the clamp's release cancels in the differences. One-sided steps were tried first. Their gains up and down differed by 1% (TAIL1), 10% (TAIL2) and 7% (TAIL3), so central differences are used.
 
 ## Result
-The figures below come from `signoff sim signoff/vco.toml phasenoise --corner tt -j 2`, started 2026-12-24 21:51 UTC, on the extracted core with the bias cell, band DAC, clamp and buffers on their schematics. No deck fell back to a transient operating point. The bench made 23 ngspice runs in 355 s of CPU.
+The figures below come from `signoff sim signoff/vco.toml phasenoise --corner tt -j 2`, started 2026-12-24 21:51 UTC, on the extracted core with the bias cell, band DAC, clamp and buffers on their schematics. No deck fell back to a transient operating point. The bench made 23 ngspice runs in 355 s of CPU. A repeat started 22:06 UTC gave the same figures in 396 s of CPU on a busier machine.
 
 | Figure | Value |
 |---|---|
