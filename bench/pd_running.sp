@@ -23,7 +23,12 @@ rb2 b2_source b2 1k
 vvtune vtune_source 0 {vtune}
 rvtune vtune_source vtune 10k
 cvtune vtune 0 2p
-vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 15.425n 31.25n)
+* Every source corner must lie on a multiple of the 10 ps step, hence the
+* 15.43 ns high time. After a breakpoint ngspice steps 1, 2, 4 and 8 ps and
+* then 10 ps, so a quiet circuit never lands on a later corner. With 15.425 ns
+* a time point landed exactly on a falling clock corner, and once the logic
+* was awake the step after it collapsed to "timestep too small".
+vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 15.43n 31.25n)
 rclock clock_source clk32 1k
 
 * PD falls just after clock edge 1, READY follows at about 220 ns, and PD
