@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure.ngspice import signoff_paths  # noqa: E402
+from measure.waveform import MeasureError  # noqa: E402
 
 WAVE_NODES = "v(outp) v(outn) v(xdut.tp) v(xdut.tn)"
 WAVE_NAMES = ["outp", "outn", "tankp", "tankn"]
@@ -64,11 +65,38 @@ def clamped_nodeset(analog, vdd="{vdd}"):
             f"v({analog}.xp)=1.05 v({analog}.xn)=0.85")
 
 
+def cosim_lines(directory):
+    """vco_wake with the co-simulated sequencer, for a deck run in directory.
+
+    ngspice lowercases the deck and with it d_cosim's file name, so the compiled
+    sequencer is linked into the run folder under a lowercase name.
+    """
+    link = Path(directory) / "vco_sequencer.vvp"
+    if not link.exists():
+        link.symlink_to(ROOT / "build" / "logic" / "vco_sequencer.vvp")
+    text = (ROOT / "spice" / "vco_wake_cosim.spice").read_text().replace(
+        "$ROOT/build/logic/vco_sequencer.vvp", link.name)
+    if "$ROOT" in text:
+        raise MeasureError("vco_wake_cosim.spice names another file under $ROOT")
+    return text
+
+
 def cpu_seconds():
     """CPU time of this bench and the ngspice runs that it waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def finish(main):
+    """Runs a bench's main, prints its CPU time and exits with its status."""
+    try:
+        status = main()
+    except MeasureError as error:
+        print(f"# {error}")
+        status = 1
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    sys.exit(status)
 
 
 def bits(code):

@@ -6,15 +6,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import numpy as np  # noqa: E402
-
-from fixture import (CONVERGENCE, ROOT, WAVE_NAMES, cpu_seconds, common_sources,  # noqa: E402
-                     header_lines, run_lines)
+from fixture import (CONVERGENCE, WAVE_NAMES, common_sources, cosim_lines,  # noqa: E402
+                     finish, header_lines, run_lines)
 from measure.bands import span  # noqa: E402
 from measure.ngspice import run, signoff_paths  # noqa: E402
-from measure.waveform import (MeasureError, amplitude, frequency, load_wrdata,  # noqa: E402
-                              rising_crossings, settle_errors)
-from wakeup import MID_VTUNE, PHASES, final_values, macro_deck  # noqa: E402
+from measure.waveform import MeasureError, amplitude, frequency, load_wrdata  # noqa: E402
+from wakeup import MID_VTUNE, PHASES, wake as wake_run  # noqa: E402
 
 # Codes from the wakeup bench's search at typical without mismatch (2 reads
 # 0.957 GHz and 3 reads 1.081 GHz at mid-VTUNE). A search in every sample
@@ -43,15 +40,6 @@ cwire_clamp_q CLAMP_Q VSS 20f
 cwire_buf_en_q BUF_EN_Q VSS 20f
 .ends vco_top_open
 """
-
-
-def cosim_lines(directory):
-    # d_cosim's file name is lowercased with the deck, as in the wakeup bench
-    link = Path(directory) / "vco_sequencer.vvp"
-    if not link.exists():
-        link.symlink_to(ROOT / "build" / "logic" / "vco_sequencer.vvp")
-    return (ROOT / "spice" / "vco_wake_cosim.spice").read_text().replace(
-        "$ROOT/build/logic/vco_sequencer.vvp", link.name)
 
 
 def open_deck(title, runs, stop_ns, directory):
@@ -106,33 +94,13 @@ def band_ends(directory, codes):
 
 
 def wake(directory, code):
-    name = "wake"
-    pd_fall_ns = PHASES["after_edge"]
-    run(macro_deck(code, pd_fall_ns, f"{name}.txt", directory), directory, name,
-        outputs=[f"{name}.txt"])
-    wave = load_wrdata(directory / f"{name}.txt", WAVE_NAMES + ["ready", "clamp", "pd"])
-    time = wave["time"]
-    half = 0.5 * float(np.max(wave["ready"]))
-    if half < 0.5:
-        raise MeasureError("READY never rose")
-    pd_fall = time[np.argmax(wave["pd"] < half)]
-    ready = rising_crossings(time, wave["ready"], half)
-    release = rising_crossings(time, -wave["clamp"], -half)
-    ready = ready[ready > pd_fall]
-    release = release[release > pd_fall]
-    if len(ready) == 0 or len(release) == 0:
-        raise MeasureError("READY or the clamp release is missing")
-
-    # the clamp holds X positive, so the tank must read negative at release
-    near = (time >= release[0] - 0.2e-9) & (time <= release[0])
-    tank_mv = 1e3 * float(np.mean(wave["tankp"][near] - wave["tankn"][near]))
-    final_frequency, final_amplitude, drift = final_values(wave)
-    frequency_error, amplitude_error = settle_errors(
-        time, wave["outp"], wave["outn"], ready[0], final_frequency, final_amplitude)
-    return {"ready_ns": 1e9 * (ready[0] - pd_fall), "tank_at_release_mv": tank_mv,
-            "wrong_polarity": int(tank_mv >= 0), "f_wake_ghz": 1e-9 * final_frequency,
-            "final_amp_mvpp": 1e3 * final_amplitude, "final_drift_pct": drift,
-            "freq_err_pct": frequency_error, "amp_err_pct": amplitude_error}
+    figures = wake_run(directory, code, "wake", PHASES["after_edge"])
+    tank_mv = 1e3 * figures.tank_at_release
+    return {"ready_ns": 1e9 * figures.schedule.ready, "tank_at_release_mv": tank_mv,
+            "wrong_polarity": int(tank_mv >= 0), "f_wake_ghz": 1e-9 * figures.final_frequency,
+            "final_amp_mvpp": 1e3 * figures.final_amplitude, "final_drift_pct": figures.drift_pct,
+            "freq_err_pct": figures.frequency_error_pct,
+            "amp_err_pct": figures.amplitude_error_pct}
 
 
 def main():
@@ -159,10 +127,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        status = main()
-    except MeasureError as error:
-        print(f"# {error}")
-        status = 1
-    print(f"cpu_s = {cpu_seconds():.1f}")
-    sys.exit(status)
+    finish(main)

@@ -2,36 +2,62 @@
 """wakeup: the whole macro woken by its co-simulated sequencer, at the code nearest 1.0 GHz."""
 
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import (CONVERGENCE, ROOT, WAVE_NAMES, analog_deck, bits, common_sources,  # noqa: E402
-                     cpu_seconds, header_lines)
+from fixture import (CONVERGENCE, STEP_PS, WAVE_NAMES, analog_deck, bits,  # noqa: E402
+                     common_sources, cosim_lines, finish, header_lines)
 from measure.bands import nearest  # noqa: E402
 from measure.ngspice import run, signoff_paths  # noqa: E402
-from measure.waveform import (MeasureError, amplitude, check_polarity, frequency,  # noqa: E402
-                              load_wrdata, rising_crossings, settle_errors)
+from measure.waveform import (MeasureError, amplitude, frequency, load_wrdata,  # noqa: E402
+                              rising_crossings, settle_errors)
 
 MID_VTUNE = 0.9
 PERIOD_NS = 31.25
-# the clock crosses VDD/2 at 0.1 ns + k x 31.25 ns; PD falls at its edge 1
+# the clock crosses VDD/2 at 0.1 ns + k x 31.25 ns; PD falls near its edge 1 or 2
 PHASES = {"after_edge": 0.1 + PERIOD_NS + 0.3, "before_edge": 0.1 + 2 * PERIOD_NS - 0.2}
-STOP_AFTER_PD_NS = 300
-# Final values come from the last 40 ns of the same run, 95 ns or more after
-# the clamp's release, and the window before it must agree to 0.1%.
+
+# The analog blocks never see PD, only the sequencer's outputs, which all come
+# from gated clock edges. So the macro runs at one phase, and the logic alone
+# gives how much later READY comes at the other.
+MACRO_PHASE = "after_edge"
+OTHER_PHASE = "before_edge"
+# A sequencer that counted other edges at the other phase would be a whole
+# period off. Driver delays under other loads are tens of picoseconds.
+SCHEDULE_TOLERANCE_NS = 1.0
+
+# Final values come from the last 40 ns window of the same run. That window
+# starts 95 ns or more after the clamp's release, and the window before it must
+# agree to 0.1%. The macro run stops once the last window is done, or 300 ns
+# after PD where no logic run gives the release.
+SETTLED_AFTER_RELEASE_NS = 95
 FINAL_WINDOW_NS = 40
 DRIFT_LIMIT_PCT = 0.1
-# With 10 ps the co-simulated run stopped on "timestep too small" at a clock edge
-# (tt, extracted core).
-WAKE_STEP_PS = 5
+STOP_AFTER_PD_NS = 300
+WAKE_STEP_PS = 10
+# The search only ranks the codes, which lie about 10% apart.
+SEARCH_STEP_PS = 20
+
+# Every corner of the clock and PD sources lies on a multiple of the step,
+# hence the 15.43 ns high time. After a breakpoint ngspice steps 0.1, 0.2, 0.4
+# and 0.8 of the step and then whole steps, so a quiet circuit never lands on a
+# later corner. One that did (high time 15.425 ns) stopped on "timestep too small".
+CLOCK_SOURCE = (f"vclock clock_source 0 pulse(0 {{vdd}} 0 200p 200p 15.43n {PERIOD_NS}n)\n"
+                "rclock clock_source clk32 1k")
+
+MACRO_NAMES = WAVE_NAMES + ["ready", "clamp", "pd", "bias_en"]
+MACRO_NODES = ("v(outp) v(outn) v(xdut.xanalog.tp) v(xdut.xanalog.tn) v(ready) v(xdut.clamp) "
+               "v(pd) v(xdut.bias_en)")
+LOGIC_NAMES = ["pd", "bias_en", "clamp", "ready"]
 
 
-def search(directory):
+def search(directory, step_ps=STEP_PS):
     runs = [(code, MID_VTUNE, f"search_{code}.txt") for code in range(8)]
-    deck = analog_deck("wakeup: band search at mid-VTUNE", runs, 30, 1)
+    deck = analog_deck("wakeup: band search at mid-VTUNE", runs, 30, 1, step_ps=step_ps)
     run(deck, directory, "search", outputs=[name for _, _, name in runs])
     found = {}
     for code, _, name in runs:
@@ -44,67 +70,136 @@ def search(directory):
     return nearest(found)
 
 
-def macro_deck(code, pd_fall_ns, wrdata, directory):
-    # ngspice lowercases the deck, d_cosim's file name too, so the compiled
-    # sequencer is linked into the run folder under a lowercase name
-    link = Path(directory) / "vco_sequencer.vvp"
-    if not link.exists():
-        link.symlink_to(ROOT / "build" / "logic" / "vco_sequencer.vvp")
-    cosim = (ROOT / "spice" / "vco_wake_cosim.spice").read_text().replace(
-        "$ROOT/build/logic/vco_sequencer.vvp", link.name)
-    if "$ROOT" in cosim:
-        raise MeasureError("vco_wake_cosim.spice names another file under $ROOT")
+def pd_source(corners_ns):
+    """PD from the bench through 1 kohm, toggling with 200 ps edges around each given time."""
+    points = ["0 {vdd}"]
+    level = "{vdd}"
+    for corner in corners_ns:
+        following = "0" if level == "{vdd}" else "{vdd}"
+        points += [f"{corner - 0.1:.2f}n {level}", f"{corner + 0.1:.2f}n {following}"]
+        level = following
+    return f"vpd pd_source 0 pwl({' '.join(points)})\nrpd pd_source pd 1k"
+
+
+def macro_deck(code, pd_fall_ns, stop_ns, wrdata, directory):
     b0, b1, b2 = bits(code)
-    stop = pd_fall_ns + STOP_AFTER_PD_NS
-    nodes = "v(outp) v(outn) v(xdut.xanalog.tp) v(xdut.xanalog.tn) v(ready) v(xdut.clamp) v(pd)"
     return f"""* wakeup: whole macro from power-down
 {header_lines(["spice/vco_top.spice"])}
-{cosim}
+{cosim_lines(directory)}
 .param band0={b0} band1={b1} band2={b2} vtune={MID_VTUNE}
 {common_sources()}
-vclock clock_source 0 pulse(0 {{vdd}} 0 200p 200p 15.425n {PERIOD_NS}n)
-rclock clock_source clk32 1k
-vpd pd_source 0 pwl(0 {{vdd}} {pd_fall_ns - 0.1}n {{vdd}} {pd_fall_ns + 0.1}n 0)
-rpd pd_source pd 1k
+{CLOCK_SOURCE}
+{pd_source([pd_fall_ns])}
 xdut vdd 0 iref pd clk32 b0 b1 b2 vtune outp outn ready vco_top
 cready ready 0 50f
 {CONVERGENCE}
 
 .control
 set num_threads=1
-save {nodes}
-tran {WAKE_STEP_PS}p {stop}n 0 {WAKE_STEP_PS}p
-wrdata {wrdata} {nodes}
+save {MACRO_NODES}
+tran {WAKE_STEP_PS}p {stop_ns:.2f}n 0 {WAKE_STEP_PS}p
+wrdata {wrdata} {MACRO_NODES}
 .endc
 .end
 """
 
 
-def wake(directory, code, name, pd_fall_ns):
-    run(macro_deck(code, pd_fall_ns, f"{name}.txt", directory), directory, name,
-        outputs=[f"{name}.txt"])
-    wave = load_wrdata(directory / f"{name}.txt", WAVE_NAMES + ["ready", "clamp", "pd"])
-    time = wave["time"]
+def logic_deck(directory, wrdata):
+    """vco_wake alone with vco_top's wire loads, PD falling once at each phase."""
+    # each wake-up gets 260 ns, well beyond the 200 ns allowed for READY
+    first = PHASES[MACRO_PHASE]
+    rise = first + 260
+    again = PHASES[OTHER_PHASE] + PERIOD_NS * np.ceil(
+        (rise + 2 * PERIOD_NS - PHASES[OTHER_PHASE]) / PERIOD_NS)
+    stop = again + 260
+    nodes = "v(pd) v(bias_en) v(clamp) v(ready)"
+    return f"""* wakeup: sequencer alone, PD falling at both clock phases
+{header_lines()}
+{cosim_lines(directory)}
+vdd vdd 0 {{vdd}}
+{CLOCK_SOURCE}
+{pd_source([first, rise, again])}
+xwake vdd 0 pd clk32 bias_en clamp buf_en ready vco_wake
+cbias_en bias_en 0 30f
+cclamp clamp 0 20f
+cbuf_en buf_en 0 20f
+cready ready 0 50f
+
+.control
+set num_threads=1
+save {nodes}
+tran {WAKE_STEP_PS}p {stop:.2f}n 0 {WAKE_STEP_PS}p
+wrdata {wrdata} {nodes}
+.endc
+.end
+""", (first, again)
+
+
+def falling_crossings(time, value, level):
+    return rising_crossings(time, -value, -level)
+
+
+def first_after(times, start, what):
+    later = times[times > start]
+    if len(later) == 0:
+        raise MeasureError(f"{what} missing after {1e9 * start:.2f} ns")
+    return float(later[0])
+
+
+@dataclass
+class Schedule:
+    """Sequencer events of one wake-up, in seconds from PD falling."""
+    bias_en: float
+    release: float
+    ready: float
+
+
+def schedule_from(wave, pd_fall):
     half = 0.5 * float(np.max(wave["ready"]))
     if half < 0.5:
-        raise MeasureError(f"{name}: READY never rose")
-    pd_fall = time[np.argmax(wave["pd"] < half)]
-    ready = rising_crossings(time, wave["ready"], half)
-    release = rising_crossings(time, -wave["clamp"], -half)
-    release = release[release > pd_fall]
-    ready = ready[ready > pd_fall]
-    if len(ready) == 0 or len(release) == 0:
-        raise MeasureError(f"{name}: READY or the clamp release is missing")
-    # the clamp holds X positive, so the tank reads negative until release
-    check_polarity(time, wave["tankp"], wave["tankn"], release[0], -1)
-    return wave, ready[0], ready[0] - pd_fall
+        raise MeasureError("READY never rose")
+    time = wave["time"]
+    bias_en = first_after(rising_crossings(time, wave["bias_en"], half), pd_fall, "BIAS_EN")
+    release = first_after(falling_crossings(time, wave["clamp"], half), pd_fall, "clamp release")
+    ready = first_after(rising_crossings(time, wave["ready"], half), pd_fall, "READY")
+    return Schedule(bias_en - pd_fall, release - pd_fall, ready - pd_fall)
 
 
-def final_values(wave):
+def phase_schedules(directory):
+    deck, falls_ns = logic_deck(directory, "phases.txt")
+    run(deck, directory, "phases", outputs=["phases.txt"])
+    wave = load_wrdata(directory / "phases.txt", LOGIC_NAMES)
+    half = 0.5 * float(np.max(wave["ready"]))
+    falls = falling_crossings(wave["time"], wave["pd"], half)
+    if len(falls) != 2:
+        raise MeasureError(f"PD fell {len(falls)} times in the logic run, expected 2")
+    names = [MACRO_PHASE, OTHER_PHASE]
+    for fall, expected in zip(falls, falls_ns):
+        if abs(fall - 1e-9 * expected) > 0.2e-9:
+            raise MeasureError(f"PD fell at {1e9 * fall:.2f} ns, expected {expected:.2f} ns")
+    return {name: schedule_from(wave, fall) for name, fall in zip(names, falls)}
+
+
+@dataclass
+class Wake:
+    """One wake-up of the macro, read from its own run."""
+    schedule: Schedule
+    tank_at_release: float
+    final_frequency: float
+    final_amplitude: float
+    drift_pct: float
+    frequency_error_pct: float
+    amplitude_error_pct: float
+
+
+def final_values(wave, release):
     """Frequency and amplitude of the last window, and the frequency drift from the one before."""
     time, positive, negative = wave["time"], wave["outp"], wave["outn"]
     end = time[-1]
     window = 1e-9 * FINAL_WINDOW_NS
+    if end - window < release + 1e-9 * SETTLED_AFTER_RELEASE_NS:
+        raise MeasureError(f"the run ends {1e9 * (end - release):.1f} ns after the clamp's release, "
+                           f"too early for a final window {SETTLED_AFTER_RELEASE_NS} ns after it")
     final_frequency = frequency(time, positive, negative, end - window, end)
     final_amplitude = amplitude(time, positive, negative, end - window, end)
     earlier = frequency(time, positive, negative, end - 2 * window, end - window)
@@ -112,46 +207,82 @@ def final_values(wave):
     return final_frequency, final_amplitude, drift
 
 
+def read_wake(path):
+    """Schedule, start polarity, final values and the errors at READY of one macro run."""
+    wave = load_wrdata(path, MACRO_NAMES)
+    time = wave["time"]
+    half = 0.5 * float(np.max(wave["ready"]))
+    if half < 0.5:
+        raise MeasureError(f"{path.name}: READY never rose")
+    pd_fall = first_after(falling_crossings(time, wave["pd"], half), 0.0, "PD falling")
+    schedule = schedule_from(wave, pd_fall)
+    release = pd_fall + schedule.release
+    ready = pd_fall + schedule.ready
+
+    # the clamp holds X positive, so the tank reads negative until release
+    near = (time >= release - 0.2e-9) & (time <= release)
+    if not np.any(near):
+        raise MeasureError(f"{path.name}: no samples before the clamp's release")
+    tank = float(np.mean(wave["tankp"][near] - wave["tankn"][near]))
+
+    final_frequency, final_amplitude, drift = final_values(wave, release)
+    frequency_error, amplitude_error = settle_errors(
+        time, wave["outp"], wave["outn"], ready, final_frequency, final_amplitude)
+    return Wake(schedule, tank, final_frequency, final_amplitude, drift, frequency_error,
+                amplitude_error)
+
+
+def wake(directory, code, name, pd_fall_ns, stop_ns=None):
+    if stop_ns is None:
+        stop_ns = pd_fall_ns + STOP_AFTER_PD_NS
+    run(macro_deck(code, pd_fall_ns, stop_ns, f"{name}.txt", directory), directory, name,
+        outputs=[f"{name}.txt"])
+    return read_wake(directory / f"{name}.txt")
+
+
 def main():
     _, _, directory = signoff_paths()
-    code = search(directory)
+    code = search(directory, SEARCH_STEP_PS)
     print(f"code = {code}")
 
-    worst = None
-    errors = []
-    unsettled = []
-    for name, pd_fall_ns in PHASES.items():
-        wave, ready_time, delay = wake(directory, code, name, pd_fall_ns)
-        final_frequency, final_amplitude, drift = final_values(wave)
-        frequency_error, amplitude_error = settle_errors(
-            wave["time"], wave["outp"], wave["outn"], ready_time, final_frequency,
-            final_amplitude)
-        errors.append((frequency_error, amplitude_error))
-        print(f"ready_{name}_ns = {1e9 * delay:.2f}")
-        print(f"f_{name}_ghz = {1e-9 * final_frequency:.4f}")
-        print(f"final_amp_{name}_mvpp = {1e3 * final_amplitude:.1f}")
-        print(f"final_drift_{name}_pct = {drift:.3f}")
-        print(f"freq_err_{name}_pct = {frequency_error:.3f}")
-        print(f"amp_err_{name}_pct = {amplitude_error:.2f}")
-        if drift > DRIFT_LIMIT_PCT:
-            unsettled.append(name)
-        if worst is None or delay > worst[0]:
-            worst = (delay, final_frequency, final_amplitude)
+    schedules = phase_schedules(directory)
+    stop = (PHASES[MACRO_PHASE] + 1e9 * schedules[MACRO_PHASE].release + SETTLED_AFTER_RELEASE_NS
+            + FINAL_WINDOW_NS + 1)  # 1 ns to spare
+    macro = wake(directory, code, MACRO_PHASE, PHASES[MACRO_PHASE], stop)
+    if macro.tank_at_release >= 0:
+        raise MeasureError(f"tank reads {1e3 * macro.tank_at_release:.1f} mV at the clamp's "
+                           "release, expected negative: swapped pair")
 
-    print(f"f_ghz = {1e-9 * worst[1]:.4f}")
-    print(f"final_amp_mvpp = {1e3 * worst[2]:.1f}")
-    print(f"ready_ns = {1e9 * worst[0]:.2f}")
-    print(f"freq_err_pct = {max(error[0] for error in errors):.3f}")
-    print(f"amp_err_pct = {max(error[1] for error in errors):.2f}")
-    print(f"runs = {8 + len(PHASES)}")
-    if unsettled:
-        print(f"# not settled at the end of {', '.join(unsettled)}: the last two "
-              f"{FINAL_WINDOW_NS} ns windows differ by more than {DRIFT_LIMIT_PCT}%")
+    # The macro's own schedule must match the logic run's at every phase, so
+    # that its errors at READY stand for each phase.
+    deviation = 0.0
+    for schedule in schedules.values():
+        for field in ("release", "ready"):
+            logic = getattr(schedule, field) - schedule.bias_en
+            own = getattr(macro.schedule, field) - macro.schedule.bias_en
+            deviation = max(deviation, abs(logic - own))
+    print(f"schedule_deviation_ns = {1e9 * deviation:.3f}")
+    if deviation > 1e-9 * SCHEDULE_TOLERANCE_NS:
+        raise MeasureError("the macro's sequencer schedule differs from the logic run's")
+
+    delays = {}
+    for name, schedule in schedules.items():
+        delays[name] = macro.schedule.ready + schedule.ready - schedules[MACRO_PHASE].ready
+        print(f"ready_{name}_ns = {1e9 * delays[name]:.2f}")
+
+    print(f"f_ghz = {1e-9 * macro.final_frequency:.4f}")
+    print(f"final_amp_mvpp = {1e3 * macro.final_amplitude:.1f}")
+    print(f"final_drift_pct = {macro.drift_pct:.3f}")
+    print(f"ready_ns = {1e9 * max(delays.values()):.2f}")
+    print(f"freq_err_pct = {macro.frequency_error_pct:.3f}")
+    print(f"amp_err_pct = {macro.amplitude_error_pct:.2f}")
+    print("runs = 10")
+    if macro.drift_pct > DRIFT_LIMIT_PCT:
+        print(f"# not settled: the last two {FINAL_WINDOW_NS} ns windows differ by more than "
+              f"{DRIFT_LIMIT_PCT}%")
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    status = main()
-    print(f"cpu_s = {cpu_seconds():.1f}")
-    sys.exit(status)
+    finish(main)
