@@ -23,6 +23,8 @@ END_NS = 80
 END_WINDOW_NS = (60, 80)
 VTUNE_ENDS = (0.2, 1.6)
 TARGET_GHZ = 1.0
+# this run simulates the core's leaf schematics, so both decks bring vco_core
+INCLUDES = ("spice/vco_core.spice", "spice/vco_top.spice")
 
 # The macro with the enables cut from the sequencer and driven by the bench.
 # ngspice draws mismatch in the order in which the netlist expands, so this
@@ -46,7 +48,7 @@ def open_deck(title, runs, stop_ns, directory):
     """vco_top_open with PD high and the enables from the bench, CLAMP released at 1 ns."""
     nodes = "v(outp) v(outn) v(xdut.xanalog.tp) v(xdut.xanalog.tn)"
     return f"""* {title}
-{header_lines(["spice/vco_core.spice", "spice/vco_top.spice"])}
+{header_lines(INCLUDES)}
 {cosim_lines(directory)}
 {OPEN_TOP}
 .param band0=0 band1=0 band2=0 vtune={MID_VTUNE}
@@ -94,7 +96,7 @@ def band_ends(directory, codes):
 
 
 def wake(directory, code):
-    figures = wake_run(directory, code, "wake", PHASES["after_edge"])
+    figures = wake_run(directory, code, "wake", PHASES["after_edge"], includes=INCLUDES)
     tank_mv = 1e3 * figures.tank_at_release
     return {"ready_ns": 1e9 * figures.schedule.ready, "tank_at_release_mv": tank_mv,
             "wrong_polarity": int(tank_mv >= 0), "f_wake_ghz": 1e-9 * figures.final_frequency,

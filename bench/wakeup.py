@@ -81,10 +81,10 @@ def pd_source(corners_ns):
     return f"vpd pd_source 0 pwl({' '.join(points)})\nrpd pd_source pd 1k"
 
 
-def macro_deck(code, pd_fall_ns, stop_ns, wrdata, directory):
+def macro_deck(code, pd_fall_ns, stop_ns, wrdata, directory, includes=("spice/vco_top.spice",)):
     b0, b1, b2 = bits(code)
     return f"""* wakeup: whole macro from power-down
-{header_lines(["spice/vco_top.spice"])}
+{header_lines(includes)}
 {cosim_lines(directory)}
 .param band0={b0} band1={b1} band2={b2} vtune={MID_VTUNE}
 {common_sources()}
@@ -232,11 +232,11 @@ def read_wake(path):
                 amplitude_error)
 
 
-def wake(directory, code, name, pd_fall_ns, stop_ns=None):
+def wake(directory, code, name, pd_fall_ns, stop_ns=None, includes=("spice/vco_top.spice",)):
     if stop_ns is None:
         stop_ns = pd_fall_ns + STOP_AFTER_PD_NS
-    run(macro_deck(code, pd_fall_ns, stop_ns, f"{name}.txt", directory), directory, name,
-        outputs=[f"{name}.txt"])
+    run(macro_deck(code, pd_fall_ns, stop_ns, f"{name}.txt", directory, includes), directory,
+        name, outputs=[f"{name}.txt"])
     return read_wake(directory / f"{name}.txt")
 
 
