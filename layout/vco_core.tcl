@@ -28,11 +28,11 @@ set sizes {
     cm_ref_r    {res   0.35  12    1}
     cm_ref_p    {psvt  8     0.5   1}
     cm_ref_n    {nlvt  2     0.15  1}
-    cm_pair     {nlvt  4     0.5   2}
-    cm_mirror   {plvt  4     0.5   2}
+    cm_pair     {nlvt  2     0.75  2}
+    cm_mirror   {plvt  4     0.35  2}
     cm_enable   {nsvt  4     0.15  1}
     cm_cascode  {nsvt  8     0.5   2}
-    cm_source   {nsvt  8     0.5   2}
+    cm_source   {nsvt  4     0.5   2}
     cm_pullup   {psvt  1     0.15  1}
     cm_cap      {mim   6     6     1}
 }

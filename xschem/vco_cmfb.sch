@@ -8,7 +8,9 @@ T {common-mode loop: senses INP and INN, compares with a replica level, drives t
 T {sense: res_high_po 20/0.35, about 18 kohm each, light on the tank's Q} -500 -490 0 0 0.2 0.2 {}
 T {replica: a negm-like lvt device at a similar current density over about 0.28 V of res_high_po} -500 -470 0 0 0.2 0.2 {}
 T {so the tank sits where the negm and Gm2 tails keep their headroom, referred to VSS} -500 -450 0 0 0.2 0.2 {}
-T {amplifier: 4/0.5 lvt pair on two unit sinks (50 uA), 4/0.5 lvt mirror} -500 -430 0 0 0.2 0.2 {}
+T {amplifier: 2/0.75 lvt pair on two 2/0.5 unit sinks (25 uA), 4/0.35 lvt mirror} -500 -430 0 0 0.2 0.2 {}
+T {low pair gm puts the tank loop's crossover well below its common-mode pole; less current keeps the tail stack saturated at ff} -500 230 0 0 0.2 0.2 {}
+T {short mirror holds the pole at D1 up against its wiring} -500 250 0 0 0.2 0.2 {}
 T {one instance holds the tank, a second one the gyrator's X nodes, both at the replica level} -500 -410 0 0 0.2 0.2 {}
 T {Miller caps 6x6 MIM from the driven gates to INP and INN split the poles, and add about 70 fF per side to the sensed nodes} -500 -390 0 0 0.2 0.2 {}
 T {BIAS_EN low: tail switch opens and M10 lifts the driven gates to VDD} -500 -370 0 0 0.2 0.2 {}
@@ -35,22 +37,22 @@ C {sky130_fd_pr/res_high_po.sym} -130 -50 0 0 {name=R3 W=0.35 L=12 model=res_hig
 C {devices/lab_pin.sym} -130 -80 0 0 {name=lR3a sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} -130 -20 0 0 {name=lR3b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -150 -50 0 0 {name=lR3c sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 -150 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 -150 0 0 {name=M3 L=0.75 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
 C {devices/lab_pin.sym} 70 -180 0 1 {name=lM3d sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 30 -150 0 0 {name=lM3g sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} 70 -120 0 1 {name=lM3s sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 70 -150 0 1 {name=lM3b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -150 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -150 0 0 {name=M4 L=0.75 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=lM4d sig_type=std_logic lab=AOUT}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=lM4g sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 220 -120 0 1 {name=lM4s sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=lM4b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 50 -300 0 0 {name=M5 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 50 -300 0 0 {name=M5 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 70 -270 0 1 {name=lM5d sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 30 -300 0 0 {name=lM5g sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 70 -330 0 1 {name=lM5s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 70 -300 0 1 {name=lM5b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=M6 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=M6 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=lM6d sig_type=std_logic lab=AOUT}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=lM6g sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=lM6s sig_type=std_logic lab=VDD}
@@ -65,7 +67,7 @@ C {devices/lab_pin.sym} 150 20 0 1 {name=lM8d sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 110 50 0 0 {name=lM8g sig_type=std_logic lab=VBNC}
 C {devices/lab_pin.sym} 150 80 0 1 {name=lM8s sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 150 50 0 1 {name=lM8b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 130 150 0 0 {name=M7 L=0.5 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 130 150 0 0 {name=M7 L=0.5 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 150 120 0 1 {name=lM7d sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 110 150 0 0 {name=lM7g sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 150 180 0 1 {name=lM7s sig_type=std_logic lab=VSS}
