@@ -50,19 +50,57 @@ cwire_vbp vbp 0 40f
 * point is then the only one, and no latched state can take the operating point.
 rdamp tp tn 100
 
-* The bias cell's wake-up logic has latched states of its own. Newton is
-* started with its nodes at their awake rails, and next to the balanced point
-* elsewhere. Without them, gmin and source stepping failed under the kit's
-* HSPICE compatibility mode, and the transient operating point that ngspice
-* fell back to left the 2 us filter of the DAC's gate line unsettled.
-.nodeset v(xbias.detect)={vdd} v(xbias.charging_n)={vdd} v(xbias.charging_stack)={vdd}
+* Newton alone finds every operating point here. Stepping and the transient
+* fallback behind it are switched off after each reset, which drops the optran
+* setting. That fallback started the oscillation and left the DAC's 2 us gate
+* filter unsettled. A point that does not converge now stops its analysis with
+* an error, and the bench prints no margin.
+* Newton must start near the balanced point, so the nodesets follow VDD and the
+* band code, at the levels of the extracted core at tt, ss and ff.
+.param code_weight={(band0+2*band1+4*band2)/7}
+
+* bias cell: wake-up logic at its awake rails, then its analog nodes
+.nodeset v(xbias.detect)={vdd-0.12} v(xbias.charging_n)={vdd} v(xbias.charging_stack)={vdd}
 + v(xbias.en_buf)={vdd} v(xbias.vbp_wake)={vdd} v(xbias.wake_gate)={vdd} v(xbias.wake_n)={vdd}
 + v(xbias.wake_n_stack)={vdd} v(xbias.charging)=0 v(xbias.en_n)=0 v(xbias.hold)=0
 + v(xbias.hold_stack)=0 v(xbias.vbnc_wake)=0 v(xbias.wake)=0 v(xbias.wake_timer)=0
 + v(xbias.timer_sink)=0 v(xbias.reservoir)=0 v(xbias.vbp_wake_low)=0 v(xbias.wake_mirror)=0
-.nodeset v(tp)=1.04 v(tn)=1.04 v(xp)=1.05 v(xn)=1.05 v(pgt)={vdd-0.58} v(pgx)={vdd-0.56}
-+ v(aout_t)={vdd-0.58} v(aout_x)={vdd-0.56} v(vbn)=0.78 v(vbnc)=1.02 v(vbp)={vdd-1.18}
-+ v(tail1)=0.36 v(tail2)=0.39 v(tail3)=0.35
++ v(xbias.wake_bottom)=0 v(xbias.wake_source)=0
+.nodeset v(xbias.detect_sink)={vdd-0.86} v(xbias.keep_gate)={vdd-1.19} v(xbias.keep_mirror)={vdd-1.2}
++ v(xbias.sense_gate)={vdd-1.16} v(xbias.vbp_wake_mid)={vdd-1.18} v(xbias.in_drain)=0.2
++ v(xbias.in_mid)=0.2 v(xbias.keep_bottom)=0.19 v(xbias.keep_source)=0.2 v(xbias.sense_bottom)=0.17
++ v(xbias.sense_source)=0.18 v(xbias.vbp_low)=0.2 v(xbias.vbp_mid)=0.2
+
+* band DAC: switch logic and unit nodes follow the band bits
+.nodeset v(xdac.clamp_n)={vdd} v(xdac.on_base)={vdd} v(xdac.en_n)=0
++ v(xdac.bit0_n)={vdd*(1-band0)} v(xdac.bit1_n)={vdd*(1-band1)} v(xdac.bit2_n)={vdd*(1-band2)}
++ v(xdac.on_bit0)={vdd*band0} v(xdac.on_bit1)={vdd*band1} v(xdac.on_bit2)={vdd*band2}
++ v(xdac.bit0_n_stack)=0 v(xdac.bit1_n_stack)=0 v(xdac.bit2_n_stack)=0
++ v(xdac.vbn_filtered)=0.78 v(xdac.xrfilter.rb)=0.78
++ v(xdac.tail1_base_low)=0.19 v(xdac.tail2_base_low)=0.19 v(xdac.tail3_base_low)=0.18
++ v(xdac.tail1_base_mid)=0.19 v(xdac.tail2_base_mid)=0.19 v(xdac.tail3_base_mid)=0.19
++ v(xdac.tail1_bit0_low)={0.18*band0} v(xdac.tail2_bit0_low)={0.18*band0} v(xdac.tail3_bit0_low)={0.18*band0}
++ v(xdac.tail1_bit1_low)={0.18*band1} v(xdac.tail2_bit1_low)={0.18*band1} v(xdac.tail3_bit1_low)={0.18*band1}
++ v(xdac.tail1_bit2_low)={0.18*band2} v(xdac.tail2_bit2_low)={0.18*band2} v(xdac.tail3_bit2_low)={0.18*band2}
++ v(xdac.tail1_bit0_mid)={0.39-0.2*band0} v(xdac.tail2_bit0_mid)={0.38-0.19*band0} v(xdac.tail3_bit0_mid)={0.34-0.15*band0}
++ v(xdac.tail1_bit1_mid)={0.39-0.2*band1} v(xdac.tail2_bit1_mid)={0.38-0.19*band1} v(xdac.tail3_bit1_mid)={0.34-0.15*band1}
++ v(xdac.tail1_bit2_mid)={0.39-0.2*band2} v(xdac.tail2_bit2_mid)={0.38-0.19*band2} v(xdac.tail3_bit2_mid)={0.34-0.15*band2}
+
+* tank, X, bias lines and tails at the balanced point
+.nodeset v(tp)={1.03-0.5*(vdd-1.8)} v(tn)={1.03-0.5*(vdd-1.8)} v(xp)={1.03-0.5*(vdd-1.8)}
++ v(xn)={1.03-0.5*(vdd-1.8)} v(xcore.cmt)={1.03-0.5*(vdd-1.8)} v(xcore.cmx)={1.03-0.5*(vdd-1.8)}
++ v(pgt)={1.23+1.7*(vdd-1.8)-0.15*code_weight} v(aout_t)={1.23+1.7*(vdd-1.8)-0.15*code_weight}
++ v(pgx)={1.25+1.7*(vdd-1.8)-0.18*code_weight} v(aout_x)={1.25+1.7*(vdd-1.8)-0.18*code_weight}
++ v(vbn)=0.78 v(vbnc)=1.02 v(vbp)={vdd-1.18}
++ v(tail1)={0.39-0.3*(vdd-1.8)-0.07*code_weight} v(tail2)={0.38-0.06*code_weight}
++ v(tail3)={0.34-0.04*code_weight}
+
+* common-mode amplifiers (names of the extracted core)
+.nodeset v(xcore.xcmfb_tank_d1)={1.32+1.5*(vdd-1.8)} v(xcore.xcmfb_x_d1)={1.32+1.5*(vdd-1.8)}
++ v(xcore.xcmfb_tank_ref)={1.04-0.5*(vdd-1.8)} v(xcore.xcmfb_x_ref)={1.04-0.5*(vdd-1.8)}
++ v(xcore.xcmfb_tank_tail)=0.31 v(xcore.xcmfb_x_tail)=0.31 v(xcore.xcmfb_tank_ns)=0.3
++ v(xcore.xcmfb_x_ns)=0.3 v(xcore.xcmfb_tank_nc)=0.23 v(xcore.xcmfb_x_nc)=0.23
++ v(xcore.xcmfb_tank_rs)=0.32 v(xcore.xcmfb_x_rs)=0.32
 
 .control
 set num_threads=1
@@ -94,10 +132,14 @@ foreach loop 1 2
       alterparam band2=1
     end
 
+    * a failed analysis leaves the last plot current, so the old ones go first
+    destroy all
+
     * voltage injection
     alterparam inject_voltage=1
     alterparam inject_current=0
     reset
+    optran 1 0 0 0 0 0
     ac dec 20 1e4 1e11
     if $loop = 1
       let tv = -v(aout_t)/v(pgt)
@@ -105,14 +147,18 @@ foreach loop 1 2
       let tv = -v(aout_x)/v(pgx)
     end
     set voltage_plot = $curplot
+    setplot const
+    let voltage_gain = {$voltage_plot}.tv
+    destroy $voltage_plot
 
     * current injection
     alterparam inject_voltage=0
     alterparam inject_current=1
     reset
+    optran 1 0 0 0 0 0
     ac dec 20 1e4 1e11
     let ti = i(vinject_$loop)/(1 - i(vinject_$loop))
-    let tv = {$voltage_plot}.tv
+    let tv = voltage_gain
     let loop_gain = (tv*ti - 1)/(tv + ti + 2)
     let loop_db = db(loop_gain)
     let loop_phase = 180/pi*cph(loop_gain)
