@@ -58,13 +58,6 @@ def awake_nodeset(bias, vdd="{vdd}"):
     return ".nodeset " + " ".join(nodes)
 
 
-def clamped_nodeset(analog, vdd="{vdd}"):
-    """Newton starts in the state that the clamp holds: XP above XN, so the
-    latched tank sits with TP low and TN high."""
-    return (f".nodeset v({analog}.tp)=0.4 v({analog}.tn)={{{vdd.strip('{}')}-0.45}} "
-            f"v({analog}.xp)=1.05 v({analog}.xn)=0.85")
-
-
 def cosim_lines(directory):
     """vco_wake with the co-simulated sequencer, for a deck run in directory.
 
@@ -149,35 +142,3 @@ def run_lines(runs, stop_ns, nodes=WAVE_NODES, step_ps=STEP_PS):
                   f"tran {step_ps}p {stop_ns}n 0 {step_ps}p",
                   f"wrdata {wrdata} {nodes}", "destroy all"]
     return "\n".join(lines)
-
-
-def analog_deck(title, runs, stop_ns, release_ns, vdd="{vdd}", extra="", nodes=WAVE_NODES,
-                step_ps=STEP_PS):
-    """vco_analog alone, enabled, with CLAMP released at release_ns.
-
-    The enables come from the bench through 1 kohm with 200 ps edges, as the
-    sequencer's kit drivers would give them.
-    """
-    return f"""* {title}
-{header_lines(["spice/vco_top.spice"])}
-.param band0=0 band1=0 band2=0 vtune=0.9
-{common_sources(vdd)}
-* enables, as the sequencer leaves them once awake
-ven en_source 0 {vdd}
-rbias_en en_source bias_en 1k
-rbuf_en en_source buf_en 1k
-vclamp clamp_source 0 pwl(0 {vdd} {release_ns}n {vdd} {release_ns + 0.2}n 0)
-rclamp clamp_source clamp 1k
-
-xdut vdd 0 iref vtune b0 b1 b2 bias_en clamp buf_en outp outn vco_analog
-{extra}
-{CONVERGENCE}
-{awake_nodeset("xdut.xbias", vdd)}
-{clamped_nodeset("xdut", vdd)}
-.control
-set num_threads=1
-save {nodes}
-{run_lines(runs, stop_ns, nodes, step_ps)}
-.endc
-.end
-"""

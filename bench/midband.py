@@ -8,10 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import WAVE_NAMES, WAVE_NODES, analog_deck, cpu_seconds  # noqa: E402
-from measure.ngspice import run, signoff_paths  # noqa: E402
+from fixture import cpu_seconds  # noqa: E402
+from measure.ngspice import signoff_paths  # noqa: E402
 from measure.waveform import MeasureError, amplitude, frequency, load_wrdata  # noqa: E402
-from wakeup import MID_VTUNE, search  # noqa: E402
+import startpoint  # noqa: E402
+from startpoint import MID_VTUNE, WAVE_NAMES, WAVE_NODES, band_search, transients  # noqa: E402
 
 SUPPLIES = (1.62, 1.8, 1.98)
 IREF = 50e-6
@@ -19,9 +20,8 @@ IREF = 50e-6
 
 def at_supply(directory, code, supply):
     name = f"supply_{supply}"
-    deck = analog_deck(f"midband: code {code} at {supply} V", [(code, MID_VTUNE, f"{name}.txt")],
-                       80, 1, vdd=str(supply), nodes=WAVE_NODES + " i(vdd)")
-    run(deck, directory, name, outputs=[f"{name}.txt"])
+    transients(directory, name, code, [(MID_VTUNE, f"{name}.txt")], 80, vdd=str(supply),
+               nodes=WAVE_NODES + " i(vdd)")
     wave = load_wrdata(directory / f"{name}.txt", WAVE_NAMES + ["supply_current"])
     time = wave["time"]
     inside = (time >= 60e-9) & (time <= 80e-9)
@@ -38,7 +38,7 @@ def at_supply(directory, code, supply):
 
 def main():
     _, _, directory = signoff_paths()
-    code = search(directory)
+    code = band_search(directory)
     print(f"code = {code}")
     results = {}
     for supply in SUPPLIES:
@@ -51,7 +51,7 @@ def main():
     print(f"power_mw = {1e3 * results[1.8][2]:.3f}")
     print(f"pushing_signed_mhz_per_v = {1e-6 * slope:.1f}")
     print(f"pushing_mhz_per_v = {1e-6 * abs(slope):.1f}")
-    print(f"runs = {8 + len(SUPPLIES)}")
+    print(f"runs = {startpoint.runs}")
     return 0
 
 

@@ -15,178 +15,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import awake_nodeset, bits, common_sources, cpu_seconds, header_lines  # noqa: E402
-from measure.bands import nearest  # noqa: E402
+from fixture import cpu_seconds  # noqa: E402
 from measure.leeson import fm_term, noise_factor, phase_noise  # noqa: E402
-from measure.ngspice import SimulationError, run, signoff_paths  # noqa: E402
-from measure.waveform import MeasureError, amplitude, frequency, load_wrdata  # noqa: E402
-from wakeup import MID_VTUNE  # noqa: E402
+from measure.ngspice import SimulationError, signoff_paths  # noqa: E402
+from measure.waveform import amplitude, frequency, load_wrdata  # noqa: E402
+import startpoint  # noqa: E402
+from startpoint import (BALANCE_LIMIT, CLAMP_PULSE, MID_VTUNE, TAILS, analog,  # noqa: E402
+                        balanced_point, band_search, deck, nodeset_lines, read_value, simulate)
 
 OFFSET = 1e6
 VTUNE_STEP = 0.05
-TAILS = (1, 2, 3)
 TAIL_STEP = 0.02
 BLOCKS = ("xdac", "xbias", "xcore", "xclamp", "xbufferp", "xbuffern")
 WAVES = ["outp", "outn", "tankp", "tankn"]
 
-# The balanced point is symmetric to well under this, and the undamped decks
-# must land on it to within the same.
-BALANCE_LIMIT = 1e-3
-
 # the varactor's source and drain node as the extracted netlist names it
 VARACTOR_NODE = "xcore.xvaractor_gp"
-
-runs = 0
-
-
-def simulate(deck_text, directory, name, outputs=()):
-    """run() that also refuses ngspice's transient operating point.
-
-    In a trial the fallback left the tank 0.5 mV away from the point that Newton
-    finds, and in the active deck it made the bench overrun CI's time limit.
-    """
-    global runs
-    log = run(deck_text, directory, name, outputs=outputs)
-    runs += 1
-    if "transient op started" in log.lower():
-        raise SimulationError(f"{name}: the operating point fell back to a transient, "
-                              f"see {Path(directory) / name}.log")
-    return log
-
-
-def deck(title, code, vtune, circuit, control, nodeset=""):
-    b0, b1, b2 = bits(code)
-    return f"""* phasenoise: {title}
-{header_lines()}
-.param band0={b0} band1={b1} band2={b2} vtune={vtune}
-{common_sources()}
-ven en_source 0 {{vdd}}
-rbias_en en_source bias_en 1k
-rbuf_en en_source buf_en 1k
-{circuit}
-{nodeset}
-.control
-set num_threads=1
-{control}
-.endc
-.end
-"""
-
-
-def analog(tail_steps=(0, 0, 0), frequency_gains=None, negm_tail="tail3", bias=True):
-    """vco_analog built here from its cells, so that a bench can open the core.
-
-    Each DAC tail reaches the core through a 0 V source (vsense1 to vsense3),
-    and a DC source beside it (istep1 to istep3) adds current to that tail.
-    With frequency_gains (Hz per A), node fm carries the three tail currents
-    weighted by their df/dI, so .noise on it adds the tails' noise with its
-    correlation. Without bias, VBN, VBNC and VBP are left for the caller.
-    """
-    lines = []
-    if bias:
-        lines.append("xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias")
-    lines.append("xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1_dac tail2_dac tail3_dac "
-                 "vco_band_dac")
-    for tail, step in zip(TAILS, tail_steps):
-        lines += [f"vsense{tail} tail{tail} tail{tail}_dac 0",
-                  f"istep{tail} tail{tail} 0 dc {step:.6e}",
-                  f"hsense{tail} sense{tail} 0 vsense{tail} 1"]
-    if frequency_gains:
-        lines += [f"hfm1 fm fm_12 vsense1 {frequency_gains[0]:.6e}",
-                  f"hfm2 fm_12 fm_23 vsense2 {frequency_gains[1]:.6e}",
-                  f"hfm3 fm_23 0 vsense3 {frequency_gains[2]:.6e}"]
-    lines += [
-        f"xcore vdd 0 tp tn xp xn vtune tail1 tail2 {negm_tail} vbn vbnc vbp bias_en "
-        "pgt pgt pgx pgx vco_core",
-        "xclamp vdd 0 xp xn clamp vbn vbnc vbp vco_clamp",
-        "xbufferp vdd 0 tp outp buf_en vbn vbnc vco_buffer",
-        "xbuffern vdd 0 tn outn buf_en vbn vbnc vco_buffer",
-        "cwire_vbn vbn 0 40f",
-        "cwire_vbnc vbnc 0 40f",
-        "cwire_vbp vbp 0 40f",
-    ]
-    return "\n".join(lines)
-
-
-def read_value(log, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-    if not match:
-        raise SimulationError(f"{name} was not printed")
-    return float(match.group(1))
-
-
-def node_voltages(path):
-    """Node voltages from 'print all' after an op, without branch currents and
-    the devices' internal nodes."""
-    voltages = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)
-        if match and "#" not in match.group(1):
-            voltages[match.group(1).lower()] = float(match.group(2))
-    if not voltages:
-        raise SimulationError(f"{path} holds no node voltage")
-    return voltages
-
-
-def nodeset_lines(voltages, leave_out=()):
-    entries = [f"+ v({node})={value:.9g}" for node, value in sorted(voltages.items())
-               if node not in leave_out and not node.endswith("_source")]
-    return ".nodeset\n" + "\n".join(entries)
-
-
-# Operating point
-#
-# The undamped tank has a balanced point (TP = TN, XP = XN) and two latched
-# ones, and from a cold start Newton, gmin and source stepping all failed on it
-# under the kit's HSPICE compatibility mode. We reach the balanced point in
-# three steps that each converge on their own, with no voltage of today's core
-# written in:
-#   1. bias cell and band DAC alone, the DAC tails held at VDD/2;
-#   2. DAC, core, clamp and buffers, with VBN, VBNC and VBP forced to the
-#      levels from step 1 and 100 ohm between TP and TN;
-#   3. the whole circuit with the same 100 ohm, started from steps 1 and 2.
-# The 100 ohm carries no current at a symmetric point, so the point of step 3
-# is also the balanced point of the undamped circuit. Every other deck of the
-# code starts Newton there, and the active deck checks that it stayed.
-
-DAMPER = "rdamp tp tn 100"
-
-
-def operating_point(directory, name, title, code, circuit, nodeset=""):
-    simulate(deck(title, code, MID_VTUNE, circuit, f"op\nprint all > {name}.txt", nodeset),
-             directory, name, outputs=[f"{name}.txt"])
-    return node_voltages(Path(directory) / f"{name}.txt")
-
-
-def balanced_point(directory, code):
-    bias_circuit = "\n".join([
-        "vclamp clamp 0 0",
-        "xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias",
-        "xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac",
-        *(f"vpark{tail} tail{tail} 0 {{vdd/2}}" for tail in TAILS),
-        "cwire_vbn vbn 0 40f",
-        "cwire_vbnc vbnc 0 40f",
-        "cwire_vbp vbp 0 40f",
-    ])
-    bias = operating_point(directory, f"bias_op_{code}", "bias lines", code, bias_circuit,
-                           awake_nodeset("xbias"))
-
-    forced = [f"vforce_{line} {line} 0 {bias[line]:.9g}" for line in ("vbn", "vbnc", "vbp")]
-    core_circuit = "\n".join(["vclamp clamp 0 0", *forced, analog(bias=False), DAMPER])
-    core = operating_point(directory, f"core_op_{code}", "core on forced bias lines", code,
-                           core_circuit)
-
-    # IREF has no load in step 2 and floats far above VDD there. Step 3 fell
-    # back to a transient with that level in its nodeset.
-    core.pop("iref")
-    circuit = "\n".join(["vclamp clamp 0 0", analog(), DAMPER])
-    point = operating_point(directory, f"balanced_op_{code}", "balanced point, damped", code,
-                            circuit, nodeset_lines({**bias, **core}))
-    for first, second in (("tp", "tn"), ("xp", "xn")):
-        if abs(point[first] - point[second]) > BALANCE_LIMIT:
-            raise SimulationError(f"the damped point is not balanced: {first} - {second} = "
-                                  f"{point[first] - point[second]:.3e} V")
-    return point
 
 
 def balance_check(log, point, name):
@@ -203,18 +47,13 @@ BALANCE_ECHO = "op\n" + "\n".join(f'let op_{node} = v({node})\necho "op_{node} =
 
 # Transients
 #
-# Every transient starts at the balanced point of its code, with the clamp off
-# so that the nodeset holds. The clamp is then pulsed to set the X offset and
-# released, which starts the oscillation the same way in every run. With the
-# clamp held at t = 0 instead, two of the tail runs fell back to a transient
-# operating point at tt.
-CLAMP_PULSE = "vclamp clamp_source 0 pwl(0 0 0.2n 0 0.4n {vdd} 2n {vdd} 2.2n 0)"
-
+# With the clamp held at t = 0 instead of pulsed, two of the tail runs fell back
+# to a transient operating point at tt.
 
 def transient(directory, name, code, vtune, point, tail_steps=(0, 0, 0), stop_ns=60,
               window_ns=20, step_ps=5):
     """Frequency, tank swing and DAC tail currents once the clamp has let go."""
-    circuit = f"{CLAMP_PULSE}\nrclamp clamp_source clamp 1k\n{analog(tail_steps)}"
+    circuit = f"{CLAMP_PULSE}\n{analog(tail_steps)}"
     start = stop_ns - window_ns
     nodes = "v(outp) v(outn) v(tp) v(tn)"
     currents = " ".join(f"vsense{tail}#branch" for tail in TAILS)
@@ -234,45 +73,6 @@ def transient(directory, name, code, vtune, point, tail_steps=(0, 0, 0), stop_ns
     window = (start * 1e-9, stop_ns * 1e-9)
     return (frequency(wave["time"], wave["outp"], wave["outn"], *window),
             amplitude(wave["time"], wave["tankp"], wave["tankn"], *window), currents)
-
-
-def band_search(directory, target=1.0):
-    """Code nearest the target at mid-VTUNE, and its balanced point.
-
-    The band DAC raises every tail with the code, so the frequency rises with
-    it. We bisect for the lowest code at or above the target and compare it
-    with the code below: at most four short runs instead of eight.
-    """
-    found, points = {}, {}
-
-    def measured(code):
-        if code not in found:
-            points[code] = balanced_point(directory, code)
-            try:
-                carrier, _, _ = transient(directory, f"search_{code}", code, MID_VTUNE,
-                                          points[code], stop_ns=30, window_ns=15, step_ps=10)
-                found[code] = 1e-9 * carrier
-            except MeasureError as error:
-                # a code that does not oscillate within 30 ns cannot be nearest
-                print(f"# code {code}: {error}")
-                found[code] = 0.0
-        return found[code]
-
-    low, high = 0, 8
-    while low < high:
-        middle = (low + high) // 2
-        if measured(middle) >= target:
-            high = middle
-        else:
-            low = middle + 1
-    candidates = {code: measured(code) for code in (low - 1, low) if 0 <= code <= 7}
-    candidates = {code: value for code, value in candidates.items() if value > 0}
-    for code, value in sorted(found.items()):
-        print(f"# search: code {code} at {value:.4f} GHz")
-    if not candidates:
-        raise SimulationError("no code oscillates near the target")
-    code = nearest(candidates, target)
-    return code, points[code]
 
 
 # Small-signal decks
@@ -377,7 +177,8 @@ def resonance(frequencies, impedance):
 def main():
     _, _, directory = signoff_paths()
     temperature = 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))
-    code, point = band_search(directory)
+    code = band_search(directory)
+    point = balanced_point(directory, code)
     carrier, tank_swing, currents = transient(directory, "carrier", code, MID_VTUNE, point)
 
     # Tuning gain and each tail's df/dI by central differences. One-sided steps
@@ -444,7 +245,7 @@ def main():
     print(f"pn_varactor_fm_dbc = {10 * math.log10(varactor_term):.2f}")
     print(f"pn_fm_tails_dbc = {10 * math.log10(tails_term):.2f}")
     print(f"pn_1mhz_dbc = {estimate:.2f}")
-    print(f"runs = {runs}")
+    print(f"runs = {startpoint.runs}")
     return 0
 
 

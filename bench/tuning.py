@@ -6,25 +6,24 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from fixture import WAVE_NAMES, analog_deck, cpu_seconds
+from fixture import cpu_seconds
 from measure.bands import summarize
-from measure.ngspice import run, signoff_paths
+from measure.ngspice import signoff_paths
 from measure.waveform import amplitude, frequency, load_wrdata
+from startpoint import WAVE_NAMES, transients
 
 # Between 40-55 ns and 60-80 ns the bands agreed to 0.07% in frequency and 0.1% in
 # amplitude (tt, extracted core). A 20 ns window still holds six periods at 0.3 GHz.
 STOP_NS = 60
-RELEASE_NS = 1
 WINDOW_NS = (40, 60)
 VTUNE_ENDS = (0.2, 1.6)
 
 
 def main():
     _, _, directory = signoff_paths()
-    runs = [(code, vtune, f"tuning_{code}_{vtune}.txt")
-            for code in range(8) for vtune in VTUNE_ENDS]
-    deck = analog_deck("tuning: every band code at both VTUNE ends", runs, STOP_NS, RELEASE_NS)
-    run(deck, directory, "tuning", outputs=[name for _, _, name in runs])
+    for code in range(8):
+        transients(directory, f"tuning_{code}", code,
+                   [(vtune, f"tuning_{code}_{vtune}.txt") for vtune in VTUNE_ENDS], STOP_NS)
 
     start, stop = (1e-9 * edge for edge in WINDOW_NS)
     spans, amplitudes = {}, []
@@ -47,7 +46,7 @@ def main():
     print(f"f_max_ghz = {summary['f_max_ghz']:.4f}")
     print(f"overlap_min_mhz = {summary['overlap_min_mhz']:.1f}")
     print(f"amp_min_mvpp = {1e3 * min(amplitudes):.1f}")
-    print(f"runs = {len(runs)}")
+    print(f"runs = {8 * len(VTUNE_ENDS)}")
     return 0
 
 

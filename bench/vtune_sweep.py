@@ -6,13 +6,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from fixture import analog_deck, cpu_seconds
-from measure.ngspice import run, signoff_paths
+from fixture import cpu_seconds
+from measure.ngspice import signoff_paths
 from measure.waveform import frequency, load_wrdata
+from startpoint import transients
 
 CODE = 3
 VTUNE_POINTS = [round(0.2 + 0.2 * step, 1) for step in range(8)]
-RELEASE_NS = 1
 STOP_NS = 45
 # 20 ns holds six periods down to 0.3 GHz
 WINDOW_NS = (25, 45)
@@ -21,10 +21,8 @@ NODES = "v(outp) v(outn)"
 
 def main():
     _, _, directory = signoff_paths()
-    runs = [(CODE, vtune, f"vtune_{vtune}.txt") for vtune in VTUNE_POINTS]
-    deck = analog_deck(f"vtune_sweep: code {CODE} over VTUNE", runs, STOP_NS, RELEASE_NS,
-                       nodes=NODES)
-    run(deck, directory, "vtune_sweep", outputs=[name for _, _, name in runs])
+    runs = [(vtune, f"vtune_{vtune}.txt") for vtune in VTUNE_POINTS]
+    transients(directory, "vtune_sweep", CODE, runs, STOP_NS, nodes=NODES)
 
     start, stop = (1e-9 * edge for edge in WINDOW_NS)
     frequencies = []

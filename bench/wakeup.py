@@ -9,14 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import (CONVERGENCE, STEP_PS, WAVE_NAMES, analog_deck, bits,  # noqa: E402
-                     common_sources, cosim_lines, finish, header_lines)
-from measure.bands import nearest  # noqa: E402
+from fixture import (CONVERGENCE, WAVE_NAMES, bits, common_sources, cosim_lines,  # noqa: E402
+                     finish, header_lines)
 from measure.ngspice import run, signoff_paths  # noqa: E402
 from measure.waveform import (MeasureError, amplitude, frequency, load_wrdata,  # noqa: E402
                               rising_crossings, settle_errors)
+from startpoint import MID_VTUNE, band_search  # noqa: E402
 
-MID_VTUNE = 0.9
 PERIOD_NS = 31.25
 # the clock crosses VDD/2 at 0.1 ns + k x 31.25 ns; PD falls near its edge 1 or 2
 PHASES = {"after_edge": 0.1 + PERIOD_NS + 0.3, "before_edge": 0.1 + 2 * PERIOD_NS - 0.2}
@@ -53,21 +52,6 @@ MACRO_NAMES = WAVE_NAMES + ["ready", "clamp", "pd", "bias_en"]
 MACRO_NODES = ("v(outp) v(outn) v(xdut.xanalog.tp) v(xdut.xanalog.tn) v(ready) v(xdut.clamp) "
                "v(pd) v(xdut.bias_en)")
 LOGIC_NAMES = ["pd", "bias_en", "clamp", "ready"]
-
-
-def search(directory, step_ps=STEP_PS):
-    runs = [(code, MID_VTUNE, f"search_{code}.txt") for code in range(8)]
-    deck = analog_deck("wakeup: band search at mid-VTUNE", runs, 30, 1, step_ps=step_ps)
-    run(deck, directory, "search", outputs=[name for _, _, name in runs])
-    found = {}
-    for code, _, name in runs:
-        wave = load_wrdata(directory / name, WAVE_NAMES)
-        try:
-            found[code] = 1e-9 * frequency(wave["time"], wave["outp"], wave["outn"], 15e-9, 30e-9)
-        except MeasureError as error:
-            # a code that does not oscillate within 30 ns cannot be nearest
-            print(f"# code {code}: {error}")
-    return nearest(found)
 
 
 def pd_source(corners_ns):
@@ -242,7 +226,7 @@ def wake(directory, code, name, pd_fall_ns, stop_ns=None, includes=("spice/vco_t
 
 def main():
     _, _, directory = signoff_paths()
-    code = search(directory, SEARCH_STEP_PS)
+    code = band_search(directory, step_ps=SEARCH_STEP_PS)
     print(f"code = {code}")
 
     schedules = phase_schedules(directory)

@@ -35,8 +35,9 @@ def supply():
 def run(deck, directory, name, outputs=(), timeout=1800):
     """Writes name.sp in directory, runs it, and returns the log text.
 
-    Raises when ngspice exits non-zero, reports an error, or leaves any of the
-    named output files missing or empty.
+    Raises when ngspice exits non-zero, reports an error, falls back to a
+    transient operating point, or leaves any of the named output files missing
+    or empty.
     """
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
@@ -59,6 +60,11 @@ def run(deck, directory, name, outputs=(), timeout=1800):
         if lowered.startswith("error") or "simulation interrupted" in lowered or \
                 "timestep too small" in lowered or "singular matrix" in lowered:
             raise SimulationError(f"{deck_path}: {line.strip()} (see {log_path})")
+        # The fallback's point depends on its ramp, not on the circuit alone,
+        # and it once started an oscillation before the analysis began.
+        if "transient op started" in lowered:
+            raise SimulationError(f"{deck_path}: the operating point fell back to a transient "
+                                  f"(see {log_path})")
     for output in outputs:
         path = directory / output
         if not path.is_file() or path.stat().st_size == 0:
