@@ -27,20 +27,23 @@ xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac
 
 * Each tail is held 50 mV below the lowest level that it reaches in vco_analog at
 * code 7, VTUNE 0.9 V, CLAMP released at 1 ns, over 30 to 50 ns of a 50 ns
-* transient (schematic, 2026-12-24 11:45 UTC):
+* transient. The levels come from the extracted core with the Gm1 gate lift, in
+* the deck that bench/fixture.py builds for the command benches, run in plain
+* ngspice (2026-12-25 00:14 UTC). At tt that deck's operating point needs the
+* transient fallback, as in tuning and midband, and the levels are read 29 ns later.
 *
 *   corner    TAIL1   TAIL2   TAIL3   (lowest, V)
-*   tt        0.286   0.317   0.325
-*   ss_cold   0.322   0.330   0.333
-*   ss_hot    0.333   0.358   0.366
-*   ff_cold   0.228   0.296   0.297
-*   ff_hot    0.233   0.305   0.311
+*   tt        0.576   0.314   0.298
+*   ss_cold   0.547   0.323   0.307
+*   ss_hot    0.555   0.347   0.335
+*   ff_cold   0.501   0.290   0.274
+*   ff_hot    0.502   0.288   0.275
 *
 * The deck knows its corner only by the supply (1.62, 1.8 or 1.98 V) and the
 * temperature, so the held levels are chosen from those two.
-btail1 tail1_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.272 : 0.283) : ({vdd} > 1.9 ? (temper < 0 ? 0.178 : 0.183) : 0.236)
-btail2 tail2_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.280 : 0.308) : ({vdd} > 1.9 ? (temper < 0 ? 0.246 : 0.255) : 0.267)
-btail3 tail3_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.283 : 0.316) : ({vdd} > 1.9 ? (temper < 0 ? 0.247 : 0.261) : 0.275)
+btail1 tail1_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.497 : 0.505) : ({vdd} > 1.9 ? (temper < 0 ? 0.451 : 0.452) : 0.526)
+btail2 tail2_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.273 : 0.297) : ({vdd} > 1.9 ? (temper < 0 ? 0.240 : 0.238) : 0.264)
+btail3 tail3_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.257 : 0.285) : ({vdd} > 1.9 ? (temper < 0 ? 0.224 : 0.225) : 0.248)
 vtail1 tail1 tail1_held 0
 vtail2 tail2 tail2_held 0
 vtail3 tail3 tail3_held 0

@@ -12,7 +12,8 @@ set sizes {
     gm1_cap     {mim   8     8     1}
     gm1_res     {res   0.35  40    1}
     gm1_gate_r  {res   0.35  0.8   2}
-    gm1_lead_r  {res   0.35  19    1}
+    gm1_lead_r  {res   0.35  9     1}
+    gm1_lift    {psvt  7     0.5   1}
     gm2         {nlvt  120   0.15  12}
     xload       {plvt  20    0.35  2}
     tankload    {plvt  160   0.35  8}
@@ -117,13 +118,14 @@ proc gyrator {} {
     pair nmos_core gm2 [mos XP TAIL2 TP VSS] [mos XN TAIL2 TN VSS] VSS
     pair pmos xload [mos PGX VDD XP VDD] [mos PGX VDD XN VDD] VDD
     pair pmos tankload [mos PGT VDD TP VDD] [mos PGT VDD TN VDD] VDD
+    single pmos gm1_lift [mos VBP VDD F1M VDD]
     upvar #0 rows(mim) caps rows(res) resistors
     lappend caps [unit gm1_cap {top TP bot F1P}] [unit gm1_cap {top TN bot F1N}]
     lappend resistors [unit gm1_res {top TP bot F1P b VSS}] [unit gm1_res {top TN bot F1N b VSS}]
     foreach copy {1 2} {
         lappend resistors [unit gm1_gate_r {top F1P bot G1P b VSS}] [unit gm1_gate_r {top F1N bot G1N b VSS}]
     }
-    lappend resistors [unit gm1_lead_r {top F1P bot F1N b VSS}]
+    lappend resistors [unit gm1_lead_r {top F1P bot F1M b VSS}] [unit gm1_lead_r {top F1M bot F1N b VSS}]
     lappend caps [unit cpgx {top XP bot PGX}] [unit cpgx {top XN bot PGX}]
 }
 

@@ -5,7 +5,7 @@
 * on the drawn core. vco_top joins them.
 .subckt vco_core VDD VSS TP TN XP XN VTUNE TAIL1 TAIL2 TAIL3 VBN VBNC VBP BIAS_EN
 + AOUT_T PGT AOUT_X PGX
-xgyrator VDD VSS TP TN XP XN PGX PGT TAIL1 TAIL2 vco_gyrator
+xgyrator VDD VSS TP TN XP XN PGX PGT TAIL1 TAIL2 VBP vco_gyrator
 xnegm TP TN TAIL3 VSS vco_negm
 xvaractor TP TN VTUNE VSS vco_varactor
 xcmfb_tank VDD VSS TP TN CMT AOUT_T PGT VBN VBNC VBP BIAS_EN vco_cmfb

@@ -6,9 +6,11 @@ S {}
 E {}
 T {differential gyrator-C active inductor, L = Cx / (Gm1 Gm2)} -400 -460 0 0 0.3 0.3 {}
 T {Gm1: 20/0.25 lvt, nf=4, gates fed from the tank through C5 and C6, so it sees about a third of the tank swing and stays linear; the short gate keeps its input small against the divider's wiring} -400 -430 0 0 0.2 0.2 {}
-T {C5, C6: 8x8 MIMs, about 140 fF, against about 30 fF of Gm1 gate and about 80 fF of drawn wiring on F1 and G1; R1, R2: res_high_po 40/0.35, about 38 kohm, hold F1P and F1N at the tank level} -400 -410 0 0 0.2 0.2 {}
+T {C5, C6: 8x8 MIMs, about 140 fF, against about 30 fF of Gm1 gate and about 80 fF of drawn wiring on F1 and G1; R1, R2: res_high_po 40/0.35, about 41 kohm, tie F1P and F1N to the tank at DC. Without this path the negm pair latches} -400 -410 0 0 0.2 0.2 {}
 T {R3, R4: two res_high_po 0.8/0.35 in parallel, about 0.9 kohm, in series with each Gm1 gate: a lag that grows with frequency lifts the inductor Q at the fast, high codes, where the swing is smallest} -400 -390 0 0 0.2 0.2 {}
-T {R5: res_high_po 19/0.35, about 20 kohm across the divider: a lead that falls with frequency trims the Q at the slow, low codes, where the swing is largest} -400 -370 0 0 0.2 0.2 {}
+T {R5, R6: res_high_po 9/0.35 in series, about 20 kohm across the divider: a lead that falls with frequency trims the Q at the slow, low codes, where the swing is largest} -400 -370 0 0 0.2 0.2 {}
+T {M9: 7/0.5 on VBP drives about 20 uA into F1M, the divider's differential null. Through R1 and R2 it lifts the Gm1 gates about 0.4 V above the tank, so TAIL1 clears the DAC's cascodes} -400 -230 0 0 0.2 0.2 {}
+T {At 1.62 V M9 runs into triode and the lift falls to about 0.33 V, which suits the slow corners, where TAIL1 is high already and the Gm1 drains need the room. VBP at VDD turns it off in power-down} -400 -210 0 0 0.2 0.2 {}
 T {Gm1 drains cross to X, which makes the loop inductive rather than a negative inductor} -400 -350 0 0 0.2 0.2 {}
 T {Gm2: 120/0.15 lvt, tail at least twice the peak inductor current, nf=12 keeps the tank junctions small} -400 -330 0 0 0.2 0.2 {}
 T {X loads: 20/0.35 lvt, gates from the X common-mode loop} -400 -310 0 0 0.2 0.2 {}
@@ -83,10 +85,19 @@ C {sky130_fd_pr/res_high_po.sym} 500 300 0 0 {name=R4 W=0.35 L=0.8 model=res_hig
 C {devices/lab_pin.sym} 500 270 0 0 {name=lR4a sig_type=std_logic lab=F1N}
 C {devices/lab_pin.sym} 500 330 0 0 {name=lR4b sig_type=std_logic lab=G1N}
 C {devices/lab_pin.sym} 480 300 0 0 {name=lR4c sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 650 300 0 0 {name=R5 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 650 300 0 0 {name=R5 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 650 270 0 0 {name=lR5a sig_type=std_logic lab=F1P}
-C {devices/lab_pin.sym} 650 330 0 0 {name=lR5b sig_type=std_logic lab=F1N}
+C {devices/lab_pin.sym} 650 330 0 0 {name=lR5b sig_type=std_logic lab=F1M}
 C {devices/lab_pin.sym} 630 300 0 0 {name=lR5c sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=R6 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 270 0 0 {name=lR6a sig_type=std_logic lab=F1M}
+C {devices/lab_pin.sym} 800 330 0 0 {name=lR6b sig_type=std_logic lab=F1N}
+C {devices/lab_pin.sym} 780 300 0 0 {name=lR6c sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M9 L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {devices/lab_pin.sym} 820 -130 0 1 {name=lM9s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=lM9g sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=lM9d sig_type=std_logic lab=F1M}
+C {devices/lab_pin.sym} 820 -100 0 1 {name=lM9b sig_type=std_logic lab=VDD}
 C {devices/iopin.sym} -500 -240 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -500 -220 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -500 -200 0 0 {name=p3 lab=TP}
@@ -97,3 +108,4 @@ C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=PGX}
 C {devices/iopin.sym} -500 -100 0 0 {name=p8 lab=PGT}
 C {devices/iopin.sym} -500 -80 0 0 {name=p9 lab=TAIL1}
 C {devices/iopin.sym} -500 -60 0 0 {name=p10 lab=TAIL2}
+C {devices/iopin.sym} -500 -40 0 0 {name=p11 lab=VBP}

@@ -32,10 +32,6 @@ Attempt 3 looked at the wake-up. At BIAS_EN every on segment's mirror leaves tri
 The bare line is far slower than the real one, which has the reservoir and the charge balance described in the other note, but the ratio holds: a lower-density unit releases three to four times the charge, and bias_settle has about 5 ns left at ss_hot. In power-down, IREF keeps VBN charged. A DAC line of another density would need its own share of IREF, split by a PMOS pair that would lift the IREF pin by about a volt.
 
 ## Status
-Open. No unit that fits the present bias scheme holds 1% at 0.2 V at the hot corners. A DAC that does would need all of these together:
+Closed for TAIL1, by raising TAIL1 rather than changing the unit. The Gm1 gates now sit about 0.4 V above the tank (see the note "vco_gyrator: Gm1 gates lifted above the tank"), and TAIL1 comes down only to 0.50 V at ff_hot and 0.58 V at tt in the oscillating macro. The unit is unchanged, and every TAIL1 segment holds at least 36 mV of margin in bias_op at every corner (`signoff sim signoff/vco.toml bias_op --corner CORNER`, 2026-12-25 00:13 UTC, with the levels of the extracted core).
 
-- its own gate line from an input diode at an eighth of today's density, held in power-down by a share of IREF;
-- its own cascode line, charged at wake-up like VBNC;
-- a wake-up that absorbs three to four times today's release charge within the 40 ns budget.
-
-Even then, TAIL1 at ff_hot would need to sit at least 20 mV higher in the core. A higher replica level in vco_cmfb, or a Gm1 pair with more V_GS, would give the DAC this room more cheaply than any of the above. dac_range is unchanged at 2.756 to 2.878 (`signoff sim signoff/vco.toml dac_sweep --corner CORNER`, 16:38 UTC), since the unit and the DAC law are as they were.
+bias_headroom still fails, now on the TAIL2 and TAIL3 cascodes (-10 mV at ss_cold to -178 mV at ff_hot in the same runs). Those tails follow X and the tank, which vco_cmfb's replica level sets, so the fix belongs there and not in the unit. No unit that fits the present bias scheme holds 1% at 0.2 V at the hot corners, so the findings above still apply to those tails. dac_range is unchanged at 2.756 to 2.878 (`signoff sim signoff/vco.toml dac_sweep --corner CORNER`, 2026-12-24 16:38 UTC), since the unit and the DAC law are as they were.
