@@ -25,7 +25,7 @@ vclamp clamp 0 0
 
 xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias
 xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac
-xgyrator vdd 0 tp tn xp xn pgx pgt tail1 tail2 vco_gyrator
+xgyrator vdd 0 tp tn xp xn pgx pgt tail1 tail2 vbp vco_gyrator
 xcmfb_tank vdd 0 tp tn cmt pgt pgt vbn vbnc vbp bias_en vco_cmfb
 xcmfb_x vdd 0 xp xn cmx pgx pgx vbn vbnc vbp bias_en vco_cmfb
 * the negm tail's copy, so the DAC runs as in the macro
