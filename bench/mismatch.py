@@ -6,11 +6,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from fixture import (CONVERGENCE, WAVE_NAMES, common_sources, cosim_lines,  # noqa: E402
-                     finish, header_lines, run_lines)
+from fixture import (WAVE_NAMES, common_sources, cosim_lines, finish, header_lines,  # noqa: E402
+                     run_lines)
+from startpoint import CLAMP_PULSE, balanced_point, nodeset_lines  # noqa: E402
 from measure.bands import span  # noqa: E402
 from measure.ngspice import run, signoff_paths  # noqa: E402
-from measure.waveform import MeasureError, amplitude, frequency, load_wrdata  # noqa: E402
+from measure.waveform import amplitude, frequency, load_wrdata  # noqa: E402
 from wakeup import MID_VTUNE, PHASES, wake as wake_run  # noqa: E402
 
 # Codes from the wakeup bench's search at typical without mismatch (2 reads
@@ -23,8 +24,7 @@ END_NS = 80
 END_WINDOW_NS = (60, 80)
 VTUNE_ENDS = (0.2, 1.6)
 TARGET_GHZ = 1.0
-# this run simulates the core's leaf schematics, so both decks bring vco_core
-INCLUDES = ("spice/vco_core.spice", "spice/vco_top.spice")
+INCLUDES = ("spice/vco_top.spice",)
 
 # The macro with the enables cut from the sequencer and driven by the bench.
 # ngspice draws mismatch in the order in which the netlist expands, so this
@@ -44,9 +44,30 @@ cwire_buf_en_q BUF_EN_Q VSS 20f
 """
 
 
-def open_deck(title, runs, stop_ns, directory):
-    """vco_top_open with PD high and the enables from the bench, CLAMP released at 1 ns."""
+# vco_analog's own nets, and its pins, which keep their names at the top
+ANALOG_NETS = {"tp", "tn", "xp", "xn", "pgt", "pgx", "vbn", "vbnc", "vbp", "tail1", "tail2", "tail3"}
+ANALOG_PINS = {"vdd", "iref", "vtune", "b0", "b1", "b2", "bias_en", "clamp", "buf_en", "outp",
+               "outn"}
+
+
+def open_nodeset(point):
+    """The balanced point of vco_analog built from its cells, under the names
+    that vco_top_open gives its nodes. It comes from another draw of the
+    mismatch, so it only starts Newton near this die's own point."""
+    named = {}
+    for node, value in point.items():
+        if node in ANALOG_NETS or node.startswith("x"):
+            named[f"xdut.xanalog.{node}"] = value
+        elif node in ANALOG_PINS:
+            named[node] = value
+    return nodeset_lines(named)
+
+
+def open_deck(title, code, runs, stop_ns, directory):
+    """vco_top_open with PD high and the enables from the bench, started at the
+    code's balanced point and the clamp pulsed as in bench/startpoint.py."""
     nodes = "v(outp) v(outn) v(xdut.xanalog.tp) v(xdut.xanalog.tn)"
+    point = balanced_point(directory, code)
     return f"""* {title}
 {header_lines(INCLUDES)}
 {cosim_lines(directory)}
@@ -60,25 +81,26 @@ rpd pd_source pd 1k
 ven en_source 0 {{vdd}}
 rbias_en en_source bias_en 1k
 rbuf_en en_source buf_en 1k
-vclamp clamp_source 0 pwl(0 {{vdd}} 1n {{vdd}} 1.2n 0)
-rclamp clamp_source clamp 1k
+{CLAMP_PULSE}
 xdut vdd 0 iref pd clk32 b0 b1 b2 vtune outp outn ready bias_en clamp buf_en vco_top_open
 cready ready 0 50f
-{CONVERGENCE}
+{open_nodeset(point)}
 .control
 set num_threads=1
 save {nodes}
-{run_lines(runs, stop_ns, nodes)}
+{run_lines([(code, vtune, name) for vtune, name in runs], stop_ns, nodes)}
 .endc
 .end
 """
 
 
 def band_ends(directory, codes):
-    runs = [(code, vtune, f"end_{code}_{vtune}.txt") for code in codes for vtune in VTUNE_ENDS]
-    runs.append((WAKE_CODE, MID_VTUNE, "mid.txt"))
-    run(open_deck("mismatch: both VTUNE ends of the codes around 1.0 GHz", runs, END_NS,
-                  directory), directory, "ends", outputs=[name for _, _, name in runs])
+    for code in codes:
+        runs = [(vtune, f"end_{code}_{vtune}.txt") for vtune in VTUNE_ENDS]
+        if code == WAKE_CODE:
+            runs.append((MID_VTUNE, "mid.txt"))
+        run(open_deck(f"mismatch: both VTUNE ends of code {code}", code, runs, END_NS, directory),
+            directory, f"ends_{code}", outputs=[name for _, name in runs])
     start, stop = (1e-9 * edge for edge in END_WINDOW_NS)
     spans = {}
     for code in codes:

@@ -8,8 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
 from measure.runs import last_run, options, stamped_run, write_table  # noqa: E402
+from mismatch import LOW_CODE, WAKE_CODE  # noqa: E402
 
 CONFIG = "bench/mismatch.toml"
 OUT = ROOT / "build" / "mismatch"
@@ -18,10 +20,8 @@ SAMPLES = 30
 BEGIN, END = "<!-- table from bench/mismatch_run.py -->", "<!-- end of table -->"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)\s*$")
 COLUMNS = [
-    ("f_code2_vtune1.6_ghz", "code 2 at 1.6 V (GHz)", "{:.4f}"),
-    ("f_code2_vtune0.2_ghz", "code 2 at 0.2 V (GHz)", "{:.4f}"),
-    ("f_code3_vtune1.6_ghz", "code 3 at 1.6 V (GHz)", "{:.4f}"),
-    ("f_code3_vtune0.2_ghz", "code 3 at 0.2 V (GHz)", "{:.4f}"),
+    *((f"f_code{code}_vtune{vtune}_ghz", f"code {code} at {vtune} V (GHz)", "{:.4f}")
+      for code in (LOW_CODE, LOW_CODE + 1) for vtune in (1.6, 0.2)),
     ("overlap_mhz", "overlap (MHz)", "{:.1f}"),
     ("tank_at_release_mv", "tank at release (mV)", "{:.0f}"),
     ("ready_ns", "READY (ns)", "{:.1f}"),
@@ -94,12 +94,12 @@ def summary(results):
     finals = [values["f_wake_ghz"] for values in done]
     lines = [
         f"- samples with a result: {len(done)} of {len(results)}; failing: {len(failed)}",
-        f"- overlap of codes 2 and 3: least {min(overlaps):.1f} MHz, mean "
+        f"- overlap of codes {LOW_CODE} and {LOW_CODE + 1}: least {min(overlaps):.1f} MHz, mean "
         f"{statistics.mean(overlaps):.1f} MHz",
         f"- start polarity wrong in {sum(int(values.get('wrong_polarity', 0)) for values in done)}"
         " samples",
         f"- amplitude error at READY: worst {max(errors):.2f}%, mean {statistics.mean(errors):.2f}%",
-        f"- final frequency at code 2: {min(finals):.4f} to {max(finals):.4f} GHz",
+        f"- final frequency at code {WAKE_CODE}: {min(finals):.4f} to {max(finals):.4f} GHz",
     ]
     if len(ratios) > 1:
         lines.append(f"- die check: {statistics.mean(ratios):.4f} with a spread of "

@@ -71,3 +71,10 @@ The thermal term and the tails' FM term are about equal. Of the tails' FM power,
 | the DAC's unit mirrors on the filtered line, flicker | about 17% |
 
 Three circuit changes would lower the tails' term. The VBN devices of the bias cell and the DAC's unit mirrors can be given more gate area at the same W/L, since flicker power falls with W L. A larger RFILTER with the same CFILTER cuts both the VBN noise and the resistor's own noise at 1 MHz, which goes as the square root of 4kT/R over 2 pi f C. A larger RFILTER also slows the settling of the filtered line after the clamp's release, so it must be checked on the wakeup bench. Halving the tails' FM power would give about -91.0 dBc/Hz, by arithmetic on the terms above. The thermal term needs a higher Q or more swing from the active inductor.
+
+## The same start in the other command benches
+The tuning, vtune_sweep and midband benches and the wakeup bench's band search used to start from the clamp held at t = 0, with a nodeset of the latched tank. On the redrawn core 7 of the 16 tuning runs at tt fell back to a transient operating point (`signoff sim signoff/vco.toml tuning --corner tt --samples 0`, 2026-12-25 00:09 UTC, extracted core), and trials with plain Newton, more iterations, or gmin and source stepping alone converged in 2 of 16 at most.
+
+The three-step balanced point now lives in bench/startpoint.py and serves all of them. Each code (and each supply in midband) gets its point once, and its transients run in one ngspice process from there, with the clamp pulsed as above. measure/ngspice.py now stops any command bench whose log shows "Transient op started", so no bench relies on the fallback. The tuning bench at tt gave 0.627 to 1.324 GHz with 62 MHz of least overlap and no fallback, against 0.625 to 1.320 GHz and 61.7 MHz from the clamped start (same command at 00:20 UTC, extracted core), in 165 s of CPU.
+
+The mismatch bench keeps its own decks, because its instance order must match the wake-up deck's for both to draw the same die.
