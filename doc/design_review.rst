@@ -79,7 +79,7 @@ item stands in ``signoff/pending``.
    * - R2-1
      - Nothing sets the common mode of X, so a ratio error of 5% moves X by 0.2 V.
      - serious
-     - A second common-mode loop on X (held case, see ``doc/notes/core-x-common-mode.md``).
+     - A second common-mode loop on X (held case, see the note "Common mode of the gyrator's X nodes").
      - ``cmloop`` reports the lower margin of both loops.
    * - R2-2
      - A slow varactor gate leaves the frequency moving at READY, and a final value taken at the end of the same run hides it.
@@ -94,7 +94,7 @@ item stands in ``signoff/pending``.
    * - R3-1
      - The wake-up reference deck instantiated vco_analog and the wake deck vco_top, so with the same seed the reference was another mismatch die (7.9% amplitude error at tt sample 4).
      - serious
-     - Final frequency and amplitude come from the last 40 ns of the same wake run (doc/notes/wakeup-reference-die.md).
+     - Final frequency and amplitude come from the last 40 ns of the same wake run (the note "Wake-up errors judged against another die").
      - ``wakeup`` over the 5 mismatch samples prints the same-die final values (final_amp_*, f_*).
    * - R3-2
      - The reference window sat at the same time after release as READY, so a slow drift cancelled.
@@ -104,37 +104,37 @@ item stands in ``signoff/pending``.
    * - R3-3
      - The DAC tails sit at 0.23 to 0.41 V in the oscillating core, where the cascoded units lose 3 to 8%.
      - serious
-     - bias_op judges the units at code 7 with each tail 50 mV below its lowest level in the macro. Two lower-density units were tried and still lose 1 to 3% at 0.2 V, and release three to four times the gate charge at wake-up (doc/notes/vco_band_dac-low-density-unit.md). Not fixed. A higher TAIL1 level from the core is the next route.
+     - bias_op judges the units at code 7 with each tail 50 mV below its lowest level in the macro. Two lower-density units were tried and still lose 1 to 3% at 0.2 V, and release three to four times the gate charge at wake-up (the note "vco_band_dac: lower-density units for the real tail levels"). Not fixed. A higher TAIL1 level from the core is the next route.
      - ``bias_op`` at every corner (row bias_headroom, open after three recorded attempts).
    * - R3-4
      - Supply pushing 158 MHz/V at ss_hot, because L follows the headroom-limited swing through Gm1.
      - serious
-     - Gm1 is fed from the tank through a capacitive divider, so it sees about a third of the swing, with series gate resistors and a resistor across the divider to keep the inductor's Q (doc/notes/pushing-amplitude.md). On the schematic the worst corner fell to 47.4 MHz/V (ss_hot). On the extracted core the divider's nodes and the X nodes carry wiring of the order of their own capacitors, and the bands fall far below the plan (doc/notes/vco_core-extracted-band.md).
+     - Gm1 is fed from the tank through a capacitive divider, so it sees about a third of the swing, with series gate resistors and a resistor across the divider to keep the inductor's Q (the note "Supply pushing and the amplitude"). On the schematic the worst corner fell to 47.4 MHz/V (ss_hot). On the extracted core the divider's nodes and the X nodes carry wiring of the order of their own capacitors, and the bands fall far below the plan (the note "The bands on the extracted core").
      - ``midband`` at every corner (rows pushing and pushing_stretch).
    * - R3-5
      - The phase-noise estimate left out the DAC devices' own noise.
      - serious
-     - Each tail's whole current noise from .noise, with df/dI per tail, summed as correlated. The DAC mirror gates sit on a filtered line, bypassed while CLAMP is high (doc/notes/vco_band_dac-mirror-gate-filter.md).
+     - Each tail's whole current noise from .noise, with df/dI per tail, summed as correlated. The DAC mirror gates sit on a filtered line, bypassed while CLAMP is high (the note "vco_band_dac: filtered mirror gate line").
      - ``phasenoise`` at tt prints each term.
    * - R3-6
      - The tuning gain changes sign below about 0.5 V of VTUNE.
      - serious
-     - The varactor is an nfet_01v8 with its gate on VTUNE and its coupled source and drain biased near 0.3 V from the tank level, so it has no accumulation side and no dip (doc/notes/varactor-low-vtune-dip.md).
+     - The varactor is an nfet_01v8 with its gate on VTUNE and its coupled source and drain biased near 0.3 V from the tank level, so it has no accumulation side and no dip (the note "Varactor capacitance dipped at low VTUNE").
      - ``vtune_sweep`` at every corner (row vtune_monotonic), and ``varactor_cv``.
    * - R3-7
      - Least overlap 6.5 MHz and least amplitude 325 mVpp, too thin for extraction.
      - serious
-     - On the schematic the least overlap rose to 100.7 MHz (doc/notes/band-margins.md). On the extracted core the bands fall well below 0.9 to 1.1 GHz, so the finding stands, now as a layout and recentring task (doc/notes/vco_core-extracted-band.md).
+     - On the schematic the least overlap rose to 100.7 MHz (the note "Band margins before extraction"). On the extracted core the bands fall well below 0.9 to 1.1 GHz, so the finding stands, now as a layout and recentring task (the note "The bands on the extracted core").
      - ``tuning`` at every corner on the extracted core (rows band_high and band_overlap, open).
    * - R3-8
      - clamp_hold disturbs with 0.2 mA where the latched core pushes TAIL1(code 7)/2.
      - minor
-     - clamp_hold builds the real bias and DAC at code 7, pushes half of TAIL1 both ways with X tied to the X loop's replica level, and the clamp grew from 16 to 20 units (doc/notes/vco_clamp-latched-disturbance.md).
+     - clamp_hold builds the real bias and DAC at code 7, pushes half of TAIL1 both ways with X tied to the X loop's replica level, and the clamp grew from 16 to 20 units (the note "vco_clamp: offset against the latched Gm1 pair").
      - ``clamp_hold`` at every corner (row clamp_offset).
    * - R3-9
      - A failed meas in cmloop kept the previous code's value.
      - minor
-     - Every value is reset before its meas and checked after it, and no margin is printed when one failed. The operating point now starts at the bias logic's awake rails with the tank damped differentially, and no longer falls back to a transient at tt (doc/notes/cmloop-operating-point.md).
+     - Every value is reset before its meas and checked after it, and no margin is printed when one failed. The operating point now starts at the bias logic's awake rails with the tank damped differentially, and no longer falls back to a transient at tt (the note "Common-mode loop bench and its operating point").
      - ``cmloop`` and ``core_cmloop`` at every corner.
    * - R3-10
      - A PD pulse shorter than the reset chain's lead lets a gated clock edge through before reset.

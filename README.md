@@ -28,7 +28,7 @@ oscillation starts the same way at every release.
 
 The core (vco_core) is drawn by layout/vco_core.tcl (doc/vco_core_layout.png, 50,867 um2). It has no DRC error in Magic's rules or the kit's KLayout deck, matches its schematic in LVS, and a planted LVS fault is caught (`signoff run signoff/vco_core.toml`, 2026-12-24, 19:04 UTC). Every bench of the macro now simulates the core's extracted netlist (capacitance only), with the bias, band DAC, clamp, buffers and wake-up logic on their schematics. The block benches of the core's own leaves (varactor_cv, gm_sweep) read the leaf schematics.
 
-On the extracted core the macro does not meet its specification yet. Its wiring (272 to 298 fF on each tank node, 137 to 145 fF on each X node, about 220 fF on each varactor node) is of the order of the capacitors that set the band, so the bands fell far below 0.9 to 1.1 GHz (doc/notes/vco_core-extracted-band.md). The figures below come from the full run started 18:15 UTC (`signoff run signoff/vco.toml`, extracted core, worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless a row names one corner). Every open row is on signoff/pending with its reason.
+On the extracted core the macro does not meet its specification yet. Its wiring (272 to 298 fF on each tank node, 137 to 145 fF on each X node, about 220 fF on each varactor node) is of the order of the capacitors that set the band, so the bands fell far below 0.9 to 1.1 GHz (the note "The bands on the extracted core"). The figures below come from the full run started 18:15 UTC (`signoff run signoff/vco.toml`, extracted core, worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless a row names one corner). Every open row is on signoff/pending with its reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ On the extracted core the macro does not meet its specification yet. Its wiring 
 | DAC headroom at the macro's tail levels | at least 0 V | -215 mV | ff_hot | open |
 | model, sequencer bench, reset test, flow | | not built | | open |
 
-On the schematic, before extraction, the reworked core met the band rows with at least 100.7 MHz of overlap and pushing of 47.4 MHz/V at worst (doc/notes/band-margins.md and doc/notes/pushing-amplitude.md, runs named there). The first extracted runs of the core as it stood before that rework gave 0.400 to 1.119 GHz at tt, and the whole macro woke at tt to 0.987 GHz with READY at 188.5 ns and 0.01% frequency error (`signoff sim signoff/vco.toml wakeup --corner tt --samples 0`, started 16:48 UTC).
+On the schematic, before extraction, the reworked core met the band rows with at least 100.7 MHz of overlap and pushing of 47.4 MHz/V at worst (the note "Band margins before extraction" and the note "Supply pushing and the amplitude", runs named there). The first extracted runs of the core as it stood before that rework gave 0.400 to 1.119 GHz at tt, and the whole macro woke at tt to 0.987 GHz with READY at 188.5 ns and 0.01% frequency error (`signoff sim signoff/vco.toml wakeup --corner tt --samples 0`, started 16:48 UTC).
 
 CPU time of each bench in the full run started 18:15 UTC, with every core busy. Command benches print their own CPU time (cpu_s). For plain decks the figure is the wall time of each run folder, which runs one ngspice thread, so it is close to its CPU time.
 

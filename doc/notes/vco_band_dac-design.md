@@ -12,13 +12,13 @@ vco_band_dac sets the Gm1, Gm2 and negm tails from the band code, I = base + BAN
 | B0, B1, B2 | input | band code, static, changed only in power-down |
 | TAIL1 | output | Gm1 tail, base 8 units, step 2 |
 | TAIL2 | output | Gm2 tail, base 48 units, step 12 |
-| TAIL3 | output | negm tail, base 24 units, step 2 (since the negm step was halved, see pushing-amplitude.md) |
+| TAIL3 | output | negm tail, base 24 units, step 2 (since the negm step was halved, see the note "Supply pushing and the amplitude") |
 
 The unit counts are `.param` lines in one code block on the schematic (tail1_base, tail1_step and so on), and every segment's mult refers to them, so retuning a tail is a one-line change. For example, `tail2_step=12` gives TAIL2 a bit-2 segment of 48 units.
 
 ## Switching
 
-The base segments switch on BIAS_EN through two inverters, and bit k switches on Bk AND BIAS_EN through a NAND and an inverter, shared by the three tails. The logic uses L=0.35 PMOS and L=0.25 NMOS to keep ff_hot leakage in nA. The switch sits between the cascode and the mirror. An off segment then keeps its mirror in triode at 0 V, as in power-down, and puts no charge on VBN when VBNC rises at wake-up (see vco_bias-wake-kick.md). With its gate at VDD and its source at 0.16 to 0.19 V, a unit switch drops 6.5 mV at tt and 6.7 mV at ss_cold, and vco_bias carries the same switch in its input and keeper stacks.
+The base segments switch on BIAS_EN through two inverters, and bit k switches on Bk AND BIAS_EN through a NAND and an inverter, shared by the three tails. The logic uses L=0.35 PMOS and L=0.25 NMOS to keep ff_hot leakage in nA. The switch sits between the cascode and the mirror. An off segment then keeps its mirror in triode at 0 V, as in power-down, and puts no charge on VBN when VBNC rises at wake-up (see the note "vco_bias: unit mirrors kick VBN at wake-up"). With its gate at VDD and its source at 0.16 to 0.19 V, a unit switch drops 6.5 mV at tt and 6.7 mV at ss_cold, and vco_bias carries the same switch in its input and keeper stacks.
 
 ## Results
 
@@ -65,6 +65,6 @@ Compliance, as the worst change of any tail at any code against its current at 0
 | 0.3 V | -1.80% | -0.90% | -4.30% | -0.82% | -3.83% |
 | 0.25 V | -4.26% | -2.08% | -8.70% | -1.85% | -7.86% |
 
-The 2% limit at 0.3 V and ss_cold holds. The limit at 0.25 V and tt does not (see vco_band_dac-unit-compliance.md), and at the hot corners the tails need about 0.4 V.
+The 2% limit at 0.3 V and ss_cold holds. The limit at 0.25 V and tt does not (see the note "vco_band_dac: the unit cannot hold 2% down to 0.25 V at tt"), and at the hot corners the tails need about 0.4 V.
 
 In power-down the three tails leak 6 nA at ff_hot with the tails held at 0.4 V (bias_wake, itail_pd_ua), and the DAC logic shares the 3.4 nA of ipd_ua with the bias.

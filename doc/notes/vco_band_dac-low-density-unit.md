@@ -1,6 +1,6 @@
 # vco_band_dac: lower-density units for the real tail levels
 
-bias_headroom still fails at every corner with the unit unchanged: -102 mV (tt), -11 mV (ss_cold), -134 mV (ss_hot), -90 mV (ff_cold) and -215 mV (ff_hot), each the cascode of a TAIL1 segment (`signoff sim signoff/vco.toml bias_op --corner CORNER`, schematic, 2026-12-24 17:04 UTC, after the keeper and bypass change of vco_bias-wake-settle-charge.md). This note records what we tried towards holding each tail within 1% of its 0.6 V current down to about 0.2 V.
+bias_headroom still fails at every corner with the unit unchanged: -102 mV (tt), -11 mV (ss_cold), -134 mV (ss_hot), -90 mV (ff_cold) and -215 mV (ff_hot), each the cascode of a TAIL1 segment (`signoff sim signoff/vco.toml bias_op --corner CORNER`, schematic, 2026-12-24 17:04 UTC, after the keeper and bypass change in the note "vco_bias: wake-up settling after the DAC filter"). This note records what we tried towards holding each tail within 1% of its 0.6 V current down to about 0.2 V.
 
 ## Why the unit cannot get there on VBN and VBNC
 On the shared VBNC the lowest tail voltage that keeps a cascode saturated is about VBNC minus the cascode's threshold, whatever the cascode's width, so only a lower cascode line helps. A lower cascode line only helps once the mirror itself needs less V_DS, so the mirror must run at a lower current density on a gate line of its own. The mirror's gate voltage is set by the density of the input diode in vco_bias, which also serves every other unit in the macro.
@@ -21,7 +21,7 @@ Each attempt is a single unit at 25 uA with its own wide-swing input diode of th
 
 Even at an eighth of today's density the hot corners need 0.25 V on the tail, while TAIL1 comes down to 0.233 V at ff_hot in the oscillating macro. An eighth-density DAC would also carry about 27 pF of mirror gate on its line (192 units of 32 x 0.5 um).
 
-Attempt 3 looked at the wake-up. At BIAS_EN every on segment's mirror leaves triode and releases gate charge onto its line (vco_bias-wake-settle-charge.md). We switched 192 units on at once, on a line made by two input diodes at 50 uA with 20 pF, and timed the total tail current to 1% (plain ngspice, 17:04 UTC):
+Attempt 3 looked at the wake-up. At BIAS_EN every on segment's mirror leaves triode and releases gate charge onto its line (the note "vco_bias: wake-up settling after the DAC filter"). We switched 192 units on at once, on a line made by two input diodes at 50 uA with 20 pF, and timed the total tail current to 1% (plain ngspice, 17:04 UTC):
 
 | Unit | tt kick, 1% time | ff_cold kick, 1% time |
 |---|---|---|

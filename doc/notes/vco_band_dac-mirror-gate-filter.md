@@ -30,6 +30,6 @@ The first bypass used W=8 devices. Its charge at the release put a 1.3 mV dip on
 | bias_settle_vbp (ns) | 27.3 | 30.5 | 34.1 | 40.5 | 34.2 |
 | dac_range | 2.766 | 2.871 | 2.805 | 2.755 | 2.760 |
 
-These come from `signoff sim signoff/vco.toml BENCH --corner CORNER` for bias_wake and dac_sweep (schematic, 2026-12-24 14:11 to 14:13 UTC). bias_settle_vbp missed its 40 ns row at ff_cold by 0.5 ns. With three VBNC keeper stacks and a W=1.75 bypass it meets it at every corner (vco_bias-wake-settle-charge.md). The whole macro at tt gave freq_err_pct 0.516 and amp_err_pct 0.13 at READY (`signoff sim signoff/vco.toml wakeup --corner tt --samples 0`, 12:05 to 12:10 UTC, with the W=2 bypass), and pd_current at ff_hot is 0.0244 uA (`signoff sim signoff/vco.toml pdcurrent --corner ff_hot`, 14:13 UTC).
+These come from `signoff sim signoff/vco.toml BENCH --corner CORNER` for bias_wake and dac_sweep (schematic, 2026-12-24 14:11 to 14:13 UTC). bias_settle_vbp missed its 40 ns row at ff_cold by 0.5 ns. With three VBNC keeper stacks and a W=1.75 bypass it meets it at every corner (the note "vco_bias: wake-up settling after the DAC filter"). The whole macro at tt gave freq_err_pct 0.516 and amp_err_pct 0.13 at READY (`signoff sim signoff/vco.toml wakeup --corner tt --samples 0`, 12:05 to 12:10 UTC, with the W=2 bypass), and pd_current at ff_hot is 0.0244 uA (`signoff sim signoff/vco.toml pdcurrent --corner ff_hot`, 14:13 UTC).
 
 Note that the filter holds the DAC line for about 2 us once CLAMP falls, so any VBN error left at that moment reaches the frequency slowly after READY. No bench runs long enough to see it.

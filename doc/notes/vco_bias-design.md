@@ -17,7 +17,7 @@ vco_bias turns the 50 uA reference into the three gate lines that every current 
 
 IREF feeds two unit stacks in the wide-swing (Sooch) connection, so VBN sits on the cascode's drain and the input mirrors see the same V_DS as every unit they copy. A metal tie (res_generic_m1) joins IREF and VBN, because two port labels on one xschem net silently drop one port. The input stack carries its own copy of the DAC switch, gate at VDD, so the switch drop cancels in the ratio.
 
-The keeper makes VBNC. Three plain unit mirrors on VBN feed three PMOS unit diodes, whose copies drive 75 uA into three stacks of a unit cascode, a switch copy and a W=1.15 L=0.5 foot that runs in triode on VBNC. Three stacks rather than one let VBNC recover three times faster after the wake copy lets go (vco_bias-wake-settle-charge.md). The foot sets the mirror's V_DS at about V_DSAT + 45 mV at tt, and the cascode's own V_GS tracks the units because it is one of them. We chose the keeper feed from VBN rather than from VBP, so that nothing in the chain depends on VBNC to start.
+The keeper makes VBNC. Three plain unit mirrors on VBN feed three PMOS unit diodes, whose copies drive 75 uA into three stacks of a unit cascode, a switch copy and a W=1.15 L=0.5 foot that runs in triode on VBNC. Three stacks rather than one let VBNC recover three times faster after the wake copy lets go (the note "vco_bias: wake-up settling after the DAC filter"). The foot sets the mirror's V_DS at about V_DSAT + 45 mV at tt, and the cascode's own V_GS tracks the units because it is one of them. We chose the keeper feed from VBN rather than from VBP, so that nothing in the chain depends on VBNC to start.
 
 VBP is one PMOS unit diode over one cascoded unit sink. At ss_cold the diode takes 1.29 V, which leaves 0.33 V for its sink, so its cascode has only 45 mV over V_DSAT there.
 
@@ -25,7 +25,7 @@ The bias draws 92 uA at tt besides IREF, so 143 uA in all.
 
 ## Wake-up
 
-BIAS_EN rises with VBN already charged, because the bypass MBYP carries IREF past the cut-off input cascode in power-down. Three things must then happen within 40 ns: VBNC must rise about 1 V into 280 cascode gates, VBP must fall about 1.2 V, and VBN must shed the gate charge that the unit mirrors release when they leave triode (see vco_bias-wake-kick.md).
+BIAS_EN rises with VBN already charged, because the bypass MBYP carries IREF past the cut-off input cascode in power-down. Three things must then happen within 40 ns: VBNC must rise about 1 V into 280 cascode gates, VBP must fall about 1.2 V, and VBN must shed the gate charge that the unit mirrors release when they leave triode (see the note "vco_bias: unit mirrors kick VBN at wake-up").
 
 | Signal | High while | Does |
 |---|---|---|
@@ -39,7 +39,7 @@ The reservoir is a cap_mim_m3_1 of 16 x 25 x 25 um with its switch on the VSS si
 
 ## Power-down
 
-Every branch from VDD to VSS has an enable switch or a cut-off cascode, and the logic uses L=0.35 PMOS and L=0.25 NMOS (see vco_bias-logic-leakage.md). In power-down VBN stays at 0.77 V (tt), VBNC is pulled low and VBP is pulled to VDD.
+Every branch from VDD to VSS has an enable switch or a cut-off cascode, and the logic uses L=0.35 PMOS and L=0.25 NMOS (see the note "vco_bias and vco_band_dac: minimum-length logic leaked 3.8 uA"). In power-down VBN stays at 0.77 V (tt), VBNC is pulled low and VBP is pulled to VDD.
 
 ## Results
 

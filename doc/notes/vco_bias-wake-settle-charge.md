@@ -1,7 +1,7 @@
 # vco_bias: wake-up settling after the DAC filter
 
 ## What failed
-Once the DAC mirrors moved behind the filtered gate line (vco_band_dac-mirror-gate-filter.md), bias_settle_vbp read 40.5 ns at ff_cold against its 40 ns row, and bias_settle 38.2 ns (`signoff sim signoff/vco.toml bias_wake --corner ff_cold`, schematic, 2026-12-24 16:06 UTC).
+Once the DAC mirrors moved behind the filtered gate line (the note "vco_band_dac: filtered mirror gate line"), bias_settle_vbp read 40.5 ns at ff_cold against its 40 ns row, and bias_settle 38.2 ns (`signoff sim signoff/vco.toml bias_wake --corner ff_cold`, schematic, 2026-12-24 16:06 UTC).
 
 ## Cause
 After BIAS_EN, VBN has to settle through the 1/gm of the IREF input diode, about 1.8 kohm, and while CLAMP is high the bypass hangs the 10 pF CFILTER on it. That gives a time constant near 27 ns. Two charges of opposite sign land on this node:
@@ -35,6 +35,6 @@ The keeper now has three stacks (75 uA), so VBNC recovers from the wake copy's h
 | bias_settle_vbp (ns) | 27.4 | 30.1 | 34.5 | 33.9 | 35.1 |
 | ion_ua, bias and DAC supply | 203 | 194 | 197 | 212 | 212 |
 
-From `signoff sim signoff/vco.toml bias_wake --corner CORNER` (schematic, 2026-12-24 17:03 to 17:04 UTC), with 86 NMOS and 24 PMOS unit loads since the clamp grew to 20 units (vco_clamp-latched-disturbance.md). The phase noise at tt read -87.8 dBc/Hz with this change alone (`signoff sim signoff/vco.toml phasenoise --corner tt`, 16:38 to 16:44 UTC) and -87.3 dBc/Hz once the clamp had grown as well (17:25 to 17:30 UTC), against -86.8 before. The power at tt is 6.98 mW (`signoff sim signoff/vco.toml midband --corner tt`, 17:27 to 17:30 UTC), of which the extra keeper stacks take 0.09 mW.
+From `signoff sim signoff/vco.toml bias_wake --corner CORNER` (schematic, 2026-12-24 17:03 to 17:04 UTC), with 86 NMOS and 24 PMOS unit loads since the clamp grew to 20 units (the note "vco_clamp: offset against the latched Gm1 pair"). The phase noise at tt read -87.8 dBc/Hz with this change alone (`signoff sim signoff/vco.toml phasenoise --corner tt`, 16:38 to 16:44 UTC) and -87.3 dBc/Hz once the clamp had grown as well (17:25 to 17:30 UTC), against -86.8 before. The power at tt is 6.98 mW (`signoff sim signoff/vco.toml midband --corner tt`, 17:27 to 17:30 UTC), of which the extra keeper stacks take 0.09 mW.
 
 The two charges are still there and still nearly cancel. Removing both would need the self-biased input together with a DAC whose mirrors do not release charge at wake-up, which we did not try.

@@ -28,11 +28,11 @@ The clamp is a floating offset source across the tank nodes P and N. Twenty PMOS
 
 The native devices are there because nothing else conducts at a 0.95 V common mode on a 1.62 V supply. At ss_cold an LVT transmission gate of W=10 on each side measures 1.5 kohm there, while the native switch measures 250 ohm.
 
-While clamped the tank is latched, and the Gm1 pair pushes half its tail, about 0.28 mA at code 7, through the same path as the 0.5 mA. The offset is then (0.5 mA ± 0.28 mA) times the path. Holding 100 mV with 0.28 mA against us needs at least 450 ohm, which makes the undisturbed offset 320 to 490 mV rather than 150 mV. The clamp had 16 units until the bench pushed the real Gm1 current (vco_clamp-latched-disturbance.md).
+While clamped the tank is latched, and the Gm1 pair pushes half its tail, about 0.28 mA at code 7, through the same path as the 0.5 mA. The offset is then (0.5 mA ± 0.28 mA) times the path. Holding 100 mV with 0.28 mA against us needs at least 450 ohm, which makes the undisturbed offset 320 to 490 mV rather than 150 mV. The clamp had 16 units until the bench pushed the real Gm1 current (the note "vco_clamp: offset against the latched Gm1 pair").
 
 ## Results
 
-From bench/clamp_hold.sp, which builds vco_bias and vco_band_dac at code 7, pushes half of the measured TAIL1 current first against and then along the offset, and ties each node through 20 kohm to a level that puts the clamped common mode on the replica level of vco_cmfb. The figures by corner are in vco_clamp-latched-disturbance.md. The worst-case offset is 141 mV (ff_cold) and the slowest release 0.78 ns (ss_cold).
+From bench/clamp_hold.sp, which builds vco_bias and vco_band_dac at code 7, pushes half of the measured TAIL1 current first against and then along the offset, and ties each node through 20 kohm to a level that puts the clamped common mode on the replica level of vco_cmfb. The figures by corner are in the note "vco_clamp: offset against the latched Gm1 pair". The worst-case offset is 141 mV (ff_cold) and the slowest release 0.78 ns (ss_cold).
 
 release_ns is the time from the CLAMP edge's midpoint until P - N stays below a tenth of its clamped value. The offset itself collapses within 0.1 ns. The rest is a bump of about 40 mV from the switches' channel charge on the bench's bare 20 kohm nodes, which the real tank's 0.6 pF shrinks about fiftyfold. The capacitance is taken at 1 GHz with P and N driven in antiphase and the bias off, so it includes the coupling across the open path switch.
 

@@ -1,7 +1,7 @@
 # The core redrawn and the bands re-centred on its extraction
 
 ## What failed
-After the gyrator and varactor rework, the extracted core spanned only 0.30 to 0.76 GHz at tt, and no band reached 1.1 GHz at any corner (vco_core-extracted-band.md). On the schematic the same design reached 1.69 GHz.
+After the gyrator and varactor rework, the extracted core spanned only 0.30 to 0.76 GHz at tt, and no band reached 1.1 GHz at any corner (the note "The bands on the extracted core"). On the schematic the same design reached 1.69 GHz.
 
 ## Cause
 Two things in the drawing cost most of the range.
