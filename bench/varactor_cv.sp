@@ -1,13 +1,18 @@
 * varactor_cv: tank-side capacitance of one varactor branch against VTUNE
 
-* the leaf schematic, as the drawn core is one flat cell
+* the leaf schematics, as the drawn core is one flat cell
 .include build/xschem/vco_varactor.spice
+.include build/xschem/vco_bias.spice
 .param vtune=0.9
 vdd vdd 0 {vdd}
 vtank tp 0 dc 1.0 ac 1
 vtankn tn 0 dc 1.0
 vvtune vtune 0 {vtune}
-xvaractor tp tn vtune 0 vco_varactor
+
+* VB comes from the bias lines, with the reference as in the macro benches
+iref vdd iref 50u
+xbias vdd 0 iref vdd vbn vbnc vbp vco_bias
+xvaractor tp tn vtune 0 vdd vbn vbp vdd vco_varactor
 
 .control
 set num_threads=1

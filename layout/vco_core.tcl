@@ -21,8 +21,12 @@ set sizes {
     var_mos     {nsvt  64    1.0   32}
     var_cap     {mim   30    30    1}
     var_res     {res   0.35  5     1}
-    var_top_r   {res   0.35  50    1}
-    var_bot_r   {res   0.35  9     1}
+    var_feed    {psvt  8     0.5   1}
+    var_diode   {nsvt  40    0.5   4}
+    var_follow  {nsvt  80    0.5   8}
+    var_ref_r   {res   0.35  10.6  1}
+    var_switch  {nsvt  8     0.15  2}
+    var_sink    {nsvt  8     0.5   2}
     cm_sense_r  {res   0.35  20    1}
     cm_ref_r    {res   0.35  12    1}
     cm_ref_p    {psvt  8     0.5   1}
@@ -133,7 +137,20 @@ proc varactor {} {
     upvar #0 rows(mim) caps rows(res) resistors
     lappend caps [unit var_cap {top TP bot GP}] [unit var_cap {top TN bot GN}]
     lappend resistors [unit var_res {top GP bot VB b VSS}] [unit var_res {top GN bot VB b VSS}]
-    lappend resistors [unit var_top_r {top TP bot VB b VSS}] [unit var_bot_r {top VB bot VSS b VSS}] [unit var_top_r {top TN bot VB b VSS}]
+    lappend resistors [unit var_ref_r {top VB_SRC bot VSS b VSS}]
+
+    # VB source, the diode's four fingers spread through the follower's eight
+    single pmos var_feed [mos VBP VDD VB_REF VDD]
+    upvar #0 rows(nmos_core) core
+    set diode [unit var_diode [mos VB_REF VB_SRC VB_REF VSS]]
+    set follower [unit var_follow [mos VB_REF VB VDD VSS]]
+    lappend core [dummy var_diode VSS]
+    for {set i 0} {$i < 4} {incr i} {
+        lappend core $follower $diode $follower
+    }
+    lappend core [dummy var_diode VSS]
+    single nmos_cmfb var_switch [mos BIAS_EN VB_SINK VB VSS]
+    single nmos_cmfb var_sink [mos VBN VSS VB_SINK VSS]
 }
 
 # One common-mode amplifier. Its inner nets get the prefix, as in the extracted netlist.

@@ -7,7 +7,7 @@
 + AOUT_T PGT AOUT_X PGX
 xgyrator VDD VSS TP TN XP XN PGX PGT TAIL1 TAIL2 vco_gyrator
 xnegm TP TN TAIL3 VSS vco_negm
-xvaractor TP TN VTUNE VSS vco_varactor
+xvaractor TP TN VTUNE VSS VDD VBN VBP BIAS_EN vco_varactor
 xcmfb_tank VDD VSS TP TN CMT AOUT_T PGT VBN VBNC VBP BIAS_EN vco_cmfb
 xcmfb_x VDD VSS XP XN CMX AOUT_X PGX VBN VBNC VBP BIAS_EN vco_cmfb
 .ends vco_core

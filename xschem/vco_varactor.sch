@@ -6,7 +6,6 @@ S {}
 E {}
 T {nfet_01v8 inversion-mode varactors: gate on VTUNE, source and drain coupled to the tank, body on VSS} -260 -320 0 0 0.3 0.3 {}
 T {source and drain rest at VB, so the channel inverts once VTUNE passes VB + Vt, and with the body on VSS there is no accumulation side and no dip} -260 -290 0 0 0.2 0.2 {}
-T {VB: R3, R4 (res_high_po 50/0.35, about 51 kohm) from TP and TN and R5 (9/0.35, about 10 kohm) to VSS, about 0.3 V from the tank level, which puts the C-V edge near 0.8 V} -260 -270 0 0 0.2 0.2 {}
 T {32 x 2/1: L = 1 um keeps the overlap and junction share small, about 0.1 pF depleted and 0.5 pF inverted} -260 -250 0 0 0.2 0.2 {}
 T {30x30 MIM, about 1.8 pF, so the tank keeps most of the varactor's span} -260 -230 0 0 0.2 0.2 {}
 T {R1, R2: res_high_po 5/0.35, about 6 kohm: the coupled node settles in about 14 ns after a tank common-mode step} -260 -210 0 0 0.2 0.2 {}
@@ -34,19 +33,48 @@ C {devices/lab_pin.sym} 280 -60 0 0 {name=l16 sig_type=std_logic lab=VTUNE}
 C {devices/lab_pin.sym} 320 -90 0 1 {name=l17 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l18 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 320 -60 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 460 80 0 0 {name=R3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 460 50 0 0 {name=lR3a sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 460 110 0 0 {name=lR3b sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 440 80 0 0 {name=lR3c sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 560 80 0 0 {name=R4 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 560 50 0 0 {name=lR4a sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 560 110 0 0 {name=lR4b sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 540 80 0 0 {name=lR4c sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 660 80 0 0 {name=R5 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 660 50 0 0 {name=lR5a sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 660 110 0 0 {name=lR5b sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 640 80 0 0 {name=lR5c sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -360 -160 0 0 {name=p1 lab=TP}
 C {devices/iopin.sym} -360 -140 0 0 {name=p2 lab=TN}
 C {devices/iopin.sym} -360 -120 0 0 {name=p3 lab=VTUNE}
 C {devices/iopin.sym} -360 -100 0 0 {name=p4 lab=VSS}
+T {VB: a diode over R3 sets I x R3 at VB_SRC, and a follower at the same current density copies it to VB, under 1 kohm} 460 -260 0 0 0.3 0.3 {}
+T {no path from VDD or the tank to VSS with BIAS_EN low, so VB floats near VSS in power-down} 460 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -100 0 0 {name=M3 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -100 0 0 {name=lM3g sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 540 -130 0 1 {name=lM3t sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 -70 0 1 {name=lM3u sig_type=std_logic lab=VB_REF}
+C {devices/lab_pin.sym} 540 -100 0 1 {name=lM3b sig_type=std_logic lab=VDD}
+T {one PMOS unit, 25 uA; off with VBP at VDD} 560 -108 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 20 0 0 {name=M4 L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 20 0 0 {name=lM4g sig_type=std_logic lab=VB_REF}
+C {devices/lab_pin.sym} 540 -10 0 1 {name=lM4t sig_type=std_logic lab=VB_REF}
+C {devices/lab_pin.sym} 540 50 0 1 {name=lM4u sig_type=std_logic lab=VB_SRC}
+C {devices/lab_pin.sym} 540 20 0 1 {name=lM4b sig_type=std_logic lab=VSS}
+T {wide, near weak inversion, so the follower's gm per uA is high} 560 12 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 540 140 0 0 {name=R3 W=0.35 L=10.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 540 110 0 0 {name=lR3a sig_type=std_logic lab=VB_SRC}
+C {devices/lab_pin.sym} 540 170 0 0 {name=lR3b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 140 0 0 {name=lR3c sig_type=std_logic lab=VSS}
+T {about 11.6 kohm: 25 uA gives 0.29 V at tt, the level of the old tank divider, so the bands stay put} 560 132 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M5 L=0.5 W=40 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=lM5g sig_type=std_logic lab=VB_REF}
+C {devices/lab_pin.sym} 1220 -130 0 1 {name=lM5t sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 -70 0 1 {name=lM5u sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 1220 -100 0 1 {name=lM5b sig_type=std_logic lab=VSS}
+T {twice the diode at twice its current; source on VB as the diode's is on VB_SRC, so the body effect cancels} 1240 -108 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 20 0 0 {name=M6 L=0.15 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 20 0 0 {name=lM6g sig_type=std_logic lab=BIAS_EN}
+C {devices/lab_pin.sym} 1220 -10 0 1 {name=lM6t sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 1220 50 0 1 {name=lM6u sig_type=std_logic lab=VB_SINK}
+C {devices/lab_pin.sym} 1220 20 0 1 {name=lM6b sig_type=std_logic lab=VSS}
+T {DAC switch size, opens the sink in power-down} 1240 12 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 140 0 0 {name=M7 L=0.5 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 140 0 0 {name=lM7g sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1220 110 0 1 {name=lM7t sig_type=std_logic lab=VB_SINK}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=lM7u sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 140 0 1 {name=lM7b sig_type=std_logic lab=VSS}
+T {two unit mirrors, 50 uA; no VBNC cascode, which would leave saturation with its drain at 0.29 V} 1240 132 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -360 -80 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -360 -60 0 0 {name=p6 lab=VBN}
+C {devices/iopin.sym} -360 -40 0 0 {name=p7 lab=VBP}
+C {devices/iopin.sym} -360 -20 0 0 {name=p8 lab=BIAS_EN}
