@@ -27,6 +27,9 @@ set sizes {
     var_ref_r   {res   0.35  10.6  1}
     var_switch  {nsvt  8     0.15  2}
     var_sink    {nsvt  8     0.5   2}
+    var_sense   {nsvt  50    0.5   5}
+    var_pull_p  {psvt  8     0.5   1}
+    var_pull    {nsvt  4     0.5   1}
     cm_sense_r  {res   0.35  20    1}
     cm_ref_r    {res   0.35  12    1}
     cm_ref_p    {psvt  8     0.5   1}
@@ -139,7 +142,7 @@ proc varactor {} {
     lappend resistors [unit var_res {top GP bot VB b VSS}] [unit var_res {top GN bot VB b VSS}]
     lappend resistors [unit var_ref_r {top VB_SRC bot VSS b VSS}]
 
-    # VB source, the diode's four fingers spread through the follower's eight
+    # VB source, with the diode's four fingers spread through the follower's eight
     single pmos var_feed [mos VBP VDD VB_REF VDD]
     upvar #0 rows(nmos_core) core
     set diode [unit var_diode [mos VB_REF VB_SRC VB_REF VSS]]
@@ -148,9 +151,14 @@ proc varactor {} {
     for {set i 0} {$i < 4} {incr i} {
         lappend core $follower $diode $follower
     }
+    single nmos_core var_sense [mos VB_REF VB VB_PULL VSS]
     lappend core [dummy var_diode VSS]
     single nmos_cmfb var_switch [mos BIAS_EN VB_SINK VB VSS]
     single nmos_cmfb var_sink [mos VBN VSS VB_SINK VSS]
+
+    # feed and pull-down of the flipped follower
+    single pmos var_pull_p [mos VBP VDD VB_PULL VDD]
+    single nmos_cmfb var_pull [mos VB_PULL VSS VB_SINK VSS]
 }
 
 # One common-mode amplifier. Its inner nets get the prefix, as in the extracted netlist.

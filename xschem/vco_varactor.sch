@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 1180 -100 0 0 {name=lM5g sig_type=std_logic lab=VB_REF}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=lM5t sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=lM5u sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=lM5b sig_type=std_logic lab=VSS}
-T {twice the diode at twice its current; source on VB as the diode's is on VB_SRC, so the body effect cancels} 1240 -108 0 0 0.2 0.2 {}
+T {twice the diode; its source on VB as the diode's is on VB_SRC, so the body effect cancels} 1240 -108 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 20 0 0 {name=M6 L=0.15 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 20 0 0 {name=lM6g sig_type=std_logic lab=BIAS_EN}
 C {devices/lab_pin.sym} 1220 -10 0 1 {name=lM6t sig_type=std_logic lab=VB}
@@ -74,6 +74,25 @@ C {devices/lab_pin.sym} 1220 110 0 1 {name=lM7t sig_type=std_logic lab=VB_SINK}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=lM7u sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 140 0 1 {name=lM7b sig_type=std_logic lab=VSS}
 T {two unit mirrors, 50 uA; no VBNC cascode, which would leave saturation with its drain at 0.29 V} 1240 132 0 0 0.2 0.2 {}
+T {flipped follower on VB: M5 can source plenty but sink only its 50 uA, and VB is pushed up where the tank rises at BIAS_EN} 460 860 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 980 0 0 {name=M12 L=0.5 W=10 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 980 0 0 {name=lM12g sig_type=std_logic lab=VB_REF}
+C {devices/lab_pin.sym} 540 950 0 1 {name=lM12t sig_type=std_logic lab=VB_PULL}
+C {devices/lab_pin.sym} 540 1010 0 1 {name=lM12u sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 540 980 0 1 {name=lM12b sig_type=std_logic lab=VSS}
+T {five diode-size fingers at one unit's 25 uA: VB rising cuts its current, so VB_PULL rises and M14 sinks harder} 560 972 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1100 0 0 {name=M13 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1100 0 0 {name=lM13g sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 540 1070 0 1 {name=lM13t sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 1130 0 1 {name=lM13u sig_type=std_logic lab=VB_PULL}
+C {devices/lab_pin.sym} 540 1100 0 1 {name=lM13b sig_type=std_logic lab=VDD}
+T {one PMOS unit; off with VBP at VDD} 560 1092 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 980 0 0 {name=M14 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 980 0 0 {name=lM14g sig_type=std_logic lab=VB_PULL}
+C {devices/lab_pin.sym} 1220 950 0 1 {name=lM14t sig_type=std_logic lab=VB_SINK}
+C {devices/lab_pin.sym} 1220 1010 0 1 {name=lM14u sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 980 0 1 {name=lM14b sig_type=std_logic lab=VSS}
+T {about 20 uA settled at tt; returns through M6, so that it cannot hold VB low in power-down and leave the follower leaking} 1240 972 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -360 -80 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -360 -60 0 0 {name=p6 lab=VBN}
 C {devices/iopin.sym} -360 -40 0 0 {name=p7 lab=VBP}

@@ -39,6 +39,6 @@ If the divider must stay, its Thevenin resistance has to fall. With R3, R4 and R
 The wakeup bench's drift figure (final_drift_pct) and frequency error at READY (freq_err_pct) judge either change.
 
 ## Status
-The divider is gone. VB now comes from a replica follower fed by VBP and VBN and switched by BIAS_EN, with about 0.8 to 0.9 kohm of output resistance, so the common-mode time constant of GP and GN is 17 to 18 ns at every corner (see the note on the VB source of vco_varactor). On the extracted core VB settles at 0.290 V at tt and holds within 0.1 mV from 240 ns on.
+The divider is gone. VB now comes from a replica follower with a flipped follower beside it, fed by VBP and VBN and switched by BIAS_EN (see the note on the VB source of vco_varactor). VB's impedance is below 120 ohm up to 10 MHz at every corner, so the common-mode time constant of GP and GN is about 14.5 ns, set by R1 and R2 alone. On the extracted core VB settles at 0.294 V at tt and holds within 0.1 mV from 240 ns on.
 
-The wakeup bench now meets every wake-up row at ff_hot (final_drift_pct 0.093). At tt it still stops on its settling check with 0.167%. What drifts there is VTUNE, the bench's 10 kohm and 2 pF node, which recovers with a time constant of about 30 ns from the charge that the varactor gates put onto it at BIAS_EN and at the clamp's release. Driving VTUNE through 10 ohm brings the tt figure to 0.015%. The other corners were not run. The row stays open until the tt figure is under 0.1%, and the options measured so far are listed in the VB source note.
+The wakeup bench on the extracted core now meets every wake-up row at ss_cold, ss_hot and ff_hot (final_drift_pct 0.093, 0.030 and 0.078). At tt (0.151) and ff_cold (0.116) it still stops on its settling check. What drifts there is VTUNE, the bench's 10 kohm and 2 pF node, which recovers with a time constant of about 30 ns from the charge that the varactor gates put onto it at BIAS_EN and at the clamp's release. Driving VTUNE through 10 ohm brought the tt figure of the first cut from 0.166 to 0.015%. The row stays open, and the options measured so far are listed in the VB source note. Mismatch samples were not run.
