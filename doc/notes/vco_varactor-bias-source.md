@@ -38,7 +38,7 @@ These figures come from a scratch deck with vco_bias (50 uA reference), this cel
 | ff_cold | 0.249 | 0.270 | 33 | 58 | 777 | 14.4 | 99 |
 | ff_hot | 0.275 | 0.257 | 53 | 91 | 942 | 14.5 | 99 |
 
-The impedance rises above the loop's bandwidth and peaks near 300 MHz at about M5's own output resistance, so there is no resonance, and GP and GN sit behind R1 and R2 at those frequencies anyway. The common-mode time constant of GP and GN is now set by R1 and R2 alone, 14.5 ns against about 48 ns before. The source draws about 95 uA from VDD, and the divider's 29 uA from the tank is gone.
+The impedance rises above the loop's bandwidth and peaks near 300 MHz at about M5's own output resistance, so there is no resonance, and GP and GN sit behind R1 and R2 at those frequencies anyway. The common-mode time constant of GP and GN is now set by R1 and R2 alone, 14.5 ns against about 48 ns before. The source draws about 95 uA from VDD, and the divider's 29 uA from the tank is gone, so the macro draws about 66 uA (0.12 mW at 1.8 V) more than before. The midband bench, which judges the power row, was not run.
 
 The old divider followed the tank's common mode, which is highest at ss_cold, so its VB spread 0.257 to 0.318 V. The new VB is I x R3 with IREF fixed, so it follows the resistor's corner and temperature coefficient instead, and it spreads 0.249 to 0.325 V. The spreads are of similar size (61 and 76 mV), but the new source is lowest at ff_cold and highest at ss_hot, while the old one was lowest at ff_hot and highest at ss_cold. In the macro (extracted core, wakeup deck at tt) VB settles at 0.294 V, the same as with the divider.
 
