@@ -29,14 +29,16 @@ OTHER_PHASE = "before_edge"
 # period off. Driver delays under other loads are tens of picoseconds.
 SCHEDULE_TOLERANCE_NS = 1.0
 
-# Final values come from the last 40 ns window of the same run. That window
-# starts 95 ns or more after the clamp's release, and the window before it must
-# agree to 0.1%. The macro run stops once the last window is done, or 300 ns
-# after PD where no logic run gives the release.
-SETTLED_AFTER_RELEASE_NS = 95
+# Final values come from the last 40 ns window of the same run, and the window
+# before it must agree to 0.1%. The slowest node after the release is VTUNE
+# (the loop filter's 10 kohm against its 2 pF and the varactor gates, about
+# 30 ns), so the final window starts 135 ns or more after the release. The
+# macro run stops once the last window is done, or 340 ns after PD where no
+# logic run gives the release.
+SETTLED_AFTER_RELEASE_NS = 135
 FINAL_WINDOW_NS = 40
 DRIFT_LIMIT_PCT = 0.1
-STOP_AFTER_PD_NS = 300
+STOP_AFTER_PD_NS = 340
 WAKE_STEP_PS = 10
 # The search only ranks the codes, which lie about 10% apart.
 SEARCH_STEP_PS = 20
