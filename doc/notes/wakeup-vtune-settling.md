@@ -1,7 +1,7 @@
 # Wake-up settling held by VTUNE
 
 ## What failed
-With the stiff varactor bias of the note "vco_varactor: VB from a replica follower", the wakeup bench still stopped on its settling check at tt (0.151% between its last two 40 ns windows) and at ff_cold (0.116%), against 0.1%.
+With the stiff varactor bias of the note "VB source of vco_varactor", the wakeup bench still stopped on its settling check at tt (0.151% between its last two 40 ns windows) and at ff_cold (0.116%), against 0.1%.
 
 ## Cause
 VB and the bias lines were settled, and the frequency followed VTUNE. We reran the bench's tt deck by hand with the inner nodes saved (`signoff sim signoff/vco.toml wakeup --corner tt --samples 0`, 2026-12-25 01:12 UTC, extracted core, deck rerun with ngspice). Means over 20 ns windows, with BIAS_EN rising at 94.6 ns and the clamp letting go at 157 ns:
