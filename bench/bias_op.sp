@@ -26,24 +26,24 @@ xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias
 xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac
 
 * Each tail is held 50 mV below the lowest level that it reaches in vco_analog at
-* code 7, VTUNE 0.9 V, CLAMP released at 1 ns, over 30 to 50 ns of a 50 ns
-* transient. The levels come from the extracted core with the Gm1 gate lift, in
-* the deck that bench/fixture.py builds for the command benches, run in plain
-* ngspice (2026-12-25 00:14 UTC). At tt that deck's operating point needs the
-* transient fallback, as in tuning and midband, and the levels are read 29 ns later.
+* code 7, VTUNE 0.9 V, over 30 to 50 ns of a 50 ns transient. The levels come from
+* the extracted core with the supply-limited common-mode reference of vco_cmfb,
+* in the deck that bench/startpoint.py builds for the command benches (balanced
+* start, clamp released at 2.2 ns), run by hand under the kit's spiceinit
+* (2026-12-25 01:10 UTC).
 *
 *   corner    TAIL1   TAIL2   TAIL3   (lowest, V)
-*   tt        0.576   0.314   0.298
-*   ss_cold   0.547   0.323   0.307
-*   ss_hot    0.555   0.347   0.335
-*   ff_cold   0.501   0.290   0.274
-*   ff_hot    0.502   0.288   0.275
+*   tt        0.704   0.481   0.463
+*   ss_cold   0.574   0.375   0.363
+*   ss_hot    0.575   0.383   0.371
+*   ff_cold   0.731   0.534   0.515
+*   ff_hot    0.746   0.538   0.518
 *
 * The deck knows its corner only by the supply (1.62, 1.8 or 1.98 V) and the
 * temperature, so the held levels are chosen from those two.
-btail1 tail1_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.497 : 0.505) : ({vdd} > 1.9 ? (temper < 0 ? 0.451 : 0.452) : 0.526)
-btail2 tail2_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.273 : 0.297) : ({vdd} > 1.9 ? (temper < 0 ? 0.240 : 0.238) : 0.264)
-btail3 tail3_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.257 : 0.285) : ({vdd} > 1.9 ? (temper < 0 ? 0.224 : 0.225) : 0.248)
+btail1 tail1_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.524 : 0.525) : ({vdd} > 1.9 ? (temper < 0 ? 0.681 : 0.696) : 0.654)
+btail2 tail2_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.325 : 0.333) : ({vdd} > 1.9 ? (temper < 0 ? 0.484 : 0.488) : 0.431)
+btail3 tail3_held 0 v={vdd} < 1.7 ? (temper < 0 ? 0.313 : 0.321) : ({vdd} > 1.9 ? (temper < 0 ? 0.465 : 0.468) : 0.413)
 vtail1 tail1 tail1_held 0
 vtail2 tail2 tail2_held 0
 vtail3 tail3 tail3_held 0

@@ -87,20 +87,32 @@ rdamp tp tn 100
 + v(xdac.tail1_bit2_mid)={0.39-0.2*band2} v(xdac.tail2_bit2_mid)={0.38-0.19*band2} v(xdac.tail3_bit2_mid)={0.34-0.15*band2}
 
 * tank, X, bias lines and tails at the balanced point
-.nodeset v(tp)={1.03-0.5*(vdd-1.8)} v(tn)={1.03-0.5*(vdd-1.8)} v(xp)={1.03-0.5*(vdd-1.8)}
-+ v(xn)={1.03-0.5*(vdd-1.8)} v(xcore.cmt)={1.03-0.5*(vdd-1.8)} v(xcore.cmx)={1.03-0.5*(vdd-1.8)}
-+ v(pgt)={1.23+1.7*(vdd-1.8)-0.15*code_weight} v(aout_t)={1.23+1.7*(vdd-1.8)-0.15*code_weight}
-+ v(pgx)={1.25+1.7*(vdd-1.8)-0.18*code_weight} v(aout_x)={1.25+1.7*(vdd-1.8)-0.18*code_weight}
+.param tank_level={1.22-0.01*code_weight+min(0,0.3*(vdd-1.8))}
+.nodeset v(tp)={tank_level} v(tn)={tank_level} v(xp)={tank_level} v(xn)={tank_level}
++ v(xcore.cmt)={tank_level} v(xcore.cmx)={tank_level}
++ v(pgt)={1.19+1.65*(vdd-1.8)-0.12*code_weight} v(aout_t)={1.19+1.65*(vdd-1.8)-0.12*code_weight}
++ v(pgx)={1.15+1.7*(vdd-1.8)-0.2*code_weight} v(aout_x)={1.15+1.7*(vdd-1.8)-0.2*code_weight}
 + v(vbn)=0.78 v(vbnc)=1.02 v(vbp)={vdd-1.18}
-+ v(tail1)={0.39-0.3*(vdd-1.8)-0.07*code_weight} v(tail2)={0.38-0.06*code_weight}
-+ v(tail3)={0.34-0.04*code_weight}
++ v(tail1)={0.79-0.08*code_weight+min(0.22*(vdd-1.8),0.74*(vdd-1.8))}
++ v(tail2)={0.543-0.055*code_weight+min(0.3*(vdd-1.8),0.55*(vdd-1.8))}
++ v(tail3)={0.505-0.032*code_weight+min(0.29*(vdd-1.8),0.57*(vdd-1.8))}
 
 * common-mode amplifiers (names of the extracted core)
 .nodeset v(xcore.xcmfb_tank_d1)={1.32+1.5*(vdd-1.8)} v(xcore.xcmfb_x_d1)={1.32+1.5*(vdd-1.8)}
-+ v(xcore.xcmfb_tank_ref)={1.04-0.5*(vdd-1.8)} v(xcore.xcmfb_x_ref)={1.04-0.5*(vdd-1.8)}
-+ v(xcore.xcmfb_tank_tail)=0.31 v(xcore.xcmfb_x_tail)=0.31 v(xcore.xcmfb_tank_ns)=0.3
-+ v(xcore.xcmfb_x_ns)=0.3 v(xcore.xcmfb_tank_nc)=0.23 v(xcore.xcmfb_x_nc)=0.23
-+ v(xcore.xcmfb_tank_rs)=0.32 v(xcore.xcmfb_x_rs)=0.32
++ v(xcore.xcmfb_tank_ref)={1.23+min(0,0.3*(vdd-1.8))} v(xcore.xcmfb_x_ref)={1.23+min(0,0.3*(vdd-1.8))}
++ v(xcore.xcmfb_tank_tail)={0.469+min(0.1*(vdd-1.8),0.43*(vdd-1.8))}
++ v(xcore.xcmfb_x_tail)={0.469+min(0.1*(vdd-1.8),0.43*(vdd-1.8))}
++ v(xcore.xcmfb_tank_ns)={0.461+min(0.1*(vdd-1.8),0.43*(vdd-1.8))}
++ v(xcore.xcmfb_x_ns)={0.461+min(0.1*(vdd-1.8),0.43*(vdd-1.8))}
++ v(xcore.xcmfb_tank_nc)=0.25 v(xcore.xcmfb_x_nc)=0.25
++ v(xcore.xcmfb_tank_rs)={0.51+0.5*(vdd-1.8)-0.25*max(0,vdd-1.8)}
++ v(xcore.xcmfb_x_rs)={0.51+0.5*(vdd-1.8)-0.25*max(0,vdd-1.8)}
++ v(xcore.xcmfb_tank_rd)={min(vdd-0.085,1.69)} v(xcore.xcmfb_x_rd)={min(vdd-0.085,1.69)}
+
+* Gm1 divider, lifted about 0.36 V above the tank
+.nodeset v(xcore.xgyrator_f1p)={1.57+min(0,0.6*(vdd-1.8))} v(xcore.xgyrator_f1n)={1.57+min(0,0.6*(vdd-1.8))}
++ v(xcore.xgyrator_g1p)={1.57+min(0,0.6*(vdd-1.8))} v(xcore.xgyrator_g1n)={1.57+min(0,0.6*(vdd-1.8))}
++ v(xcore.xgyrator_f1m)={1.66+min(0,0.7*(vdd-1.8))}
 
 .control
 set num_threads=1

@@ -25,7 +25,8 @@ set sizes {
     var_top_r   {res   0.35  50    1}
     var_bot_r   {res   0.35  9     1}
     cm_sense_r  {res   0.35  20    1}
-    cm_ref_r    {res   0.35  12    1}
+    cm_ref_r    {res   0.35  26    1}
+    cm_ref_drop {res   0.35  22    1}
     cm_ref_p    {psvt  8     0.5   1}
     cm_ref_n    {nlvt  2     0.15  1}
     cm_pair     {nlvt  2     0.75  2}
@@ -141,6 +142,7 @@ proc varactor {} {
 # One common-mode amplifier. Its inner nets get the prefix, as in the extracted netlist.
 proc cmfb {prefix inp inn cms aout pgate} {
     set ref ${prefix}_REF
+    set rd ${prefix}_RD
     set rs ${prefix}_RS
     set d1 ${prefix}_D1
     set tail ${prefix}_TAIL
@@ -150,8 +152,9 @@ proc cmfb {prefix inp inn cms aout pgate} {
     lappend resistors [unit cm_sense_r [list top $cms bot $inp b VSS]]
     lappend resistors [unit cm_sense_r [list top $cms bot $inn b VSS]]
     lappend resistors [unit cm_ref_r [list top $rs bot VSS b VSS]]
+    lappend resistors [unit cm_ref_drop [list top $rd bot $ref b VSS]]
     lappend caps [unit cm_cap [list top $inp bot $pgate]] [unit cm_cap [list top $inn bot $pgate]]
-    single pmos cm_ref_p [mos VBP VDD $ref VDD]
+    single pmos cm_ref_p [mos VBP VDD $rd VDD]
     pair pmos cm_mirror [mos $d1 VDD $d1 VDD] [mos $d1 VDD $aout VDD] VDD
     single pmos cm_pullup [mos BIAS_EN VDD $aout VDD]
     single nmos_cmfb cm_ref_n [mos $ref $rs $ref VSS]

@@ -6,8 +6,8 @@ S {}
 E {}
 T {common-mode loop: senses INP and INN, compares with a replica level, drives the gates of their PMOS sources} -500 -520 0 0 0.3 0.3 {}
 T {sense: res_high_po 20/0.35, about 18 kohm each, light on the tank's Q} -500 -490 0 0 0.2 0.2 {}
-T {replica: a negm-like lvt device at a similar current density over about 0.28 V of res_high_po} -500 -470 0 0 0.2 0.2 {}
-T {so the tank sits where the negm and Gm2 tails keep their headroom, referred to VSS} -500 -450 0 0 0.2 0.2 {}
+T {replica: a negm-like lvt device at a similar current density over R3, res_high_po 26/0.35, about 23 kohm, so that the negm and Gm2 tails clear the DAC cascodes at 1.8 and 1.98 V} -500 -470 0 0 0.2 0.2 {}
+T {M1 feeds it through R4, res_high_po 22/0.35, about 20 kohm: at 1.62 V M1 drops into triode and REF stays about 0.45 V below VDD, which leaves the PMOS loads room for the swing} -500 -450 0 0 0.2 0.2 {}
 T {amplifier: 2/0.75 lvt pair on two 2/0.5 unit sinks (25 uA), 4/0.35 lvt mirror} -500 -430 0 0 0.2 0.2 {}
 T {low pair gm puts the tank loop's crossover well below its common-mode pole; less current keeps the tail stack saturated at ff} -500 230 0 0 0.2 0.2 {}
 T {short mirror holds the pole at D1 up against its wiring} -500 250 0 0 0.2 0.2 {}
@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} -300 -230 0 0 {name=lR2a sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} -300 -170 0 0 {name=lR2b sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} -320 -200 0 0 {name=lR2c sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -150 -250 0 0 {name=M1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
-C {devices/lab_pin.sym} -130 -220 0 1 {name=lM1d sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} -130 -220 0 1 {name=lM1d sig_type=std_logic lab=RD}
 C {devices/lab_pin.sym} -170 -250 0 0 {name=lM1g sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} -130 -280 0 1 {name=lM1s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -130 -250 0 1 {name=lM1b sig_type=std_logic lab=VDD}
@@ -33,10 +33,14 @@ C {devices/lab_pin.sym} -130 -180 0 1 {name=lM2d sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} -170 -150 0 0 {name=lM2g sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} -130 -120 0 1 {name=lM2s sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} -130 -150 0 1 {name=lM2b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -130 -50 0 0 {name=R3 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -130 -50 0 0 {name=R3 W=0.35 L=26 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -130 -80 0 0 {name=lR3a sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} -130 -20 0 0 {name=lR3b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -150 -50 0 0 {name=lR3c sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -250 -50 0 0 {name=R4 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -250 -80 0 0 {name=lR4a sig_type=std_logic lab=RD}
+C {devices/lab_pin.sym} -250 -20 0 0 {name=lR4b sig_type=std_logic lab=REF}
+C {devices/lab_pin.sym} -270 -50 0 0 {name=lR4c sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 -150 0 0 {name=M3 L=0.75 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
 C {devices/lab_pin.sym} 70 -180 0 1 {name=lM3d sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 30 -150 0 0 {name=lM3g sig_type=std_logic lab=CMS}

@@ -34,4 +34,4 @@ The bare line is far slower than the real one, which has the reservoir and the c
 ## Status
 Closed for TAIL1, by raising TAIL1 rather than changing the unit. The Gm1 gates now sit about 0.4 V above the tank (see the note "vco_gyrator: Gm1 gates lifted above the tank"), and TAIL1 comes down only to 0.50 V at ff_hot and 0.58 V at tt in the oscillating macro. The unit is unchanged, and every TAIL1 segment holds at least 36 mV of margin in bias_op at every corner (`signoff sim signoff/vco.toml bias_op --corner CORNER`, 2026-12-25 00:13 UTC, with the levels of the extracted core).
 
-bias_headroom still fails, now on the TAIL2 and TAIL3 cascodes (-10 mV at ss_cold to -178 mV at ff_hot in the same runs). Those tails follow X and the tank, which vco_cmfb's replica level sets, so the fix belongs there and not in the unit. No unit that fits the present bias scheme holds 1% at 0.2 V at the hot corners, so the findings above still apply to those tails. dac_range is unchanged at 2.756 to 2.878 (`signoff sim signoff/vco.toml dac_sweep --corner CORNER`, 2026-12-24 16:38 UTC), since the unit and the DAC law are as they were.
+TAIL2 and TAIL3 are now raised the same way, from the core. vco_cmfb's replica level is higher and limited by the supply (see the note "vco_core: tail levels and the common-mode reference"), and every TAIL2 and TAIL3 segment holds 28 to 47 mV of margin in bias_op at tt, ss_cold, ff_cold and ff_hot (`signoff sim signoff/vco.toml bias_op --corner CORNER`, 2026-12-25 01:10 UTC, with the levels of the extracted core). TAIL1 rose with the tank (lowest 0.70 V at tt and 0.75 V at ff_hot), and its segments keep 40 to 50 mV. bias_headroom still fails at ss_hot, where the TAIL2 and TAIL3 cascodes are 88 and 99 mV short, because at 1.62 V the tank and X cannot sit high enough for the cascodes and still leave the PMOS loads their room. No unit that fits the present bias scheme holds 1% at 0.2 V at the hot corners, so the findings above still apply there. dac_range is unchanged at 2.756 to 2.878 (`signoff sim signoff/vco.toml dac_sweep --corner CORNER`, 2026-12-24 16:38 UTC), since the unit and the DAC law are as they were.
