@@ -36,7 +36,7 @@ At ss_hot and code 7 the supply cannot hold both ends of either stack. We take t
 | tank | TAIL3 0.47 V + its dip 0.06 V + negm V_GS 0.69 V = 1.22 V | 1.62 V - pull-up V_DSAT 0.41 V - swing 0.25 V = 0.96 V |
 | X | TAIL2 0.47 V + its dip 0.03 V + Gm2 V_GS 0.70 V = 1.20 V | 1.62 V - X load V_DSAT 0.51 V - swing 0.12 V = 0.99 V |
 
-The tank is 0.26 V short and X 0.21 V. Raising REF there pushes the pull-ups or the X loads into triode over much of the cycle (attempts 1 to 4 below), which costs amplitude and adds supply pushing, and ss_hot already fails the pushing row. The ways out lie outside these cells: a swing that is set by current and not by headroom at 1.62 V (an amplitude loop), pull-ups and X loads with a lower V_DSAT (wider devices, which the pushing and band notes reject for their junctions), or DAC units with less compliance (see the note "vco_band_dac: lower-density units for the real tail levels").
+The tank is 0.26 V short and X 0.21 V. Raising REF there pushes the pull-ups or the X loads into triode over much of the cycle (attempts 1 to 4 below), which costs amplitude and adds supply pushing, and ss_hot already fails the pushing row. The ways out lie outside these cells: a swing that is set by current and not by headroom at 1.62 V (an amplitude loop), pull-ups and X loads with a lower V_DSAT (wider devices, whose junctions moved the bands down in attempt 4 of the note "Supply pushing and the amplitude"), or DAC units with less compliance (see the note "vco_band_dac: lower-density units for the real tail levels").
 
 ## Results
 bias_op holds the tails at the new levels less 50 mV. `signoff sim signoff/vco.toml bias_op --corner CORNER`, before on the core and deck at 589d0e3 (00:30 UTC, tt at 01:13 UTC) and after (01:10 UTC), least margin in mV:
@@ -70,9 +70,16 @@ The mirrors of the bias cell and the TAIL1 segments keep 38 to 51 mV, as before.
 | ff_cold | | | no value | |
 | ff_hot | 4, 4 | -14.7 | -61.2 | 8.663, 8.828 |
 
-The power row is judged at tt (8.136 mW). The higher bands moved the code nearest 1.0 GHz down by one at tt and at the slow corners. At ff_hot the pushing grew from 14.7 to 61.2 MHz/V. There REF now falls by 0.13 V from 1.98 to 1.62 V (1.207 to 1.076 V at code 4, hand runs as in the table of levels, 01:13 UTC), and the tank's swing at 1.62 V fell from 355 to 299 mVpp per side, while the pull-ups stay saturated. We have not separated the two effects. ss_hot fails the pushing row before and after. At ff_cold the bench stopped in its first step, the bias cell and DAC alone at code 1 and 1.8 V, whose operating point fell back to a transient. That deck holds no part of the core.
+The power row is judged at tt (8.136 mW). The higher bands moved the code nearest 1.0 GHz down by one at tt and at the slow corners. At ff_hot the pushing grew from 14.7 to 61.2 MHz/V. There REF now falls by 0.13 V from 1.98 to 1.62 V (1.207 to 1.076 V at code 4, hand runs as in the table of levels, 01:13 UTC), and the tank's swing at 1.62 V fell from 355 to 299 mVpp per side, while the pull-ups stay saturated. We have not separated the two effects. ss_hot fails the pushing row before and after. At ff_cold the bench stopped in its first step, the bias cell and DAC alone at code 1 and 1.8 V, whose operating point fell back to a transient. That deck holds no part of the core, and the core at 589d0e3 stops at the same deck (01:13 UTC).
 
-`signoff sim signoff/vco_core.toml core_cmloop -j 3` (extracted core, 00:57 UTC) gives 58.1 (tt), 60.9 (ss_cold), 63.8 (ss_hot), 52.4 (ff_cold) and 56.2 degrees (ff_hot), so core_cm_stability holds at every corner.
+The common-mode loops lost 1 to 4.5 degrees of phase margin and hold at every corner. `signoff sim signoff/vco_core.toml core_cmloop -j 3`, before on the core and deck at 589d0e3 (01:14 UTC) and after (00:57 UTC), in degrees:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| before | 59.0 | 61.6 | 65.0 | 53.4 | 60.7 |
+| after | 58.1 | 60.9 | 63.8 | 52.4 | 56.2 |
+
+`signoff sim signoff/vco.toml cmloop -j 2` (01:17 UTC) gives the same figures for cm_stability.
 
 ## Bench changes
 bench/bias_op.sp holds the tails 50 mV below the levels of the "after" runs above. bench/cmloop.sp needed new nodesets. With the old ones, Newton failed at the fast corners, and with the tank, tails and REF moved alone it failed at the cold corners. The Gm1 divider nodes (F1P, F1N, F1M, G1P, G1N), which sit about 0.36 V above the tank since the Gm1 lift, had no nodeset and started at 0 V. With them and with levels fitted between the cold and hot corners of each supply, the operating point converges at every corner and code.
@@ -93,5 +100,10 @@ All are hand runs of the same deck as the table of levels on the extracted core,
 
 R3 and R4 were chosen from runs with R3 of 20, 24 and 26 um and R4 of 8, 16, 20 and 24 um at ss_hot, ss_cold, tt and ff_hot. With R4 at 24 um, ss_cold's TAIL3 came down to 0.349 V, only about 17 mV above what the cascodes need there. At 20 um, REF at ss_hot rose to 1.173 V and the output at code 7 fell to 521 mVpp, against 549 mVpp with 22 um in the same kind of run.
 
+## Other benches
+clamp_hold sets the X nodes at REF, which it reads from vco_cmfb's schematic. clamp_offset already failed on the core at 589d0e3, with 32.7 to 57.8 mV against 100 mV (`signoff sim signoff/vco.toml clamp_hold --corner CORNER`, 01:17 to 01:20 UTC). With this change it reads 46.7 (tt), 42.6 (ff_cold) and 54.1 mV (ff_hot), and at ss_cold and ss_hot the bench stops with "no tie level for the replica common mode" (01:15 to 01:17 UTC). At 1.62 V REF is now 1.16 to 1.20 V, and the clamp's PMOS source has no room to lift the ties there, which the note "vco_clamp: offset against the latched Gm1 pair" already lists as an open point at 1.11 to 1.14 V.
+
+`signoff sim signoff/vco.toml wakeup --corner tt --samples 0` stops on its settling check before and after (01:22 to 01:26 UTC, run side by side). The drift between its last two 40 ns windows grew from 1.56 to 2.10%, and the frequency error at READY from 2.18 to 2.92%, with READY at 188.49 ns both times. The search picked code 4 before and code 3 after. We have not traced the extra drift. A larger common-mode step of the tank at wake-up, coupled into the varactor gates, is one candidate (see the note "Slow frequency drift after the clamp's release").
+
 ## Not run
-clamp_hold, wakeup, phasenoise, pdcurrent, pd_running, vtune_sweep, gm_sweep and gyrator_drive were not run with this change. The cmloop bench of the macro's configuration was not run either, only core_cmloop. tuning ran at tt, ss_hot and ff_cold, and midband at every corner, with no value at ff_cold.
+phasenoise, pdcurrent, pd_running, vtune_sweep, gm_sweep and gyrator_drive were not run with this change, nor wakeup at the other corners. gm_sweep still holds the tank and X at 1.0 V. tuning ran at tt, ss_hot and ff_cold, and midband at every corner, with no value at ff_cold.
