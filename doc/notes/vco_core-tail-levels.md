@@ -51,14 +51,17 @@ bias_op holds the tails at the new levels less 50 mV. `signoff sim signoff/vco.t
 
 The mirrors of the bias cell and the TAIL1 segments keep 38 to 51 mV, as before. bias_headroom now holds at four corners and fails at ss_hot.
 
-`signoff sim signoff/vco.toml tuning --corner CORNER --samples 0`, extracted core, before on the core at 589d0e3 (tt 00:30 UTC, ss_hot and ff_cold 01:04 UTC) and after (00:58 UTC):
+`signoff sim signoff/vco.toml tuning --corner CORNER --samples 0`, extracted core, before on the core at 589d0e3 (00:30 to 01:33 UTC) and after (00:58 to 01:30 UTC), each figure as before, after:
 
-| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
-|---|---|---|---|---|---|---|
-| f_min_ghz | 0.6222 | 0.6190 | 0.5314 | 0.5404 | 0.7825 | 0.7670 |
-| f_max_ghz | 1.3717 | 1.4156 | 1.1986 | 1.2344 | 1.7620 | 1.7713 |
-| overlap_min_mhz | 59.0 | 59.5 | 33.5 | 32.4 | 87.3 | 86.0 |
-| amp_min_mvpp | 481.4 | 461.2 | 527.9 | 495.7 | 379.2 | 375.4 |
+| Corner | f_min_ghz | f_max_ghz | overlap_min_mhz | amp_min_mvpp |
+|---|---|---|---|---|
+| tt | 0.6222, 0.6190 | 1.3717, 1.4156 | 59.0, 59.5 | 481.4, 461.2 |
+| ss_cold | 0.6479, 0.6534 | 1.4377, 1.4833 | 75.6, 72.5 | 460.7, 447.2 |
+| ss_hot | 0.5314, 0.5404 | 1.1986, 1.2344 | 33.5, 32.4 | 527.9, 495.7 |
+| ff_cold | 0.7825, 0.7670 | 1.7620, 1.7713 | 87.3, 86.0 | 379.2, 375.4 |
+| ff_hot | 0.6275, 0.6196 | 1.3569, 1.4049 | 30.6, 34.6 | 424.6, 399.0 |
+
+Every band, overlap and amplitude row still holds. The top band moved up by 0.5 to 3.5%, and the least amplitude fell by 1 to 6%.
 
 `signoff sim signoff/vco.toml midband --corner CORNER`, extracted core, before on the core at 589d0e3 (00:34 to 01:13 UTC) and after (01:01 to 01:12 UTC):
 
@@ -105,5 +108,7 @@ clamp_hold sets the X nodes at REF, which it reads from vco_cmfb's schematic. cl
 
 `signoff sim signoff/vco.toml wakeup --corner tt --samples 0` stops on its settling check before and after (01:22 to 01:26 UTC, run side by side). The drift between its last two 40 ns windows grew from 1.56 to 2.10%, and the frequency error at READY from 2.18 to 2.92%, with READY at 188.49 ns both times. The search picked code 4 before and code 3 after. We have not traced the extra drift. A larger common-mode step of the tank at wake-up, coupled into the varactor gates, is one candidate (see the note "Slow frequency drift after the clamp's release").
 
+In power-down the macro draws 43.58 uA at ff_hot, as on the core at 589d0e3 (`signoff sim signoff/vco.toml pdcurrent --corner ff_hot`, 01:26 UTC), so M1 and R4 add no path. VBP goes to VDD there and turns M1 off.
+
 ## Not run
-phasenoise, pdcurrent, pd_running, vtune_sweep, gm_sweep and gyrator_drive were not run with this change, nor wakeup at the other corners. gm_sweep still holds the tank and X at 1.0 V. tuning ran at tt, ss_hot and ff_cold, and midband at every corner, with no value at ff_cold.
+phasenoise, pd_running, vtune_sweep, gm_sweep and gyrator_drive were not run with this change, nor wakeup and pdcurrent at the other corners. gm_sweep still holds the tank and X at 1.0 V. midband gave no value at ff_cold.
