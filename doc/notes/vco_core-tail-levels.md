@@ -108,7 +108,7 @@ clamp_hold sets the X nodes at REF, which it reads from vco_cmfb's schematic. cl
 
 `signoff sim signoff/vco.toml wakeup --corner tt --samples 0` stops on its settling check before and after (01:22 to 01:26 UTC, run side by side). The drift between its last two 40 ns windows grew from 1.56 to 2.10%, and the frequency error at READY from 2.18 to 2.92%, with READY at 188.49 ns both times. The search picked code 4 before and code 3 after. We have not traced the extra drift. A larger common-mode step of the tank at wake-up, coupled into the varactor gates, is one candidate (see the note "Slow frequency drift after the clamp's release").
 
-In power-down the macro draws 43.58 uA at ff_hot, as on the core at 589d0e3 (`signoff sim signoff/vco.toml pdcurrent --corner ff_hot`, 01:26 UTC), so M1 and R4 add no path. VBP goes to VDD there and turns M1 off.
+In power-down the macro draws 43.58 uA at ff_hot before and after (`signoff sim signoff/vco.toml pdcurrent --corner ff_hot`, 01:33 and 01:26 UTC), so M1 and R4 add no path. VBP goes to VDD there and turns M1 off.
 
 ## Not run
 phasenoise, pd_running, vtune_sweep, gm_sweep and gyrator_drive were not run with this change, nor wakeup and pdcurrent at the other corners. gm_sweep still holds the tank and X at 1.0 V. midband gave no value at ff_cold.
