@@ -42,6 +42,7 @@ set sizes {
     cm_cascode  {nsvt  8     0.5   2}
     cm_source   {nsvt  4     0.5   2}
     cm_pullup   {psvt  1     0.15  1}
+    cm_park     {psvt  1     0.15  1}
     cm_cap      {mim   6     6     1}
 }
 
@@ -182,6 +183,8 @@ proc cmfb {prefix inp inn cms aout pgate} {
     single pmos cm_ref_p [mos VBP VDD $rd VDD]
     pair pmos cm_mirror [mos $d1 VDD $d1 VDD] [mos $d1 VDD $aout VDD] VDD
     single pmos cm_pullup [mos BIAS_EN VDD $aout VDD]
+    single pmos cm_park [mos BIAS_EN VDD $inp VDD]
+    single pmos cm_park [mos BIAS_EN VDD $inn VDD]
     single nmos_cmfb cm_ref_n [mos $ref $rs $ref VSS]
     pair nmos_cmfb cm_pair [mos $cms $tail $d1 VSS] [mos $ref $tail $aout VSS] VSS
     single nmos_cmfb cm_enable [mos BIAS_EN $ns $tail VSS]

@@ -14,6 +14,7 @@ T {short mirror holds the pole at D1 up against its wiring} -500 250 0 0 0.2 0.2
 T {one instance holds the tank, a second one the gyrator's X nodes, both at the replica level} -500 -410 0 0 0.2 0.2 {}
 T {Miller caps 6x6 MIM from the driven gates to INP and INN split the poles, and add about 70 fF per side to the sensed nodes} -500 -390 0 0 0.2 0.2 {}
 T {BIAS_EN low: tail switch opens and M10 lifts the driven gates to VDD} -500 -370 0 0 0.2 0.2 {}
+T {M11, M12 park INP and INN at VDD in power-down, so the nodes stop drawing charge through the off loads within a few ns} 450 -370 0 0 0.2 0.2 {}
 T {AOUT and PGATE are joined one level up; apart, they let a bench break the loop at the driven gates} -500 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -400 -200 0 0 {name=R1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -230 0 0 {name=lR1a sig_type=std_logic lab=INP}
@@ -98,3 +99,13 @@ C {devices/iopin.sym} -600 -180 0 0 {name=p7 lab=VBN}
 C {devices/iopin.sym} -600 -160 0 0 {name=p8 lab=VBNC}
 C {devices/iopin.sym} -600 -140 0 0 {name=p9 lab=VBP}
 C {devices/iopin.sym} -600 -120 0 0 {name=p10 lab=BIAS_EN}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {devices/lab_pin.sym} 520 -270 0 1 {name=lM11d sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=lM11g sig_type=std_logic lab=BIAS_EN}
+C {devices/lab_pin.sym} 520 -330 0 1 {name=lM11s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 -300 0 1 {name=lM11b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 650 -300 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {devices/lab_pin.sym} 670 -270 0 1 {name=lM12d sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 630 -300 0 0 {name=lM12g sig_type=std_logic lab=BIAS_EN}
+C {devices/lab_pin.sym} 670 -330 0 1 {name=lM12s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 670 -300 0 1 {name=lM12b sig_type=std_logic lab=VDD}

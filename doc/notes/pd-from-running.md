@@ -45,3 +45,13 @@ rshunt passes too, but adds about 1.7 uA of node currents at tt in power-down,
 against 1.3 nA without it. The deck therefore sets abstol to 1 nA instead.
 Every operating point converges, after dynamic gmin stepping at some corners,
 without the transient fallback.
+
+## Fix
+vco_cmfb now parks its sensed nodes at VDD in power-down. M11 and M12, pfet_01v8 1/0.15, connect INP and INN to VDD while BIAS_EN is low, so both instances pull the tank and the X nodes to the rail within a few ns instead of letting them creep up through the off loads. In operation each adds about 1 fF of drain to its node. With the varactor's tank divider also gone (see the note "VB source of vco_varactor"), nothing draws from the parked nodes.
+
+| Corner | Supply current 125 ns after PD (uA) | Outputs at power-down levels |
+|---|---|---|
+| tt | 0.446 | yes |
+| ff_hot | 0.414 | yes |
+
+Both from `signoff sim signoff/vco.toml pd_running --corner C`, 2026-12-25 02:13 UTC, extracted core. pdcurrent reads 0.001 to 0.028 uA over the five corners in the same build (`signoff sim signoff/vco.toml pdcurrent`, 02:13 UTC). The wakeup bench at tt, which now starts from the parked tank, still settles (drift 0.038%, frequency error at READY 0.256%, 02:13 UTC).
