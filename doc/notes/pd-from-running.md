@@ -54,4 +54,4 @@ vco_cmfb now parks its sensed nodes at VDD in power-down. M11 and M12, pfet_01v8
 | tt | 0.446 | yes |
 | ff_hot | 0.414 | yes |
 
-Both from `signoff sim signoff/vco.toml pd_running --corner C`, 2026-12-25 02:13 UTC, extracted core. pdcurrent reads 0.001 to 0.028 uA over the five corners in the same build (`signoff sim signoff/vco.toml pdcurrent`, 02:13 UTC). The wakeup bench at tt, which now starts from the parked tank, still settles (drift 0.038%, frequency error at READY 0.256%, 02:13 UTC).
+Both from `signoff sim signoff/vco.toml pd_running --corner C`, 2026-12-25 01:46 UTC, extracted core. pdcurrent reads 0.001 to 0.028 uA over the five corners in the same build (`signoff sim signoff/vco.toml pdcurrent`, 01:46 UTC). The wakeup bench at tt, which now starts from the parked tank, still settles (drift 0.038%, frequency error at READY 0.256%, 01:46 UTC).
