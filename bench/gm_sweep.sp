@@ -6,7 +6,7 @@
 * The tails are ideal sinks scaled as the band DAC scales them, and the tank
 * and X nodes are held at the replica level by sources, so each Gm is read as
 * a short-circuit current.
-.param units1=13 units2=52 level=1.0 drive_tank=1
+.param units1=13 units2=52 level=1.2 drive_tank=1
 vdd vdd 0 {vdd}
 vtp tp 0 dc {level} ac {0.5*drive_tank}
 vtn tn 0 dc {level} ac {-0.5*drive_tank}

@@ -14,12 +14,12 @@ from measure.ngspice import run, signoff_paths  # noqa: E402
 from measure.waveform import amplitude, frequency, load_wrdata  # noqa: E402
 from wakeup import MID_VTUNE, PHASES, wake as wake_run  # noqa: E402
 
-# Codes from the wakeup bench's search at typical without mismatch (2 reads
-# 0.957 GHz and 3 reads 1.081 GHz at mid-VTUNE). A search in every sample
-# would double its cost, and the final frequency of the wake-up shows when a
-# sample's nearest code has moved.
-WAKE_CODE = 2
-LOW_CODE = 2
+# Codes from the wakeup bench's search at typical without mismatch on the
+# extracted core (3 reads 0.926 GHz and 4 reads 1.001 GHz at mid-VTUNE). A
+# search in every sample would double its cost, and the final frequency of the
+# wake-up shows when a sample's nearest code has moved.
+WAKE_CODE = 4
+LOW_CODE = 3
 END_NS = 80
 END_WINDOW_NS = (60, 80)
 VTUNE_ENDS = (0.2, 1.6)

@@ -137,6 +137,21 @@ def operating_point(directory, name, title, code, circuit, nodeset="", vdd="{vdd
     return node_voltages(Path(directory) / f"{name}.txt")
 
 
+def bias_levels(vdd):
+    """Rough levels of the bias cell's analog nodes and lines, after the cmloop
+    bench. With the wake-up logic alone set, step 1 fell back to a transient at
+    ff_cold with a 1.8 V supply."""
+    supply = vdd.strip("{}")
+    below_vdd = {"detect": 0.12, "detect_sink": 0.86, "keep_gate": 1.19, "keep_mirror": 1.2,
+                 "sense_gate": 1.16, "vbp_wake_mid": 1.18}
+    above_vss = {"in_drain": 0.2, "in_mid": 0.2, "keep_bottom": 0.19, "keep_source": 0.2,
+                 "sense_bottom": 0.17, "sense_source": 0.18, "vbp_low": 0.2, "vbp_mid": 0.2}
+    entries = [f"v(xbias.{node})={{{supply}-{drop}}}" for node, drop in below_vdd.items()]
+    entries += [f"v(xbias.{node})={level}" for node, level in above_vss.items()]
+    entries += ["v(vbn)=0.78", "v(vbnc)=1.02", f"v(vbp)={{{supply}-1.18}}"]
+    return ".nodeset " + " ".join(entries)
+
+
 _points = {}
 
 
@@ -146,7 +161,11 @@ def balanced_point(directory, code, vdd="{vdd}"):
     if key in _points:
         return _points[key]
     suffix = f"{code}" if vdd == "{vdd}" else f"{code}_{vdd}v"
+    # The 1 Gohm shunts let source stepping finish where it failed at ff_cold.
+    # They move the bias lines by parts per million, and steps 2 and 3 run
+    # without them.
     bias_circuit = "\n".join([
+        ".option rshunt=1e9",
         "vclamp clamp 0 0",
         "xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias",
         "xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac",
@@ -156,7 +175,7 @@ def balanced_point(directory, code, vdd="{vdd}"):
         "cwire_vbp vbp 0 40f",
     ])
     bias = operating_point(directory, f"bias_op_{suffix}", "bias lines", code, bias_circuit,
-                           awake_nodeset("xbias", vdd), vdd)
+                           awake_nodeset("xbias", vdd) + "\n" + bias_levels(vdd), vdd)
 
     forced = [f"vforce_{line} {line} 0 {bias[line]:.9g}" for line in ("vbn", "vbnc", "vbp")]
     core_circuit = "\n".join(["vclamp clamp 0 0", *forced, analog(bias=False), DAMPER])
