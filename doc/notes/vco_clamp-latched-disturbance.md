@@ -34,3 +34,24 @@ From `signoff sim signoff/vco.toml clamp_hold --corner CORNER` (schematic, 2026-
 
 ## Open point
 At the slow corners the replica level is 1.11 to 1.14 V on a 1.62 V supply. With P another 0.2 V higher, the PMOS source and its native switch run out of headroom, the source delivers 0.40 to 0.42 mA against the sink's 0.5 mA, and the ties cannot lift the common mode to the replica level (it stays 0.16 to 0.21 V below). In the macro the X loop would have to supply this 80 to 100 uA through the X loads while clamped. A native source switch of W=30 halves the shortfall (cm_shift -65 and -96 mV at ss_cold and ss_hot, plain ngspice, 17:02 UTC) but adds 5 fF to P, so we left it at W=10. The whole-macro wakeup bench is the check that the X loop copes.
+
+## After the core's rework
+The re-centred band DAC and the lifted Gm1 gates put TAIL1 at code 7 near 865 uA, so the clamp now meets about 0.43 mA, and the common-mode loops' replica level rose to about 1.2 V for the DAC's TAIL2 and TAIL3 headroom (the note "vco_core: tail levels and the common-mode reference"). With the clamp unchanged, `signoff sim signoff/vco.toml clamp_hold` (2026-12-25 01:41 UTC, schematic of the clamp, bias and DAC) gave:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| half of TAIL1 (uA) | 433 | 437 | 438 | 433 | 435 |
+| replica level (V) | 1.231 | | | 1.229 | 1.205 |
+| offset_mv, worse sign | 46.7 | no value | no value | 42.6 | 54.1 |
+| release_ns | 0.70 | | | 0.64 | 0.57 |
+
+At ss_cold and ss_hot the bench finds no tie level. At 1.62 V the clamped P node sits near 1.4 V, the native source switch loses its overdrive to the body effect, and the PMOS units behind it fall into triode. In a scratch run at tt with the disturbance off, the source delivered 441 uA of its 500 uA, with 0.25 V across the switch (01:58 UTC).
+
+We tried two versions in scratch copies of the same decks (01:50 to 02:05 UTC, all five corners):
+
+| Version | tt | ss_cold, ss_hot | ff_cold | ff_hot | Capacitance on X |
+|---|---|---|---|---|---|
+| 28 units, pfet_01v8 10/0.15 source switch, shorter path resistors | no tie level | no tie level | 102 mV | 125 mV, release 1.27 ns | 15 fF |
+| 28 units, pfet_01v8_lvt 30/0.35 source and path switches | 163 mV | no tie level | 142 mV | 162 mV | 19 to 35 fF |
+
+The second holds the row where the supply is 1.8 V or more, at two to three times the capacitance on X, and still fails at 1.62 V, where no PMOS source has room above a 1.4 V node. The clamp stays as it was and the row stays open. The way out is a clamp that needs no source above the X level, or an X level of its own below the tank's.
