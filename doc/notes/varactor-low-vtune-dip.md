@@ -9,7 +9,7 @@ With the gate at VSS, V_GB is -VTUNE. At 0.2 V the n-well surface is still in we
 ## Fix
 The varactor is now an nfet_01v8 whose gate sits on VTUNE, and whose source and drain are the coupled node. The body is the substrate at VSS. V_GB is then +VTUNE, which never accumulates the p-type surface, so the capacitance only moves from depletion to inversion and rises monotonically with VTUNE. The depletion capacitance sits between VTUNE and VSS and does not load the tank.
 
-With the coupled node at VSS the edge fell near 0.5 V, so mid-VTUNE sat at the bottom of every band and midband's search took code 7 at ss_hot. The coupled nodes are therefore held through R1 and R2 (res_high_po 5/0.35) at VB, about 0.3 V, which a divider makes from the tank level: R3 and R4 (50/0.35) from TP and TN to VB, R5 (9/0.35) from VB to VSS. The tank's differential signal cancels at VB, and the divider draws about 30 uA from the tank. The edge follows VB + Vt and lies near 0.8 V, and the reverse-biased junctions load the tank less than before.
+With the coupled node at VSS the edge fell near 0.5 V, so mid-VTUNE sat at the bottom of every band and midband's search took code 7 at ss_hot. The coupled nodes are therefore held through R1 and R2 (res_high_po 5/0.35) at VB, about 0.3 V, which a divider makes from the tank level: R3 and R4 (50/0.35) from TP and TN to VB, R5 (9/0.35) from VB to VSS. The tank's differential signal cancels at VB, and the divider draws about 30 uA from the tank. The edge follows VB + Vt and lies near 0.8 V, and the reverse-biased junctions load the tank less than before. The divider has since given way to a replica follower on the bias lines at the same level (the note "VB source of vco_varactor"), which settles faster at wake-up and draws nothing in power-down.
 
 What the tank sees at low VTUNE is the gate overlap and the source and drain junctions, so long, narrow units keep that share small: 32 units of 2/1 per side, drawn as two common-centroid rows. The 30x30 coupling MIM is unchanged.
 

@@ -28,7 +28,7 @@ The X nodes carry L = Cx/(Gm1 Gm2), and their share from wiring (about 130 fF a 
 Doubling the metal2 track pitch and metal3 spine pitch of the layout script cut the TP-TN coupling from 34 to 20 fF and XP-XN from 41 to 28 fF, but the totals moved by only 2 to 4%, because most of it is area and fringe to the rails and crossings of tracks that run the full width of each row (trial extraction, not committed).
 
 ## Status
-Open. The band law has to be recentred with the extracted capacitance in the loop, and the layout needs shorter tank and X routes (rows folded around the tank, X kept local to Gm2's gates). Both rows stay on the pending list with their figures.
+Closed by the redrawn core and the re-centred band DAC (the note "The core redrawn and the bands re-centred on its extraction"). What follows is kept as it was found. The band law had to be recentred with the extracted capacitance in the loop, and the layout needs shorter tank and X routes (rows folded around the tank, X kept local to Gm2's gates). Both rows stay on the pending list with their figures.
 
 ## After the gyrator and varactor rework
 The rework (Gm1 fed through a capacitive divider, Cx cut to two 2x2 MIMs, the nfet varactor) spans 0.583 to 1.695 GHz at tt on the schematic, but it leans even harder on small capacitors. On the extracted core, the X nodes carry 137 to 145 fF of wiring, the divider's nodes (F1P, F1N, G1P, G1N) about 48 fF each, and the varactor's coupled nodes about 220 fF each. The full run of 2026-12-24 started 18:15 UTC (`signoff run signoff/vco.toml`, extracted core, the other blocks on their schematics) gave:

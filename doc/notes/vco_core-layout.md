@@ -15,13 +15,19 @@ starting with B, so that both sides share one centroid. Each row gets a
 channel of metal2 tracks above it for the gates (and resistor tops) and one
 below for sources, drains and bulk. Stubs run down or up in metal1 (metal3 or
 metal4 from a MIM), and every port or net that uses two channels has a metal3
-spine left of the rows, where its port label sits. TP and TN, and XP and XN,
-have neighbouring spines.
+spine left of the rows, where its port label sits. The spines are ordered as a
+mirror about VSS, with a quiet net (a supply, a bias line or a tail) between
+any two signal nets, and each channel's tracks follow the same order with an
+empty slot between two signal nets. A capacitance from a P net to its N twin
+counts twice in the differential mode, so TP and TN, XP and XN, and the two
+halves of the divider never run side by side (the note "The core redrawn and
+the bands re-centred on its extraction").
 
 To add a resistor pair, add a row to the size table and one `lappend
 resistors` line in the procedure of its block, as was done for Gm1's divider
-(gm1_cap, gm1_res, gm1_gate_r, gm1_lead_r) and the varactor's bias divider
-(var_top_r, var_bot_r). The varactor units
+(gm1_cap, gm1_res, gm1_gate_r, gm1_lead_r). A single device goes in with
+`single ROW SIZE NETS`, as the Gm1 lift (gm1_lift), the varactor's VB source
+(var_*) and the power-down park switches (cm_park) do. The varactor units
 are nfet_01v8 now, so their two rows get no n-well and their dummies sit on
 VSS. Lengths in the size table are written with a decimal point (1.0, not 1),
 because Tcl divides two integers as integers and the stub offsets use l / 2.
