@@ -179,6 +179,11 @@ def main():
     temperature = 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))
     code = band_search(directory)
     point = balanced_point(directory, code)
+    # the small-signal decks linearise the tank here, so it must be symmetric
+    for first, second in (("tp", "tn"), ("xp", "xn")):
+        if abs(point[first] - point[second]) > BALANCE_LIMIT:
+            raise SimulationError(f"the damped point is not symmetric: {first} - {second} = "
+                                  f"{point[first] - point[second]:.3e} V")
     carrier, tank_swing, currents = transient(directory, "carrier", code, MID_VTUNE, point)
 
     # Tuning gain and each tail's df/dI by central differences. One-sided steps

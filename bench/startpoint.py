@@ -28,9 +28,13 @@ MID_VTUNE = 0.9
 TAILS = (1, 2, 3)
 WAVE_NODES = "v(outp) v(outn) v(tp) v(tn)"
 
-# The balanced point is symmetric to well under this, and the undamped decks
-# must land on it to within the same.
+# Without mismatch the balanced point is symmetric to well under this, and the
+# undamped decks must land on it to within the same.
 BALANCE_LIMIT = 1e-3
+
+# With mismatch the damped point sits a few mV off symmetry. A latched point
+# sits hundreds of mV off, so this still tells the two apart.
+LATCH_LIMIT = 50e-3
 
 DAMPER = "rdamp tp tn 100"
 
@@ -189,7 +193,7 @@ def balanced_point(directory, code, vdd="{vdd}"):
     point = operating_point(directory, f"balanced_op_{suffix}", "balanced point, damped", code,
                             circuit, nodeset_lines({**bias, **core}), vdd)
     for first, second in (("tp", "tn"), ("xp", "xn")):
-        if abs(point[first] - point[second]) > BALANCE_LIMIT:
+        if abs(point[first] - point[second]) > LATCH_LIMIT:
             raise SimulationError(f"the damped point is not balanced: {first} - {second} = "
                                   f"{point[first] - point[second]:.3e} V")
     _points[key] = point

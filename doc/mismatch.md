@@ -26,39 +26,42 @@ CPU-minutes (six transients, 293 to 322 s of CPU in the first eight samples).
 ## Results
 
 <!-- table from bench/mismatch_run.py -->
-Run: `signoff sim -j 2 --out build/mismatch bench/mismatch.toml mismatch --corner tt --samples 30` from commit 0aa2b2e, started 2026-12-24 16:47 UTC.
+Run: `signoff sim -j 3 --out build/mismatch bench/mismatch.toml mismatch --corner tt --samples 30` from commit 2a0170c, started 2026-12-25 02:00 UTC.
 
-- samples with a result: 19 of 22; failing: 3
-- overlap of codes 2 and 3: least 87.8 MHz, mean 92.8 MHz
-- start polarity wrong in 0 samples
-- amplitude error at READY: worst 0.28%, mean 0.17%
-- final frequency at code 2: 0.9000 to 0.9757 GHz
-- die check: 0.9971 with a spread of 0.0024 (one sigma)
+No sample gave a result.
 
-| Sample | code 2 at 1.6 V (GHz) | code 2 at 0.2 V (GHz) | code 3 at 1.6 V (GHz) | code 3 at 0.2 V (GHz) | overlap (MHz) | tank at release (mV) | READY (ns) | final (GHz) | frequency error (%) | amplitude error (%) | die check | Result |
+| Sample | code 3 at 1.6 V (GHz) | code 3 at 0.2 V (GHz) | code 4 at 1.6 V (GHz) | code 4 at 0.2 V (GHz) | overlap (MHz) | tank at release (mV) | READY (ns) | final (GHz) | frequency error (%) | amplitude error (%) | die check | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_sample_1 | 0.8408 | 1.0436 | 0.9526 | 1.1783 | 91.1 | -1304 | 188.0 | 0.9262 | 0.123 | 0.16 | 0.9940 | pass |
-| tt_sample_2 | 0.8634 | 1.0721 | 0.9751 | 1.2067 | 97.0 | -1292 | 188.0 | 0.9557 | 0.209 | 0.17 | 0.9985 | pass |
-| tt_sample_3 | 0.8197 | 1.0168 | 0.9290 | 1.1487 | 87.8 | -1279 | 188.0 | 0.9037 | 0.193 | 0.21 | 0.9954 | pass |
-| tt_sample_4 | 0.8353 | 1.0356 | 0.9441 | 1.1672 | 91.5 | -1298 | 188.0 | 0.9196 | 0.195 | 0.21 | 0.9938 | pass |
-| tt_sample_5 | 0.8543 | 1.0634 | 0.9683 | 1.2005 | 95.0 | -1272 | 188.0 | 0.9441 | 0.169 | 0.13 | 0.9949 | pass |
-| tt_sample_6 | 0.8819 | 1.1000 | 1.0011 | 1.2433 | 98.9 | -1297 | 188.0 | 0.9757 | 0.133 | 0.09 | 0.9957 | pass |
-| tt_sample_7 | none | none | none | none | none | none | none | none | none | none | none | no result: see the run folder |
-| tt_sample_8 | 0.8478 | 1.0511 | 0.9587 | 1.1853 | 92.4 | -1284 | 188.0 | 0.9355 | 0.193 | 0.21 | 0.9975 | pass |
-| tt_sample_9 | 0.8128 | 1.0053 | 0.9174 | 1.1337 | 87.9 | -1287 | 188.0 | 0.9000 | 0.190 | 0.28 | 1.0031 | pass |
-| tt_sample_10 | 0.8413 | 1.0439 | 0.9518 | 1.1771 | 92.1 | -1281 | 188.0 | 0.9283 | 0.208 | 0.16 | 0.9966 | pass |
-| tt_sample_11 | 0.8457 | 1.0506 | 0.9565 | 1.1839 | 94.1 | -1293 | 188.0 | 0.9354 | 0.170 | 0.16 | 0.9978 | pass |
-| tt_sample_12 | 0.8634 | 1.0747 | 0.9792 | 1.2140 | 95.5 | -1308 | 188.0 | 0.9531 | 0.146 | 0.12 | 0.9943 | pass |
-| tt_sample_13 | 0.8420 | 1.0469 | 0.9564 | 1.1845 | 90.5 | -1295 | 188.0 | 0.9313 | 0.172 | 0.12 | 0.9970 | pass |
-| tt_sample_14 | 0.8721 | 1.0823 | 0.9889 | 1.2232 | 93.4 | -1303 | 188.0 | 0.9657 | 0.127 | 0.15 | 0.9990 | pass |
-| tt_sample_15 | 0.8351 | 1.0384 | 0.9481 | 1.1742 | 90.3 | -1288 | 188.0 | 0.9228 | 0.174 | 0.12 | 0.9960 | pass |
-| tt_sample_16 | 0.8633 | 1.0696 | 0.9744 | 1.2039 | 95.2 | -1307 | 188.0 | 0.9544 | 0.162 | 0.22 | 0.9992 | pass |
-| tt_sample_17 | 0.8531 | 1.0551 | 0.9623 | 1.1878 | 92.9 | -1314 | 188.0 | 0.9439 | 0.171 | 0.23 | 1.0008 | pass |
-| tt_sample_18 | 0.8344 | 1.0368 | 0.9463 | 1.1715 | 90.4 | -1285 | 188.0 | 0.9231 | 0.179 | 0.17 | 0.9980 | pass |
-| tt_sample_19 | 0.8400 | 1.0422 | 0.9505 | 1.1755 | 91.8 | -1292 | 188.0 | 0.9271 | 0.154 | 0.20 | 0.9961 | pass |
-| tt_sample_20 | 0.8648 | 1.0765 | 0.9817 | 1.2170 | 94.8 | -1292 | 188.0 | 0.9576 | 0.129 | 0.14 | 0.9972 | pass |
-| tt_sample_21 | none | none | none | none | none | none | none | none | none | none | none | no result: see the run folder |
-| tt_sample_22 | none | none | none | none | none | none | none | none | none | none | none | no result: see the run folder |
+| tt_sample_1 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -4.414e-03 V |
+| tt_sample_2 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -1.724e-02 V |
+| tt_sample_3 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = 5.900e-03 V |
+| tt_sample_4 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = 1.124e-02 V |
+| tt_sample_5 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -3.315e-03 V |
+| tt_sample_6 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = 2.672e-02 V |
+| tt_sample_7 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -8.814e-03 V |
+| tt_sample_8 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -4.334e-03 V |
+| tt_sample_9 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -5.403e-03 V |
+| tt_sample_10 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -1.078e-02 V |
+| tt_sample_11 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -1.149e-02 V |
+| tt_sample_12 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: xp - xn = 5.892e-03 V |
+| tt_sample_13 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -1.436e-02 V |
+| tt_sample_14 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -1.824e-02 V |
+| tt_sample_15 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -2.061e-02 V |
+| tt_sample_16 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -9.937e-03 V |
+| tt_sample_17 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -1.207e-02 V |
+| tt_sample_18 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -5.504e-03 V |
+| tt_sample_19 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -1.654e-02 V |
+| tt_sample_20 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -1.692e-02 V |
+| tt_sample_21 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -2.229e-02 V |
+| tt_sample_22 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = 1.039e-02 V |
+| tt_sample_23 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = 4.478e-03 V |
+| tt_sample_24 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = 2.211e-02 V |
+| tt_sample_25 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = 1.507e-02 V |
+| tt_sample_26 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = -2.096e-03 V |
+| tt_sample_27 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = 1.745e-02 V |
+| tt_sample_28 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = 1.560e-03 V |
+| tt_sample_29 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = 1.954e-03 V |
+| tt_sample_30 | none | none | none | none | none | none | none | none | none | none | none | no result: raise SimulationError(f"the damped point is not balanced: {first} - {second} = "; measure.ngspice.SimulationError: the damped point is not balanced: tp - tn = 1.760e-03 V |
 <!-- end of table -->
 
 ## Notes on this run

@@ -10,11 +10,11 @@ vco_band_dac sets the Gm1, Gm2 and negm tails from the band code, I = base + BAN
 | VBN, VBNC | input | gate lines from vco_bias |
 | BIAS_EN | input | VDD logic, high to run |
 | B0, B1, B2 | input | band code, static, changed only in power-down |
-| TAIL1 | output | Gm1 tail, base 8 units, step 2 |
-| TAIL2 | output | Gm2 tail, base 48 units, step 12 |
-| TAIL3 | output | negm tail, base 24 units, step 2 (since the negm step was halved, see the note "Supply pushing and the amplitude") |
+| TAIL1 | output | Gm1 tail, base 13 units, step 3 |
+| TAIL2 | output | Gm2 tail, base 52 units, step 9 |
+| TAIL3 | output | negm tail, base 30 units, step 2 |
 
-The unit counts are `.param` lines in one code block on the schematic (tail1_base, tail1_step and so on), and every segment's mult refers to them, so retuning a tail is a one-line change. For example, `tail2_step=12` gives TAIL2 a bit-2 segment of 48 units.
+The unit counts are `.param` lines in one code block on the schematic (tail1_base, tail1_step and so on), and every segment's mult refers to them, so retuning a tail is a one-line change. For example, `tail2_step=9` gives TAIL2 a bit-2 segment of 36 units. The counts were last re-centred on the extracted core (the note "The core redrawn and the bands re-centred on its extraction").
 
 ## Switching
 
@@ -22,33 +22,36 @@ The base segments switch on BIAS_EN through two inverters, and bit k switches on
 
 ## Results
 
-Tail currents in uA with every tail at 0.4 V, from `bench/dac_sweep.sp`. One unit carries 25.4 uA at tt because the 1 Mohm beside the reference adds 1 uA to IREF. dac_range (TAIL2, code 7 over code 0) is 2.75 at every corner.
+Tail currents in uA with every tail at 0.4 V, from `bench/dac_sweep.sp` in the full run `signoff run signoff/vco.toml -j 5` started 2026-12-25 02:00 UTC (schematic of the DAC). dac_range (TAIL2, code 7 over code 0) is 2.22 to 2.30, below the 2.7 of its own row (see "DAC range" below).
 
 | TAIL1 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 203 | 254 | 304 | 355 | 406 | 457 | 507 | 558 |
-| ss_cold | 202 | 253 | 303 | 354 | 404 | 455 | 505 | 556 |
-| ss_hot | 201 | 252 | 302 | 352 | 402 | 453 | 503 | 553 |
-| ff_cold | 204 | 255 | 306 | 357 | 408 | 458 | 509 | 560 |
-| ff_hot | 203 | 254 | 305 | 355 | 406 | 457 | 508 | 558 |
+| tt | 327 | 403 | 479 | 555 | 631 | 708 | 784 | 861 |
+| ss_cold | 320 | 396 | 472 | 550 | 629 | 708 | 789 | 870 |
+| ss_hot | 324 | 400 | 476 | 553 | 630 | 707 | 785 | 864 |
+| ff_cold | 330 | 406 | 482 | 558 | 635 | 711 | 787 | 864 |
+| ff_hot | 329 | 405 | 481 | 557 | 633 | 710 | 786 | 863 |
 
 | TAIL2 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1217 | 1522 | 1826 | 2131 | 2435 | 2739 | 3044 | 3348 |
-| ss_cold | 1213 | 1516 | 1820 | 2123 | 2426 | 2729 | 3032 | 3336 |
-| ss_hot | 1207 | 1509 | 1811 | 2113 | 2415 | 2717 | 3018 | 3320 |
-| ff_cold | 1223 | 1528 | 1834 | 2140 | 2445 | 2751 | 3057 | 3362 |
-| ff_hot | 1218 | 1523 | 1828 | 2132 | 2437 | 2741 | 3046 | 3351 |
-
-The TAIL3 table below predates the halved negm step, and a dac_sweep run of 2026-12-24 (schematic) read TAIL3 from about 608 to 959 uA over the codes.
+| tt | 1309 | 1537 | 1765 | 1994 | 2223 | 2452 | 2682 | 2912 |
+| ss_cold | 1278 | 1508 | 1741 | 1976 | 2213 | 2453 | 2696 | 2942 |
+| ss_hot | 1295 | 1524 | 1753 | 1984 | 2217 | 2450 | 2685 | 2921 |
+| ff_cold | 1319 | 1548 | 1776 | 2005 | 2234 | 2463 | 2693 | 2922 |
+| ff_hot | 1314 | 1543 | 1771 | 2000 | 2229 | 2458 | 2688 | 2918 |
 
 | TAIL3 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 406 | 507 | 609 | 710 | 812 | 913 | 1015 | 1116 |
-| ss_cold | 404 | 505 | 606 | 708 | 809 | 910 | 1011 | 1112 |
-| ss_hot | 402 | 503 | 604 | 704 | 805 | 906 | 1006 | 1107 |
-| ff_cold | 408 | 509 | 611 | 713 | 815 | 917 | 1019 | 1121 |
-| ff_hot | 406 | 508 | 609 | 711 | 812 | 914 | 1015 | 1117 |
+| tt | 755 | 806 | 857 | 908 | 960 | 1011 | 1063 | 1114 |
+| ss_cold | 737 | 791 | 845 | 900 | 956 | 1012 | 1068 | 1126 |
+| ss_hot | 747 | 799 | 852 | 904 | 957 | 1010 | 1064 | 1118 |
+| ff_cold | 761 | 812 | 863 | 914 | 965 | 1016 | 1067 | 1118 |
+| ff_hot | 758 | 809 | 860 | 911 | 963 | 1014 | 1065 | 1116 |
+
+## DAC range
+The plan's 2.75x came from an estimate of frequency against current with all three tails scaled together. The law re-centred on the extracted core moves TAIL1 by 2.6x and TAIL2 by 2.2x, and it covers 0.9 to 1.1 GHz at every corner with at least 33 MHz of overlap. We tried TAIL2 at 44 + 11 x BAND units (range 2.77 at tt) with the other tails unchanged (`signoff sim signoff/vco.toml tuning --corner C --samples 0`, 2026-12-25 02:21 UTC, extracted core). The larger steps opened gaps between adjacent bands: least overlap -16.4 MHz at ff_hot, -4.8 MHz at ss_hot, 4.2 MHz at tt. The varactor's span on the extracted core is too narrow for steps that size, so the law stays at 52 + 9 x BAND and the row stays open.
+
+The tables below are from before the re-centring, with the old unit counts.
 
 V_DS - V_DSAT at 0.4 V from `bench/bias_op.sp` (code 7, so every segment is on). Every segment of every tail gives the same figure, since all tails sit at 0.4 V.
 
