@@ -26,5 +26,8 @@ The swing grows by about a fifth from 1.62 to 1.98 V, because at 1.62 V the tank
 
 The lift is not the cause. Less swing on Gm1's gates (the smaller divider) and less swing overall each help, and only the two together pass. That version loses too much amplitude elsewhere: at ff_cold, code 0 and VTUNE 1.6 V, the output falls from 386 to 249 mVpp against the 300 mVpp row (tuning deck by hand, 01:45 UTC).
 
+## In the full run
+The full run started 02:00 UTC (`signoff run signoff/vco.toml -j 5`, extracted core) reads 157.5 MHz/V at tt, 159.9 at ss_cold, 249.3 at ss_hot, 83.6 at ff_cold and 87.9 at ff_hot. Before the varactor's VB source replaced its tank divider, the tt and ss_cold figures were about 84 MHz/V (the note "vco_core: tail levels and the common-mode reference"). The common-mode reference now rises with the supply below about 1.9 V, so the tank's level moves from 1.13 to 1.30 V between 1.62 and 1.98 V at tt (balanced points of the midband bench in the same run). The divider let VB follow the tank by about a quarter of that, which lowered the varactor's capacitance as the supply rose and offset part of the fall. The replica source holds VB within 13 mV over the same range. We kept the source, because the wake-up and power-down rows need it.
+
 ## Status
-Open after the attempts above. The swing must stop following the supply, which means an amplitude loop on the negm tail (a peak detector against a reference), as finding R3-4 of the design review offered. Until it is built the row stays on the pending list with 227 MHz/V at ss_hot.
+Open after the attempts above. The swing must stop following the supply, which means an amplitude loop on the negm tail (a peak detector against a reference), as finding R3-4 of the design review offered. Until it is built the row stays on the pending list with its figures from the full run.
