@@ -60,7 +60,7 @@ item stands in ``signoff/pending``.
      - The DAC's noise modulates the frequency, and a tank .noise run cannot see it.
      - serious
      - Leeson with FM terms for the bias line and the varactor resistors, each printed.
-     - ``phasenoise`` at tt prints each term.
+     - ``phasenoise`` at tt prints each term; -87.5 dBc/Hz in the full run of 2026-12-25 02:00 UTC, extracted core.
    * - DR-10
      - The gated clock edge races the synchroniser's reset release, so READY can come one period early.
      - serious
@@ -99,43 +99,43 @@ item stands in ``signoff/pending``.
    * - R3-2
      - The reference window sat at the same time after release as READY, so a slow drift cancelled.
      - serious
-     - The final window ends 175 ns after the clamp's release, and the bench fails when its last two 40 ns windows differ by more than 0.1% in frequency.
-     - ``wakeup`` at every corner (final_drift_*_pct).
+     - The final window starts 135 ns after the clamp's release, past four time constants of VTUNE's settling through the loop filter, and the bench fails when its last two 40 ns windows differ by more than 0.1% in frequency (the notes "Wake-up settling held by VTUNE" and "VB source of vco_varactor").
+     - ``wakeup`` at every corner and 5 mismatch samples (final_drift_pct), full run of 2026-12-25 02:00 UTC.
    * - R3-3
      - The DAC tails sit at 0.23 to 0.41 V in the oscillating core, where the cascoded units lose 3 to 8%.
      - serious
-     - bias_op judges the units at code 7 with each tail 50 mV below its lowest level in the macro. Two lower-density units were tried and still lose 1 to 3% at 0.2 V, and release three to four times the gate charge at wake-up (the note "vco_band_dac: lower-density units for the real tail levels"). Not fixed. A higher TAIL1 level from the core is the next route.
-     - ``bias_op`` at every corner (row bias_headroom, open after three recorded attempts).
+     - bias_op judges the units at code 7 with each tail 50 mV below its lowest level in the macro. Lower-density units did not get there (the note "vco_band_dac: lower-density units for the real tail levels"). A 20 uA PMOS current now lifts Gm1's gates about 0.4 V above the tank (the note "vco_gyrator: Gm1 gates lifted above the tank"), and a higher common-mode reference lifts TAIL2 and TAIL3 (the note "vco_core: tail levels and the common-mode reference"). Every tail holds 37 to 47 mV at four corners. At ss_hot TAIL3 is still 99 mV short, because at 1.62 V the tank cannot sit higher and keep its loads' room.
+     - ``bias_op`` at every corner (row bias_headroom, open at ss_hot).
    * - R3-4
      - Supply pushing 158 MHz/V at ss_hot, because L follows the headroom-limited swing through Gm1.
      - serious
-     - Gm1 is fed from the tank through a capacitive divider, so it sees about a third of the swing, with series gate resistors and a resistor across the divider to keep the inductor's Q (the note "Supply pushing and the amplitude"). On the schematic the worst corner fell to 47.4 MHz/V (ss_hot). On the extracted core the divider's nodes and the X nodes carry wiring of the order of their own capacitors, and the bands fall far below the plan (the note "The bands on the extracted core").
-     - ``midband`` at every corner (rows pushing and pushing_stretch).
+     - Gm1 is fed from the tank through a capacitive divider (the note "Supply pushing and the amplitude"), which brought the schematic to 47.4 MHz/V. On the extracted core the divider had to grow to keep its ratio against the wiring, the swing still follows the supply, and the full run reads 158 (tt), 160 (ss_cold) and 249 MHz/V (ss_hot). Six changes were tried (the note "Supply pushing at ss_hot on the extracted core"). An amplitude loop on the negm tail is the route left. Not fixed.
+     - ``midband`` at every corner (row pushing, open).
    * - R3-5
      - The phase-noise estimate left out the DAC devices' own noise.
      - serious
      - Each tail's whole current noise from .noise, with df/dI per tail, summed as correlated. The DAC mirror gates sit on a filtered line, bypassed while CLAMP is high (the note "vco_band_dac: filtered mirror gate line").
-     - ``phasenoise`` at tt prints each term.
+     - ``phasenoise`` at tt prints each term; -87.5 dBc/Hz in the full run of 2026-12-25 02:00 UTC, extracted core.
    * - R3-6
      - The tuning gain changes sign below about 0.5 V of VTUNE.
      - serious
-     - The varactor is an nfet_01v8 with its gate on VTUNE and its coupled source and drain biased near 0.3 V from the tank level, so it has no accumulation side and no dip (the note "Varactor capacitance dipped at low VTUNE").
+     - The varactor is an nfet_01v8 with its gate on VTUNE and its coupled source and drain biased near 0.3 V, now from a replica follower on the bias lines, so it has no accumulation side and no dip (the notes "Varactor capacitance dipped at low VTUNE" and "VB source of vco_varactor").
      - ``vtune_sweep`` at every corner (row vtune_monotonic), and ``varactor_cv``.
    * - R3-7
      - Least overlap 6.5 MHz and least amplitude 325 mVpp, too thin for extraction.
      - serious
-     - On the schematic the least overlap rose to 100.7 MHz (the note "Band margins before extraction"). On the extracted core the bands fall well below 0.9 to 1.1 GHz, so the finding stands, now as a layout and recentring task (the note "The bands on the extracted core").
-     - ``tuning`` at every corner on the extracted core (rows band_high and band_overlap, open).
+     - The core was redrawn with the P and N nets kept apart and the divider beside Gm1, and the band DAC was re-centred on its extraction (the note "The core redrawn and the bands re-centred on its extraction"). On the extracted core the least overlap is 30.2 MHz (ss_hot) and the least amplitude 387 mVpp (ff_cold).
+     - ``tuning`` at every corner on the extracted core, full run of 2026-12-25 02:00 UTC (rows band_low, band_high, band_overlap, amplitude).
    * - R3-8
      - clamp_hold disturbs with 0.2 mA where the latched core pushes TAIL1(code 7)/2.
      - minor
-     - clamp_hold builds the real bias and DAC at code 7, pushes half of TAIL1 both ways with X tied to the X loop's replica level, and the clamp grew from 16 to 20 units (the note "vco_clamp: offset against the latched Gm1 pair").
-     - ``clamp_hold`` at every corner (row clamp_offset).
+     - clamp_hold builds the real bias and DAC at code 7, pushes half of the measured TAIL1 both ways with X tied to the X loop's replica level, and the clamp grew from 16 to 20 units (the note "vco_clamp: offset against the latched Gm1 pair"). Since the re-centred DAC and the Gm1 lift, TAIL1 at code 7 is about 0.86 mA and the replica level about 1.2 V, so the row fails again (42.6 mV at ff_cold, no tie level at ss_cold and ss_hot). Two clamp versions were tried. Not fixed.
+     - ``clamp_hold`` at every corner (row clamp_offset, open).
    * - R3-9
      - A failed meas in cmloop kept the previous code's value.
      - minor
-     - Every value is reset before its meas and checked after it, and no margin is printed when one failed. The operating point now starts at the bias logic's awake rails with the tank damped differentially, and no longer falls back to a transient at tt (the note "Common-mode loop bench and its operating point").
-     - ``cmloop`` and ``core_cmloop`` at every corner.
+     - Every value is reset before its meas and checked after it, and no margin is printed when one failed. Every operating point of cmloop converges by Newton from nodesets, with stepping and the transient fallback switched off, and every command bench now stops on the fallback (the notes "Common-mode loop bench and its operating point" and "Phase-noise bench and its operating point").
+     - ``cmloop`` and ``core_cmloop`` at every corner (52.6 degrees at worst, full run of 2026-12-25 02:00 UTC).
    * - R3-10
      - A PD pulse shorter than the reset chain's lead lets a gated clock edge through before reset.
      - minor

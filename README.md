@@ -26,48 +26,53 @@ oscillation starts the same way at every release.
 
 ## Results
 
-The core (vco_core) is drawn by layout/vco_core.tcl (doc/vco_core_layout.png, 50,867 um2). It has no DRC error in Magic's rules or the kit's KLayout deck, matches its schematic in LVS, and a planted LVS fault is caught (`signoff run signoff/vco_core.toml`, 2026-12-24, 19:04 UTC). Every bench of the macro now simulates the core's extracted netlist (capacitance only), with the bias, band DAC, clamp, buffers and wake-up logic on their schematics. The block benches of the core's own leaves (varactor_cv, gm_sweep) read the leaf schematics.
+The core (vco_core) is drawn by layout/vco_core.tcl (doc/vco_core_layout.png, 60,358 um2). It has no DRC error in Magic's rules or the kit's KLayout deck, matches its schematic in LVS, and its planted LVS fault is caught (`signoff run signoff/vco_core.toml -j 2`, 2026-12-25 02:00 UTC). Every bench of the macro simulates the core's extracted netlist (capacitance only), with the bias, band DAC, clamp, buffers and wake-up logic on their schematics. The block benches of the core's own leaves (varactor_cv, gm_sweep) read the leaf schematics.
 
-On the extracted core the macro does not meet its specification yet. Its wiring (272 to 298 fF on each tank node, 137 to 145 fF on each X node, about 220 fF on each varactor node) is of the order of the capacitors that set the band, so the bands fell far below 0.9 to 1.1 GHz (the note "The bands on the extracted core"). The figures below come from the full run started 18:15 UTC (`signoff run signoff/vco.toml`, extracted core, worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless a row names one corner). Every open row is on signoff/pending with its reason.
+The figures below come from the full run started 2026-12-25 02:00 UTC (`signoff run signoff/vco.toml -j 5`, extracted core), worst over tt, ss_cold, ss_hot, ff_cold and ff_hot unless a row names one corner. The two mismatch rows come from `signoff sim signoff/vco.toml tuning --corner tt` and `... wakeup --corner tt` (5 fixed-seed samples each, started 02:28 UTC), because the full run's mismatch samples stopped on a balance check that was too tight for them and has since been mended. Every open row is on signoff/pending with its reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| lowest frequency, all codes and VTUNE 0.2 to 1.6 V | at most 0.9 GHz | 0.363 GHz | ff_cold | no value at ss_hot |
-| highest frequency | at least 1.1 GHz | 0.663 GHz | ff_hot | open |
-| least overlap of adjacent bands | at least 0 MHz | -10.6 MHz | ff_cold | open |
-| least overlap, 5 mismatch samples | at least 0 MHz | -6.6 MHz | tt sample 2 | open |
-| least output amplitude into the load | at least 300 mVpp | 386 mVpp | ff_cold | no value at ss_hot |
-| whole macro after wake-up | 0.9 to 1.1 GHz, READY within 200 ns | | | open: the bench's settling check fails at 4 of 5 corners |
-| supply current in power-down, without IREF | at most 2 uA | 43.6 uA | ff_hot | open |
-| power at the code nearest 1.0 GHz (tt) | at most 9 mW | 10.65 mW | tt | open |
-| supply pushing | at most 100 MHz/V | 69.3 MHz/V | ss_cold | met |
-| phase margin of the common-mode loops | at least 45 deg | 28.4 deg | ff_cold | open |
-| phase noise at 1 MHz, Leeson estimate (tt) | at most -82 dBc/Hz | no value | tt | open: the bench ran past 30 minutes |
+| lowest frequency, all codes and VTUNE 0.2 to 1.6 V | at most 0.9 GHz | 0.737 GHz | ff_cold | met |
+| highest frequency | at least 1.1 GHz | 1.205 GHz | ss_hot | met |
+| least overlap of adjacent bands | at least 0 MHz | 30.2 MHz | ss_hot | met |
+| least overlap, 5 mismatch samples | at least 0 MHz | 53.7 MHz | tt sample 4 | met |
+| least output amplitude into the load | at least 300 mVpp | 387 mVpp | ff_cold | met |
+| whole macro after wake-up, code nearest 1.0 GHz | 0.9 to 1.1 GHz | 0.974 to 1.024 GHz | every corner | met |
+| READY after PD falls | at most 200 ns | 188.7 ns | ss_cold | met |
+| frequency at READY against final | at most 1% | 0.37% | ss_cold | met |
+| amplitude at READY against final | at most 10% | 0.31% | ss_hot | met |
+| amplitude at READY, 5 mismatch samples | at most 10% | 0.14% | tt sample 3 | met |
+| supply current in power-down, without IREF | at most 2 uA | 0.028 uA | ff_hot | met |
+| supply current 125 ns after PD on the running macro | at most 2 uA | 0.78 uA | ss_hot | met |
+| power at the code nearest 1.0 GHz (tt) | at most 9 mW | 8.90 mW | tt | met |
+| supply pushing | at most 100 MHz/V | 249 MHz/V | ss_hot | open (also 158 at tt and 160 at ss_cold) |
+| phase margin of the common-mode loops | at least 45 deg | 52.6 deg | ff_cold | met |
+| phase noise at 1 MHz, Leeson estimate (tt) | at most -82 dBc/Hz | -87.5 dBc/Hz | tt | met |
 | VTUNE sweep at code 3, steps with the wrong sign | 0 | 0 | every corner | met |
-| clamp offset against half the Gm1 tail at code 7 | at least 100 mV | 141 mV | ff_cold | met (`signoff sim ... clamp_hold`, 19:10 UTC) |
-| bias settling, Gm2 tail and PMOS unit | at most 40 ns | met | every corner | met |
-| DAC headroom at the macro's tail levels | at least 0 V | -215 mV | ff_hot | open |
+| clamp offset against half the Gm1 tail at code 7 | at least 100 mV | 42.6 mV | ff_cold | open, no value at ss_cold and ss_hot |
+| DAC headroom at the macro's tail levels | at least 0 V | -99 mV | ss_hot | open |
+| DAC range, TAIL2 code 7 over code 0 | at least 2.7 | 2.22 | ff_cold | open |
+| bias settling, Gm2 tail and PMOS unit | at most 40 ns | 35.5 ns | ff_hot | met |
 | model, sequencer bench, reset test, flow | | not built | | open |
 
-On the schematic, before extraction, the reworked core met the band rows with at least 100.7 MHz of overlap and pushing of 47.4 MHz/V at worst (the note "Band margins before extraction" and the note "Supply pushing and the amplitude", runs named there). The first extracted runs of the core as it stood before that rework gave 0.400 to 1.119 GHz at tt, and the whole macro woke at tt to 0.987 GHz with READY at 188.5 ns and 0.01% frequency error (`signoff sim signoff/vco.toml wakeup --corner tt --samples 0`, started 16:48 UTC).
+The design notes give the story behind each change: the redrawn core and the re-centred band DAC, the lifted Gm1 gates, the common-mode reference, the varactor's VB source, the power-down park switches and the wake-up's VTUNE settling.
 
-CPU time of each bench in the full run started 18:15 UTC, with every core busy. Command benches print their own CPU time (cpu_s). For plain decks the figure is the wall time of each run folder, which runs one ngspice thread, so it is close to its CPU time.
+CPU time of each bench in the full run started 02:00 UTC, with five cores busy. Command benches print their own CPU time (cpu_s). For plain decks the figure is the time from each deck to its log, since each runs one ngspice thread.
 
 | Bench | Corners and samples | CPU minutes |
 |---|---|---|
-| tuning | 10 | 45.4 |
-| wakeup | 10 | 96.9 |
-| midband | 5 | 12.3 |
-| vtune_sweep | 5 | 10.2 |
-| phasenoise | 1 | 30 (stopped by its time-out) |
-| pdcurrent | 5 | 3.4 |
-| cmloop | 5 | 1.9 |
-| sequencer_cosim | 5 | 1.1 |
-| bias_wake, dac_sweep, bias_op | 5 each | 2.2 |
-| clamp_hold, buffer_drive, varactor_cv, gm_sweep | 3 to 5 each | under 0.5 |
-| total | | about 205 |
+| tuning | 5 (the 5 samples add about 17, from the run at 02:28 UTC) | 16.8 |
+| wakeup | 5 (the 5 samples add about 11, from the run at 02:28 UTC) | 11.9 |
+| midband | 5 | 7.3 |
+| vtune_sweep | 5 | 5.8 |
+| phasenoise | 1 | 4.2 |
+| pd_running | 5 | 16.3 |
+| pdcurrent | 5 | 2.9 |
+| clamp_hold | 5 | 2.3 |
+| cmloop, sequencer_cosim, bias_wake, dac_sweep, bias_op, buffer_drive, varactor_cv, gm_sweep | 3 to 5 each | 2.7 |
+| total | | about 70, and about 100 with the mismatch samples |
 
-The spec group took 49 minutes of wall time on 8 cores in that run, above the 30-minute aim, and the total is above the 180 CPU-minute budget. Both stand as an open item. pd_running joined the configuration after that run. In its own run (19:10 UTC) it stopped on "timestep too small" at three corners and read 47.1 uA at ff_hot, both open.
+The spec group took 15.5 minutes of wall time on five cores in that run. The clean-clone CI run gives the figure for the whole of CI.
 
 ## Use
 
