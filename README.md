@@ -72,7 +72,7 @@ CPU time of each bench in the full run started 02:00 UTC, with five cores busy. 
 | cmloop, sequencer_cosim, bias_wake, dac_sweep, bias_op, buffer_drive, varactor_cv, gm_sweep | 3 to 5 each | 2.7 |
 | total | | about 70, and about 100 with the mismatch samples |
 
-The spec group took 15.5 minutes of wall time on five cores in that run. The clean-clone CI run gives the figure for the whole of CI.
+The spec group took 15.5 minutes of wall time on five cores in that run, with the mismatch samples stopping early; with them it would take about 20 minutes there. The whole of CI on a clean clone is timed in the closing run.
 
 ## Use
 
