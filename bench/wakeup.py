@@ -67,6 +67,16 @@ def pd_source(corners_ns):
     return f"vpd pd_source 0 pwl({' '.join(points)})\nrpd pd_source pd 1k"
 
 
+def transient_control(nodes, stop_ns, wrdata):
+    return f""".control
+set num_threads=1
+save {nodes}
+tran {WAKE_STEP_PS}p {stop_ns:.2f}n 0 {WAKE_STEP_PS}p
+wrdata {wrdata} {nodes}
+.endc
+.end"""
+
+
 def macro_deck(code, pd_fall_ns, stop_ns, wrdata, directory, includes=("spice/vco_top.spice",)):
     b0, b1, b2 = bits(code)
     return f"""* wakeup: whole macro from power-down
@@ -80,13 +90,7 @@ xdut vdd 0 iref pd clk32 b0 b1 b2 vtune outp outn ready vco_top
 cready ready 0 50f
 {CONVERGENCE}
 
-.control
-set num_threads=1
-save {MACRO_NODES}
-tran {WAKE_STEP_PS}p {stop_ns:.2f}n 0 {WAKE_STEP_PS}p
-wrdata {wrdata} {MACRO_NODES}
-.endc
-.end
+{transient_control(MACRO_NODES, stop_ns, wrdata)}
 """
 
 
@@ -111,13 +115,7 @@ cclamp clamp 0 20f
 cbuf_en buf_en 0 20f
 cready ready 0 50f
 
-.control
-set num_threads=1
-save {nodes}
-tran {WAKE_STEP_PS}p {stop:.2f}n 0 {WAKE_STEP_PS}p
-wrdata {wrdata} {nodes}
-.endc
-.end
+{transient_control(nodes, stop, wrdata)}
 """, (first, again)
 
 
