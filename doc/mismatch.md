@@ -73,9 +73,9 @@ Run: `signoff sim -j 3 --out build/mismatch bench/mismatch.toml mismatch --corne
 ## Notes on this run
 
 Every sample passes by a wide margin. The die check sits at 0.995 rather than
-1.000 because the open macro's band-end run reads its window 60 to 80 ns after
+1.000, most likely because the open macro's band-end run reads its window 60 to 80 ns after
 a clamp pulse, while the wake-up reads its final window 135 ns or more after
 the release, once VTUNE has settled (the note "Wake-up settling held by
-VTUNE"). A first attempt of this run stopped in every sample on the start-point
+VTUNE"). We did not check this further. A first attempt of this run stopped in every sample on the start-point
 check, whose 1 mV symmetry limit was too tight for a mismatched die; the check
 now only tells the balanced point from a latched one (50 mV).
