@@ -72,7 +72,7 @@ CPU time of each bench in the full run started 02:00 UTC, with five cores busy. 
 | cmloop, sequencer_cosim, bias_wake, dac_sweep, bias_op, buffer_drive, varactor_cv, gm_sweep | 3 to 5 each | 2.7 |
 | total | | about 70, and about 100 with the mismatch samples |
 
-The spec group took 15.5 minutes of wall time on five cores in that run, with the mismatch samples stopping early; with them it would take about 20 minutes there. The whole of CI on a clean clone is timed in the closing run.
+The spec group took 15.5 minutes of wall time on five cores in that run, with the mismatch samples stopping early; with them it would take about 20 minutes there. The whole of CI (`bash .ci/run` on a clean clone of commit f87ddc1 beside a copy of shared/, empty HOME, 8 cores, started 2026-12-25 03:06 UTC) took 15 minutes of wall time and exited 0, with SIGNOFF OPEN for vco and SIGNOFF PASS for vco_core. Its command benches printed 77 CPU-minutes (tuning 34.3 with its 5 samples, wakeup 23.7 with its 5 samples, midband 7.6, vtune_sweep 6.4, phasenoise 4.6) and its plain decks took about 27 more.
 
 ## Use
 
