@@ -14,7 +14,7 @@ T {short mirror holds the pole at D1 up against its wiring} -500 250 0 0 0.2 0.2
 T {one instance holds the tank, a second one the gyrator's X nodes, both at the replica level} -500 -410 0 0 0.2 0.2 {}
 T {Miller caps 6x6 MIM from the driven gates to INP and INN split the poles, and add about 70 fF per side to the sensed nodes} -500 -390 0 0 0.2 0.2 {}
 T {BIAS_EN low: tail switch opens and M10 lifts the driven gates to VDD} -500 -370 0 0 0.2 0.2 {}
-T {M11, M12 park INP and INN at VDD in power-down, so the nodes stop drawing charge through the off loads within a few ns} 450 -370 0 0 0.2 0.2 {}
+T {M11, M12: pfet_01v8 1/0.15 park INP and INN at VDD in power-down, so the nodes stop drawing charge through the off loads within a few ns; about 1 fF of drain each in operation} 450 -370 0 0 0.2 0.2 {}
 T {AOUT and PGATE are joined one level up; apart, they let a bench break the loop at the driven gates} -500 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -400 -200 0 0 {name=R1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -230 0 0 {name=lR1a sig_type=std_logic lab=INP}

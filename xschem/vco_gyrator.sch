@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {differential gyrator-C active inductor, L = Cx / (Gm1 Gm2)} -400 -460 0 0 0.3 0.3 {}
-T {Gm1: 20/0.25 lvt, nf=4, gates fed from the tank through C5 and C6, so it sees about a third of the tank swing and stays linear; the short gate keeps its input small against the divider's wiring} -400 -430 0 0 0.2 0.2 {}
+T {Gm1: 20/0.25 lvt, nf=4, gates fed from the tank through C5 and C6, so it sees about half of the tank swing (a third before the drawn wiring); the short gate keeps its input small against the divider's wiring} -400 -430 0 0 0.2 0.2 {}
 T {C5, C6: 8x8 MIMs, about 140 fF, against about 30 fF of Gm1 gate and about 80 fF of drawn wiring on F1 and G1; R1, R2: res_high_po 40/0.35, about 41 kohm, tie F1P and F1N to the tank at DC. Without this path the negm pair latches} -400 -410 0 0 0.2 0.2 {}
 T {R3, R4: two res_high_po 0.8/0.35 in parallel, about 0.9 kohm, in series with each Gm1 gate: a lag that grows with frequency lifts the inductor Q at the fast, high codes, where the swing is smallest} -400 -390 0 0 0.2 0.2 {}
 T {R5, R6: res_high_po 9/0.35 in series, about 20 kohm across the divider: a lead that falls with frequency trims the Q at the slow, low codes, where the swing is largest} -400 -370 0 0 0.2 0.2 {}
 T {M9: 7/0.5 on VBP drives about 20 uA into F1M, the divider's differential null. Through R1 and R2 it lifts the Gm1 gates about 0.4 V above the tank, so TAIL1 clears the DAC's cascodes} -400 -230 0 0 0.2 0.2 {}
-T {At 1.62 V M9 runs into triode and the lift falls to about 0.33 V, which suits the slow corners, where TAIL1 is high already and the Gm1 drains need the room. VBP at VDD turns it off in power-down} -400 -210 0 0 0.2 0.2 {}
+T {At 1.62 V M9 runs into triode and the lift falls to about 0.33 V, which suits the slow corners, where TAIL1 is high already and the Gm1 drains need the room. At ss_hot it stays in triode up to 1.98 V, so the lift still grows with the supply (0.34 to 0.48 V) and adds to pushing. VBP at VDD turns it off in power-down} -400 -210 0 0 0.2 0.2 {}
 T {Gm1 drains cross to X, which makes the loop inductive rather than a negative inductor} -400 -350 0 0 0.2 0.2 {}
 T {Gm2: 120/0.15 lvt, tail at least twice the peak inductor current, nf=12 keeps the tank junctions small} -400 -330 0 0 0.2 0.2 {}
 T {X loads: 20/0.35 lvt, gates from the X common-mode loop} -400 -310 0 0 0.2 0.2 {}

@@ -77,4 +77,6 @@ The tuning, vtune_sweep and midband benches and the wakeup bench's band search u
 
 The three-step balanced point now lives in bench/startpoint.py and serves all of them. Each code (and each supply in midband) gets its point once, and its transients run in one ngspice process from there, with the clamp pulsed as above. measure/ngspice.py now stops any command bench whose log shows "Transient op started", so no bench relies on the fallback. The tuning bench at tt gave 0.627 to 1.324 GHz with 62 MHz of least overlap and no fallback, against 0.625 to 1.320 GHz and 61.7 MHz from the clamped start (same command at 00:20 UTC, extracted core), in 165 s of CPU.
 
-The mismatch bench keeps its own decks, because its instance order must match the wake-up deck's for both to draw the same die.
+Step 1 then fell back at ff_cold in midband's 1.8 V and 1.62 V decks (`signoff sim signoff/vco.toml midband --corner ff_cold --samples 0`, 2026-12-25 01:47 and 01:50 UTC). With rough levels for the bias cell's analog nodes and lines in its nodeset (after the cmloop bench) the 1.8 V deck converged by gmin stepping, and with 1 Gohm shunts on every node in step 1 only, the 1.62 V deck converged by source stepping (trials by hand). The shunts move the bias lines by parts per million, and steps 2 and 3 run without them. midband at ff_cold then ran without a fallback (01:53 UTC).
+
+The mismatch bench keeps its own decks, because its instance order must match the wake-up deck's for both to draw the same die. It starts each code from the balanced point of the circuit built from its cells, renamed into vco_top_open's hierarchy, and its check only tells a balanced point from a latched one (50 mV), since a mismatched die sits a few mV off symmetry.
