@@ -1,94 +1,112 @@
 # segband-gyrator-vco datasheet
 
-The macro is a differential LC-style oscillator on SKY130 whose inductor is a
-gyrator-C active inductor. Gm1 converts the tank voltage into a current that
-charges Cx at the internal X nodes, and Gm2 turns the X voltage back into a
-current into the tank. The tank therefore sees L = Cx / (Gm1 Gm2), and a
-cross-coupled NMOS pair supplies the negative resistance that keeps the
-oscillation going. Every figure below comes from transistor-level simulation
-of the schematic netlists. Nothing is drawn or extracted yet.
+The macro is the local oscillator of a low-power transceiver on SKY130. It is a
+differential LC-style oscillator without a spiral: its inductor is a gyrator-C
+active inductor. Gm1 turns the tank voltage into a current that charges Cx at
+the internal X nodes, and Gm2 turns the X voltage back into a current into the
+tank, so the tank sees L = Cx / (Gm1 Gm2). A cross-coupled NMOS pair supplies
+the negative resistance. A three-bit band DAC sets the tails of Gm1, Gm2 and
+the negative-gm pair together and picks one of eight bands, and varactors on
+VTUNE tune within a band. The macro covers 0.9 to 1.1 GHz at every corner from
+1.62 to 1.98 V and -40 to 105 C. A 32 MHz sequencer wakes it from power-down
+and raises READY once the output has settled.
+
+Note that the varactors are nfet_01v8 devices in inversion mode, with their
+gates on VTUNE and their source and drain coupled to the tank through
+cap_mim_m3_1. The specification names pfet_01v8 inversion-mode varactors. The
+pfet_01v8 that was built first had its n-well on VTUNE, and its capacitance
+dipped by 5.7% (tt) to 15.9% (ss_cold) below about 0.5 V of VTUNE, so the
+tuning gain changed sign there (the note "Varactor: the dip below 0.5 V of
+VTUNE"). The nfet cannot accumulate, so its capacitance rises monotonically
+with VTUNE. A pfet_01v8 with its n-well on VDD has not been tried yet.
 
 ## Pins
 
 | Pin | Direction | Range | Function |
 |---|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V | one supply for analog and logic |
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply for the analog blocks and the logic |
 | IREF | input | 50 uA sunk | reference current, flows in power-down too |
 | PD | input | VDD logic | power-down, active high, asynchronous |
-| CLK32 | input | 32 MHz | sequencer clock |
-| BAND[2:0] | input | VDD logic | band code, changed only in power-down |
-| VTUNE | input | 0.2 to 1.6 V | fine tuning, frequency falls as VTUNE rises |
-| OUTP, OUTN | output | AC-coupled | LO output into the prescaler (40 fF with 20 kohm to 0.9 V) |
+| CLK32 | input | 32 MHz | sequencer clock, may run in power-down |
+| B0, B1, B2 | input | VDD logic, static | band code BAND[2:0], changed only in power-down |
+| VTUNE | input | 0.2 to 1.6 V (0 to VDD is safe) | fine tuning, frequency falls as VTUNE rises |
+| OUTP, OUTN | output | at least 300 mVpp differential | AC-coupled LO output |
 | READY | output | VDD logic | high once the output has settled after PD falls |
+
+The symbol xschem/vco_top.sym has these pins in the order of the subcircuit
+vco_top in spice/vco_top.spice.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 105 C |
+| IREF source | 50 uA, source impedance 1 Mohm with 0.5 pF |
+| Logic inputs | driven through 1 kohm, 200 ps edges |
+| VTUNE source | 10 kohm with 2 pF to VSS (a loop filter's output) |
+| Load on each output | 40 fF to VSS in parallel with 20 kohm to a 0.9 V bias (prescaler input) |
 
 ## Operation
 
-The band code sets the three tails of the active inductor and the negm pair
-together, I = I0 + BAND x dI with I0 of four LSBs. The frequency follows the
-tail current as about I^0.64 (gm_sweep bench), so the eight bands span more
-than 2:1 at every corner, and each band covers about 20% with VTUNE. A loop
-searches the code once in power-down and then tunes with VTUNE.
+The band code sets the three tails as I = I0 + BAND x dI in units of 25 uA
+(Gm1 13 + 3 BAND, Gm2 52 + 9 BAND, negative-gm pair 30 + 2 BAND). The
+frequency rises with the code. Within a band it falls as VTUNE rises, because
+the varactors invert and add capacitance to the tank. A synthesiser picks the
+code once in power-down and then locks with VTUNE. The band table below gives
+each code's span and tuning gain.
 
-Two common-mode loops hold the tank and the X nodes at a replica level of
-about 1.0 V referred to VSS. In power-down every branch from VDD is open, IREF
-keeps the bias mirror's input biased, and only leakage flows.
+Two common-mode loops hold the tank and the X nodes at a replica level referred
+to VSS, near 1.2 V. In power-down every branch from VDD is open, IREF keeps
+the input mirror biased, and the tank and X nodes are parked at VDD.
 
-### Wake-up
+## Electrical characteristics
+
+Every row below is a row of the sign-off configuration. "Extracted core" means
+that vco_core (gyrator, negative-gm pair, varactors and both common-mode loops)
+was simulated from the netlist that Magic extracted from its layout, with
+capacitance only, and the bias, band DAC, clamp, buffers and logic from their
+schematics.
+
+<!-- characteristics: generated by doc/datasheet_tables.py, begin -->
+<!-- characteristics: end -->
+
+## Band table
+
+## Wake-up
 
 PD is synchronised to CLK32 by two flops. From the synchronised release the
 sequencer raises BIAS_EN, releases CLAMP two cycles later, raises BUF_EN after
-three and READY after four. While CLAMP is high the clamp holds about 320 mV
-across the X nodes, which sets the inductor current. The negm pair latches the
-tank to the side that this current picks, and on release the oscillation
-starts from that state rather than from noise. Note that the buffers' tails
-run from BIAS_EN on, and BUF_EN only steers them into the followers.
+three and READY after four. A latch-based kit clock gate stops CLK32 while PD
+is high, and PD reaches the flops' reset through a delay that is slower than
+the gate, so no clock edge can race the reset.
 
-| Signal | Cycle after release | Latest time after PD falls |
+While CLAMP is high the clamp holds a differential offset on the X nodes. The
+inductor's current is then set, the negative-gm pair latches the tank to the
+side this current picks, and on release the oscillation starts from that
+state rather than from noise. The buffers' tails run from BIAS_EN on, and
+BUF_EN steers them into the followers.
+
+| Signal | Clock cycle after the synchronised release | Latest time after PD falls |
 |---|---|---|
-| BIAS_EN | 0 | 62.5 ns |
+| BIAS_EN rises | 0 | 62.5 ns |
 | CLAMP falls | 2 | 125 ns |
-| BUF_EN | 3 | 156 ns |
-| READY | 4 | 187.5 ns plus gate delays |
+| BUF_EN rises | 3 | 156 ns |
+| READY rises | 4 | 187.5 ns plus gate delays |
 
-## Performance
+## Power-down
 
-Figures from the sign-off run of 2026-12-24 started at 05:49 UTC on the
-schematic netlists, worst over tt, ss_cold, ss_hot, ff_cold and ff_hot. The
-band and wake-up figures include the estimated wire loads of vco_top.
+## Phase noise
 
-| Parameter | Condition | Figure | Limit |
-|---|---|---|---|
-| Tuning range, all codes | every corner, VTUNE 0.2 to 1.6 V | 0.465 to 2.22 GHz | covers 0.9 to 1.1 GHz |
-| Band span at typical | code 0 to code 7 | 0.585 to 1.651 GHz | |
-| Least band overlap | every corner | 6.5 MHz (ff_cold) | at least 0 |
-| Output amplitude | every corner, code and VTUNE end | 325 to 494 mVpp differential | at least 300 mVpp |
-| Frequency after wake-up | code nearest 1.0 GHz, VTUNE 0.9 V | 0.932 to 1.003 GHz | 0.9 to 1.1 GHz |
-| PD to READY | later of two clock phases | 188.7 ns | at most 200 ns |
-| Frequency error at READY | against a run from the enabled operating point | 0.28% | at most 1% |
-| Amplitude error at READY | same | 0.76% (7.9% worst mismatch sample) | at most 10% |
-| Power | tt, 1.8 V, 1.0 GHz code, with IREF | 6.78 mW | at most 9 mW |
-| Power-down current | without IREF | 0.024 uA (ff_hot) | at most 2 uA |
-| Supply pushing | 1.62 to 1.98 V | 9.4 to 158 MHz/V (ss_hot worst) | at most 100 MHz/V, open |
-| Common-mode loops, phase margin | tank and X loops, codes 0, 3, 7 | 57.2 deg | at least 45 deg |
-| Phase noise at 1 MHz | tt, Leeson estimate (separate run of the phasenoise bench at 06:20 UTC) | -81.2 dBc/Hz | at most -82 dBc/Hz, open |
-| Frequency law | sqrt(Gm1 Gm2) against tail current | I^0.64 | |
-| Bias settling | BIAS_EN to 1% of the Gm2 tail | 30.2 ns | |
-| Varactor capacitance ratio | 1.6 V over 0.2 V | 2.13 to 2.37 | |
-
+ngspice has no periodic noise analysis, so the phase noise is an estimate by
+Leeson's equation, L = 10 log10[(2 F k T / Ps)(1 + (f0 / 2 Q df)^2)], plus
+the FM terms of the band DAC's tail currents and of the varactor bias. Q comes
+from the active inductor's AC-measured impedance, Ps from the transient swing
+and the tank's parallel resistance, and F from the tank's .noise density
+against that resistance's thermal noise. Each FM term is a current noise from
+.noise times the frequency's sensitivity to that current, found by stepping
+the current in transient runs.
 
 ## Plots
 
-![Band ends at every corner](tuning.png)
-
-![Wake-up at typical](wakeup.png)
-
 ## Known limits
-
-- Below about 0.5 V of VTUNE the varactor's capacitance dips before it rises,
-  so the tuning gain changes sign there (5.7% of varactor capacitance at tt,
-  16% at ss_cold).
-- The phase noise is an estimate by Leeson's equation. It counts the tank's
-  thermal noise through F, the varactor bias resistors and the noise on the
-  bias line VBN as FM terms. The DAC devices' own noise is not in it yet.
-- The clamp holds about twice the planned offset, which latches the tank
-  hard before release.
