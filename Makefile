@@ -54,7 +54,8 @@ build/layout/vco_core.mag: layout/vco_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl > build/layout/magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
 
-# RTL benches and the stock flow, outside signoff until their rows are wired in
+# RTL benches and the stock flow by hand; signoff runs the reset test and the flow
+# as the benches reset and flow
 logic-tests: logic
 	vvp -n build/logic/reset_test.vvp
 	vvp -n build/logic/sequencer_sweep.vvp

@@ -20,14 +20,22 @@ adrive [bias_en_d clamp_d buf_en_d ready_d] [bias_en clamp buf_en ready] wake_dr
 .subckt vco_wake VDD VSS PD CLK32 BIAS_EN CLAMP BUF_EN READY
 
 * clock gate, gclk = CLK32 while PD is low
-xgate PD CLK32 VSS VSS VDD VDD gclk sky130_fd_sc_hd__and2b_1
+* The latch holds the enable while CLK32 is high, so PD moving in the high
+* phase never makes or cuts a gated edge. A plain AND gate passed an edge for
+* every PD pulse in that phase, ahead of the reset.
+xgate_enable PD VSS VSS VDD VDD run sky130_fd_sc_hd__inv_1
+xgate CLK32 run VSS VSS VDD VDD gclk sky130_fd_sc_hd__dlclkp_1
 
 * reset delay
-* PD must reach rst later than the gated clock, by more than the flops' removal
-* time (0.8 ns in the slow Liberty), so that an edge let through by PD falling
-* lands inside reset. Three clkdlybuf4s50_1 give about 1.1 ns over the clock
-* gate at ss_cold and 0.7 ns at ff_hot. One dlygate4sd3_1 is only 30 ps slower
-* than the gate at ss_cold.
+* rst must be released a removal time (0.2 ns in the fast Liberty, 0.8 ns in
+* the slow one) or more
+* after the gated edge that PD's own fall lets through the latch, so that the
+* edge lands inside reset. Three clkdlybuf4s50_1 leave 0.44 (ff_cold) to
+* 1.13 ns (ss_cold) with PD 50 ps ahead of the latch's boundary (gate_lead).
+* Within a picosecond of it the latch resolves late, up to 1.6 ns after CLK32
+* at ss_cold, and the edge can follow the release. Every flop but the first
+* synchroniser stage then has D = Q = 0, so that edge is one for the
+* synchroniser like any other near the release. One dlygate4sd3_1 is too short.
 xdelay1 PD VSS VSS VDD VDD rst_1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay2 rst_1 VSS VSS VDD VDD rst_2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay3 rst_2 VSS VSS VDD VDD rst sky130_fd_sc_hd__clkdlybuf4s50_1
