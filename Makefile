@@ -11,9 +11,9 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 LOGIC := build/logic/vco_sequencer.vvp build/logic/vco_wake_gates.spice \
 	build/logic/reset_test.vvp build/logic/sequencer_sweep.vvp
 
-.PHONY: all netlists logic layout test pytest signoff logic-tests flow gyrator-drive clean
+.PHONY: all netlists logic layout model test pytest signoff logic-tests flow gyrator-drive clean
 
-all: netlists logic layout
+all: netlists logic layout model
 
 netlists: $(NETLISTS)
 
@@ -43,6 +43,13 @@ build/logic/reset_test.vvp: rtl/vco_sequencer.sv tests/logic/vco_sequencer_cosim
 
 build/logic/sequencer_sweep.vvp: rtl/vco_sequencer.sv tests/logic/sequencer_sweep.sv
 	iverilog -g2012 -o $@ $^
+
+# behavioural model of the macro
+model: build/model/vco_macro.osdi
+
+build/model/vco_macro.osdi: model/vco_macro.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn core, flat on the kit's generated device cells
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,0 +1,202 @@
+// Behavioural model of the VCO macro: band and VTUNE to frequency, amplitude and wake-up
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// fundamental of a saturating transconductor over its small-signal value, at
+// peak input amp, small-signal gm and output limit ilim
+`define COMPRESSION(gm, amp, ilim) (1.0 / sqrt(1.0 + pow(`M_PI * (gm) * (amp) / (4.0 * (ilim)), 2)))
+
+module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN, FREQ, AMP);
+    inout VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN, FREQ, AMP;
+    electrical VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN, FREQ, AMP;
+
+    // bias, buffer and clamp states, normalised to 1
+    electrical bias, buffer, hold;
+    // tank amplitude per side (V) and the unit quadrature oscillator
+    electrical envelope, phase_c, phase_s;
+    // buffer sources ahead of the output resistance and coupling capacitor
+    electrical source_p, source_n, coupled_p, coupled_n;
+
+    // logic inputs
+    parameter real logic_width = 0.03 from (0:inf);
+    parameter real input_resistance = 1e9 from (0:inf);
+
+    // tail currents of the band DAC, base and per bit (A)
+    parameter real tail1_base = 1.2e-4 from [0:inf);
+    parameter real tail1_bit0 = 2.5e-5 from [0:inf);
+    parameter real tail1_bit1 = 5.0e-5 from [0:inf);
+    parameter real tail1_bit2 = 1.0e-4 from [0:inf);
+    parameter real tail2_base = 1.2e-3 from [0:inf);
+    parameter real tail2_bit0 = 1.5e-4 from [0:inf);
+    parameter real tail2_bit1 = 3.0e-4 from [0:inf);
+    parameter real tail2_bit2 = 6.0e-4 from [0:inf);
+    parameter real tail3_base = 4.0e-4 from [0:inf);
+    parameter real tail3_bit0 = 5.0e-5 from [0:inf);
+    parameter real tail3_bit1 = 1.0e-4 from [0:inf);
+    parameter real tail3_bit2 = 2.0e-4 from [0:inf);
+
+    // small-signal transconductances per side against their tails,
+    // gm = gm_ref (I / 1 mA)^exponent, and the output limit over the tail
+    parameter real gm1_ref = 1.5e-3 from (0:inf);
+    parameter real gm1_exponent = 0.7 from (0:2];
+    parameter real gm1_limit = 0.5 from (0:inf);
+    parameter real gm2_ref = 5.0e-3 from (0:inf);
+    parameter real gm2_exponent = 0.7 from (0:2];
+    parameter real gm2_limit = 0.5 from (0:inf);
+    parameter real negm_ref = 4.0e-3 from (0:inf);
+    parameter real negm_exponent = 0.6 from (0:2];
+    parameter real negm_limit = 0.5 from (0:inf);
+
+    // capacitances per side (F): X node, fixed tank share, varactor C-V and its coupling
+    parameter real cx = 2.5e-13 from (0:inf);
+    parameter real ctank = 3.0e-13 from (0:inf);
+    parameter real varactor_low = 1.0e-13 from (0:inf);
+    parameter real varactor_high = 4.0e-13 from (0:inf);
+    parameter real varactor_edge = 0.9;
+    parameter real varactor_width = 0.2 from (0:inf);
+    parameter real coupling = 1.5e-12 from (0:inf);
+
+    // losses per side (S): tank, and X with a share that follows the Gm1 tail
+    parameter real gtank = 5.0e-4 from [0:inf);
+    parameter real gx = 2.0e-4 from [0:inf);
+    parameter real gx_per_tail = 0.0 from [0:inf);
+
+    // clamp: differential offset held on X (V), and the hold time constant
+    parameter real clamp_offset = 0.05 from [0:inf);
+    parameter real tau_clamp = 1e-10 from (0:inf);
+
+    // bias settling, buffer enable and output stage
+    parameter real tau_bias = 1.5e-8 from (0:inf);
+    parameter real tau_buffer = 2e-9 from (0:inf);
+    parameter real buffer_gain = 0.5 from [0:inf);
+    parameter real output_resistance = 300 from (0:inf);
+    parameter real output_coupling = 1e-12 from (0:inf);
+    parameter real load_resistance = 20e3 from (0:inf);
+    parameter real load_capacitance = 40e-15 from (0:inf);
+
+    // oscillator housekeeping: seed amplitude and the unit circle's restoring rate
+    parameter real seed = 1e-6 from (0:inf);
+    parameter real circle_rate = 0.5 from (0:inf);
+
+    real vdd, threshold;
+    real bias_enable, clamp_on, buffer_enable, bit0, bit1, bit2;
+    real tail1, tail2, tail3;
+    real gm1, gm2, gneg, gm1_eff, gm2_eff, gneg_eff, x_amp, loss_x;
+    real c_varactor, c_tank, inductance, omega2, omega, frequency;
+    real amp, growth, radius2, running, clamp_amp, tank_diff, inductor_current;
+    real w, z_load_re, z_load_im, z_total_re, z_total_im, load_factor, out_vpp;
+    integer pass;
+
+    analog begin
+        vdd = V(VDD, VSS);
+        threshold = 0.5 * vdd;
+
+        // logic levels
+        bias_enable = 0.5 * (1 + tanh((V(BIAS_EN, VSS) - threshold) / logic_width));
+        clamp_on = 0.5 * (1 + tanh((V(CLAMP, VSS) - threshold) / logic_width));
+        buffer_enable = 0.5 * (1 + tanh((V(BUF_EN, VSS) - threshold) / logic_width));
+        bit0 = 0.5 * (1 + tanh((V(B0, VSS) - threshold) / logic_width));
+        bit1 = 0.5 * (1 + tanh((V(B1, VSS) - threshold) / logic_width));
+        bit2 = 0.5 * (1 + tanh((V(B2, VSS) - threshold) / logic_width));
+        I(BIAS_EN, VSS) <+ V(BIAS_EN, VSS) / input_resistance;
+        I(CLAMP, VSS) <+ V(CLAMP, VSS) / input_resistance;
+        I(BUF_EN, VSS) <+ V(BUF_EN, VSS) / input_resistance;
+        I(B0, VSS) <+ V(B0, VSS) / input_resistance;
+        I(B1, VSS) <+ V(B1, VSS) / input_resistance;
+        I(B2, VSS) <+ V(B2, VSS) / input_resistance;
+        I(VTUNE, VSS) <+ V(VTUNE, VSS) / input_resistance;
+
+        // bias and buffer settling, first order
+        I(bias) <+ tau_bias * 1e-12 * ddt(V(bias));
+        I(bias) <+ 1e-12 * (V(bias) - bias_enable);
+        I(buffer) <+ tau_buffer * 1e-12 * ddt(V(buffer));
+        I(buffer) <+ 1e-12 * (V(buffer) - buffer_enable * V(bias));
+        I(hold) <+ tau_clamp * 1e-12 * ddt(V(hold));
+        I(hold) <+ 1e-12 * (V(hold) - clamp_on);
+
+        // band DAC tails
+        tail1 = V(bias) * (tail1_base + bit0 * tail1_bit0 + bit1 * tail1_bit1 + bit2 * tail1_bit2);
+        tail2 = V(bias) * (tail2_base + bit0 * tail2_bit0 + bit1 * tail2_bit1 + bit2 * tail2_bit2);
+        tail3 = V(bias) * (tail3_base + bit0 * tail3_bit0 + bit1 * tail3_bit1 + bit2 * tail3_bit2);
+        tail1 = max(tail1, 1e-9);
+        tail2 = max(tail2, 1e-9);
+        tail3 = max(tail3, 1e-9);
+
+        // small-signal transconductances
+        gm1 = gm1_ref * pow(tail1 / 1e-3, gm1_exponent);
+        gm2 = gm2_ref * pow(tail2 / 1e-3, gm2_exponent);
+        gneg = negm_ref * pow(tail3 / 1e-3, negm_exponent);
+        loss_x = gx + gx_per_tail * tail1;
+
+        // tank capacitance: varactor in series with its coupling capacitor
+        c_varactor = varactor_low + (varactor_high - varactor_low)
+            * 0.5 * (1 + tanh((V(VTUNE, VSS) - varactor_edge) / varactor_width));
+        c_tank = ctank + c_varactor * coupling / (c_varactor + coupling);
+
+        // fundamentals at the present swing; X swings by sqrt(Gm1 Ct / (Gm2 Cx))
+        // of the tank at resonance, and two passes settle Gm2 on it
+        amp = limexp(V(envelope));
+        gm1_eff = gm1 * `COMPRESSION(gm1, amp, gm1_limit * tail1);
+        gm2_eff = gm2;
+        for (pass = 0; pass < 2; pass = pass + 1) begin
+            x_amp = amp * sqrt(gm1_eff * c_tank / (gm2_eff * cx));
+            gm2_eff = gm2 * `COMPRESSION(gm2, x_amp, gm2_limit * tail2);
+        end
+        gneg_eff = gneg * `COMPRESSION(gneg, amp, negm_limit * tail3);
+
+        // L = Cx / (Gm1 Gm2), less the X loss's pull
+        inductance = cx / (gm1_eff * gm2_eff);
+        omega2 = 1.0 / (inductance * c_tank) - pow(loss_x / cx, 2);
+        omega = sqrt(max(omega2, 1e6));
+        frequency = omega / (2 * `M_PI);
+
+        // amplitude: the negm pair against the tank's and X's losses, the latter
+        // seen at the tank as gx Ct / Cx. The state is ln(amplitude), so that the
+        // operating point of a running macro lands on its final swing.
+        running = 1 - V(hold);
+        amp = limexp(V(envelope));
+        growth = (gneg_eff - gtank - loss_x * c_tank / cx) / (2 * c_tank);
+        // the clamp's offset on X drives the inductor current through Gm2, and at
+        // release that current's energy moves into the tank: A = I sqrt(L / Ct)
+        inductor_current = gm2_limit * tail2 * tanh(gm2 * 0.5 * clamp_offset / (gm2_limit * tail2));
+        clamp_amp = inductor_current * sqrt(cx / (gm1 * gm2 * c_tank)) + seed;
+        I(envelope) <+ 1e-12 * ddt(V(envelope));
+        I(envelope) <+ -1e-12 * (running * (growth + seed * omega / amp)
+            + (1 - running) * (clamp_amp / amp - 1) / tau_clamp);
+
+        // unit oscillator; the clamp holds it at a zero crossing of the tank, and
+        // a small push keeps a running start off the origin
+        radius2 = V(phase_c) * V(phase_c) + V(phase_s) * V(phase_s);
+        I(phase_c) <+ 1e-12 * ddt(V(phase_c));
+        I(phase_c) <+ -1e-12 * (-running * omega * V(phase_s)
+            + circle_rate * omega * (1 - radius2) * V(phase_c)
+            - (1 - running) / tau_clamp * V(phase_c));
+        I(phase_s) <+ 1e-12 * ddt(V(phase_s));
+        I(phase_s) <+ -1e-12 * (running * omega * (V(phase_c) + 1e-3)
+            + circle_rate * omega * (1 - radius2) * V(phase_s)
+            + (1 - running) / tau_clamp * (1 - V(phase_s)));
+
+        // output stage: buffer source, its output resistance and coupling capacitor
+        tank_diff = 2 * amp * V(phase_c);
+        V(source_p, VSS) <+ 0.5 * buffer_gain * V(buffer) * tank_diff;
+        V(source_n, VSS) <+ -0.5 * buffer_gain * V(buffer) * tank_diff;
+        I(source_p, coupled_p) <+ V(source_p, coupled_p) / output_resistance;
+        I(source_n, coupled_n) <+ V(source_n, coupled_n) / output_resistance;
+        I(coupled_p, OUTP) <+ ddt(output_coupling * V(coupled_p, OUTP));
+        I(coupled_n, OUTN) <+ ddt(output_coupling * V(coupled_n, OUTN));
+
+        // monitors: frequency in GHz while oscillating, differential output in Vpp
+        w = omega;
+        z_load_re = load_resistance / (1 + pow(w * load_resistance * load_capacitance, 2));
+        z_load_im = -w * load_resistance * load_resistance * load_capacitance
+            / (1 + pow(w * load_resistance * load_capacitance, 2));
+        z_total_re = z_load_re + output_resistance;
+        z_total_im = z_load_im - 1 / (w * output_coupling);
+        load_factor = sqrt((z_load_re * z_load_re + z_load_im * z_load_im)
+            / (z_total_re * z_total_re + z_total_im * z_total_im));
+        out_vpp = 4 * amp * buffer_gain * V(buffer) * load_factor;
+        V(FREQ, VSS) <+ 1e-9 * frequency * running * V(bias);
+        V(AMP, VSS) <+ out_vpp;
+    end
+endmodule
