@@ -4,8 +4,10 @@
 `include "disciplines.vams"
 
 // fundamental of a saturating transconductor over its small-signal value, at
-// peak input amp, small-signal gm and output limit ilim
-`define COMPRESSION(gm, amp, ilim) (1.0 / sqrt(1.0 + pow(`M_PI * (gm) * (amp) / (4.0 * (ilim)), 2)))
+// peak input amp, small-signal gm, output limit ilim and knee sharpness
+`define COMPRESSION(gm, amp, ilim, sharp) pow(1.0 + pow(`M_PI * (gm) * (amp) / (4.0 * (ilim)), sharp), -1.0 / (sharp))
+// small-signal gm against its tail, a parabola in log-log around 1 mA
+`define GM_SMALL(ref, exponent, curvature, tail) ((ref) * exp((exponent) * ln((tail) / 1e-3) + (curvature) * pow(ln((tail) / 1e-3), 2)))
 
 module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN, FREQ, AMP);
     inout VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN, FREQ, AMP;
@@ -36,31 +38,43 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
     parameter real tail3_bit1 = 1.0e-4 from [0:inf);
     parameter real tail3_bit2 = 2.0e-4 from [0:inf);
 
-    // small-signal transconductances per side against their tails,
-    // gm = gm_ref (I / 1 mA)^exponent, and the output limit over the tail
+    // transconductances per side against their tails, and each one's output
+    // limit over its tail with the sharpness of its knee
     parameter real gm1_ref = 1.5e-3 from (0:inf);
     parameter real gm1_exponent = 0.7 from (0:2];
+    parameter real gm1_curvature = 0.0;
     parameter real gm1_limit = 0.5 from (0:inf);
+    parameter real gm1_sharpness = 2.0 from (0:inf);
     parameter real gm2_ref = 5.0e-3 from (0:inf);
     parameter real gm2_exponent = 0.7 from (0:2];
+    parameter real gm2_curvature = 0.0;
     parameter real gm2_limit = 0.5 from (0:inf);
+    parameter real gm2_sharpness = 2.0 from (0:inf);
     parameter real negm_ref = 4.0e-3 from (0:inf);
     parameter real negm_exponent = 0.6 from (0:2];
     parameter real negm_limit = 0.5 from (0:inf);
 
-    // capacitances per side (F): X node, fixed tank share, varactor C-V and its coupling
+    // capacitances per side (F): X node, fixed tank share with its parts that follow
+    // the negm tail (F/A) and the swing (F/V), varactor C-V and its coupling
     parameter real cx = 2.5e-13 from (0:inf);
     parameter real ctank = 3.0e-13 from (0:inf);
+    parameter real ctank_per_tail = 0.0;
+    parameter real ctank_swing = 0.0;
     parameter real varactor_low = 1.0e-13 from (0:inf);
     parameter real varactor_high = 4.0e-13 from (0:inf);
     parameter real varactor_edge = 0.9;
     parameter real varactor_width = 0.2 from (0:inf);
     parameter real coupling = 1.5e-12 from (0:inf);
 
-    // losses per side (S): tank, and X with a share that follows the Gm1 tail
-    parameter real gtank = 5.0e-4 from [0:inf);
-    parameter real gx = 2.0e-4 from [0:inf);
-    parameter real gx_per_tail = 0.0 from [0:inf);
+    // losses per side (S): tank with a share that follows the Gm2 tail, X with a
+    // share that follows the Gm1 tail, and the excess phase of Gm1 Gm2 (rad)
+    parameter real gtank = 5.0e-4;
+    parameter real gtank_per_tail = 0.0;
+    parameter real gx = 2.0e-4;
+    parameter real gx_per_tail = 0.0;
+    parameter real gyrator_phase = 0.0 from (-1.5:1.5);
+    parameter real gyrator_phase_swing = 0.0;
+    parameter real gyrator_delay = 0.0;
 
     // clamp: differential offset held on X (V), and the hold time constant
     parameter real clamp_offset = 0.05 from [0:inf);
@@ -83,7 +97,7 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
     real bias_enable, clamp_on, buffer_enable, bit0, bit1, bit2;
     real tail1, tail2, tail3;
     real gm1, gm2, gneg, gm1_eff, gm2_eff, gneg_eff, x_amp, loss_x;
-    real c_varactor, c_tank, inductance, omega2, omega, frequency;
+    real c_varactor, c_tank, inductance, omega2, omega, frequency, loss_tank, product, phase;
     real amp, growth, radius2, running, clamp_amp, tank_diff, inductor_current;
     real w, z_load_re, z_load_im, z_total_re, z_total_im, load_factor, out_vpp;
     integer pass;
@@ -124,42 +138,53 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
         tail3 = max(tail3, 1e-9);
 
         // small-signal transconductances
-        gm1 = gm1_ref * pow(tail1 / 1e-3, gm1_exponent);
-        gm2 = gm2_ref * pow(tail2 / 1e-3, gm2_exponent);
+        gm1 = `GM_SMALL(gm1_ref, gm1_exponent, gm1_curvature, tail1);
+        gm2 = `GM_SMALL(gm2_ref, gm2_exponent, gm2_curvature, tail2);
         gneg = negm_ref * pow(tail3 / 1e-3, negm_exponent);
         loss_x = gx + gx_per_tail * tail1;
+        loss_tank = gtank + gtank_per_tail * tail2;
 
         // tank capacitance: varactor in series with its coupling capacitor
         c_varactor = varactor_low + (varactor_high - varactor_low)
             * 0.5 * (1 + tanh((V(VTUNE, VSS) - varactor_edge) / varactor_width));
-        c_tank = ctank + c_varactor * coupling / (c_varactor + coupling);
-
-        // fundamentals at the present swing; X swings by sqrt(Gm1 Ct / (Gm2 Cx))
-        // of the tank at resonance, and two passes settle Gm2 on it
         amp = limexp(V(envelope));
-        gm1_eff = gm1 * `COMPRESSION(gm1, amp, gm1_limit * tail1);
-        gm2_eff = gm2;
-        for (pass = 0; pass < 2; pass = pass + 1) begin
-            x_amp = amp * sqrt(gm1_eff * c_tank / (gm2_eff * cx));
-            gm2_eff = gm2 * `COMPRESSION(gm2, x_amp, gm2_limit * tail2);
-        end
-        gneg_eff = gneg * `COMPRESSION(gneg, amp, negm_limit * tail3);
+        c_tank = ctank + ctank_per_tail * tail3 - ctank_swing * amp
+            + c_varactor * coupling / (c_varactor + coupling);
 
-        // L = Cx / (Gm1 Gm2), less the X loss's pull
-        inductance = cx / (gm1_eff * gm2_eff);
-        omega2 = 1.0 / (inductance * c_tank) - pow(loss_x / cx, 2);
-        omega = sqrt(max(omega2, 1e6));
+        // fundamentals at the present swing: Gm1 from the tank's, Gm2 from X's,
+        // which is Gm1's current into the X admittance at the frequency that
+        // they set together, so three passes settle both
+        gm1_eff = gm1 * `COMPRESSION(gm1, amp, gm1_limit * tail1, gm1_sharpness);
+        gneg_eff = gneg * `COMPRESSION(gneg, amp, negm_limit * tail3, 2.0);
+        gm2_eff = gm2;
+        omega = sqrt(gm1_eff * gm2_eff / (cx * c_tank));
+        for (pass = 0; pass < 4; pass = pass + 1) begin
+            x_amp = amp * gm1_eff / sqrt(loss_x * loss_x + omega * omega * cx * cx);
+            gm2_eff = gm2 * `COMPRESSION(gm2, x_amp, gm2_limit * tail2, gm2_sharpness);
+            phase = gyrator_phase + gyrator_phase_swing * amp - gyrator_delay * omega;
+
+            // L = Cx / (Gm1 Gm2) from the in-phase part of the product; the
+            // losses at balance pull the frequency down a little
+            product = gm1_eff * gm2_eff;
+            inductance = cx / (product * cos(phase));
+            omega2 = 1.0 / (inductance * c_tank) - pow(loss_x / cx, 2)
+                - loss_x * product * sin(phase) / (omega * cx * cx * c_tank);
+            omega = sqrt(max(omega2, 1e6));
+        end
         frequency = omega / (2 * `M_PI);
 
         // amplitude: the negm pair against the tank's and X's losses, the latter
-        // seen at the tank as gx Ct / Cx. The state is ln(amplitude), so that the
+        // seen at the tank as (gx Ct + Im(Gm1 Gm2) / w) / Cx, with the energy
+        // shared between tank and X. The state is ln(amplitude), so that the
         // operating point of a running macro lands on its final swing.
         running = 1 - V(hold);
-        amp = limexp(V(envelope));
-        growth = (gneg_eff - gtank - loss_x * c_tank / cx) / (2 * c_tank);
+        growth = (gneg_eff - loss_tank
+            - (loss_x * c_tank + product * sin(phase) / omega) / cx)
+            / (2 * c_tank * (1 + gm1_eff / gm2_eff));
         // the clamp's offset on X drives the inductor current through Gm2, and at
         // release that current's energy moves into the tank: A = I sqrt(L / Ct)
-        inductor_current = gm2_limit * tail2 * tanh(gm2 * 0.5 * clamp_offset / (gm2_limit * tail2));
+        inductor_current = gm2 * 0.5 * clamp_offset
+            * `COMPRESSION(gm2, 0.5 * clamp_offset, gm2_limit * tail2, gm2_sharpness);
         clamp_amp = inductor_current * sqrt(cx / (gm1 * gm2 * c_tank)) + seed;
         I(envelope) <+ 1e-12 * ddt(V(envelope));
         I(envelope) <+ -1e-12 * (running * (growth + seed * omega / amp)

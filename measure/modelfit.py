@@ -1,0 +1,143 @@
+"""Parameter laws of the behavioural model, fitted to block simulations."""
+
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from measure.waveform import MeasureError
+
+
+def compression(gm, amplitude, limit, sharpness=2.0):
+    """Fundamental over small-signal value of a transconductor that saturates
+    at limit (A): 1 at small swings, 4 limit / (pi gm A) at large ones, and
+    sharpness sets the knee between them."""
+    return (1.0 + (np.pi * gm * amplitude / (4.0 * limit)) ** sharpness) ** (-1.0 / sharpness)
+
+
+def gm_small(ref, exponent, curvature, tail):
+    """Small-signal gm against the tail, a parabola in log-log around 1 mA."""
+    scaled = np.log(tail / 1e-3)
+    return ref * np.exp(exponent * scaled + curvature * scaled ** 2)
+
+
+def tail_law(codes, tails):
+    """Base and per-bit currents of a binary-weighted DAC: I = base + sum(bit_k * step_k)."""
+    codes = np.asarray(codes, dtype=int)
+    tails = np.asarray(tails, dtype=float)
+    if len(codes) < 4 or len(set(codes.tolist())) != len(codes):
+        raise MeasureError(f"need four distinct codes for the tail law, got {codes.tolist()}")
+    matrix = np.column_stack([np.ones(len(codes))] + [(codes >> bit) & 1 for bit in range(3)])
+    if np.linalg.matrix_rank(matrix) < 4:
+        raise MeasureError(f"codes {codes.tolist()} do not set every bit apart")
+    solution, *_ = np.linalg.lstsq(matrix, tails, rcond=None)
+    return tuple(float(value) for value in solution)
+
+
+def transconductance_law(tails, amplitudes, values):
+    """Small-signal law gm_small() against the tail, compressed with a limit of
+    ratio * I and a sharpness, from (tail, peak input, fundamental) points; an
+    amplitude of 0 is small-signal.
+
+    Returns (ref, exponent, curvature, ratio, sharpness) and the worst
+    relative misfit.
+    """
+    tails, amplitudes, values = (np.asarray(item, dtype=float) for item in
+                                 (tails, amplitudes, values))
+    if np.any(tails <= 0) or np.any(values <= 0):
+        raise MeasureError("transconductance law needs positive tails and values")
+    if np.count_nonzero(amplitudes > 0) < 3 or np.count_nonzero(amplitudes == 0) < 3:
+        raise MeasureError("transconductance law needs three small-signal and three driven points")
+
+    def model(parameters):
+        log_ref, exponent, curvature, log_ratio, sharpness = parameters
+        small = gm_small(math.exp(log_ref), exponent, curvature, tails)
+        return small * compression(small, amplitudes, math.exp(log_ratio) * tails, sharpness)
+
+    def residual(parameters):
+        return np.log(model(parameters) / values)
+
+    start = [math.log(np.median(values[amplitudes == 0])), 0.7, 0.0, math.log(0.5), 2.0]
+    result = least_squares(residual, start,
+                           bounds=([-20, 0.05, -1.0, -6, 0.5], [5, 2.0, 1.0, 6, 6.0]))
+    if not result.success:
+        raise MeasureError(f"transconductance law did not converge: {result.message}")
+    log_ref, exponent, curvature, log_ratio, sharpness = result.x
+    misfit = float(np.max(np.abs(model(result.x) / values - 1)))
+    return (math.exp(log_ref), float(exponent), float(curvature), math.exp(log_ratio),
+            float(sharpness)), misfit
+
+
+def tank_law(tail2, tail3, amplitudes, conductances):
+    """Tank conductance G = gtank + per_tail * I2 - negm(I3, A), with the negm
+    pair's law as in transconductance_law, from (I2, I3, A, G) points.
+
+    Returns (gtank, per_tail, negm_ref, negm_exponent, negm_ratio) and the
+    worst misfit in siemens.
+    """
+    tail2, tail3, amplitudes, conductances = (np.asarray(item, dtype=float) for item in
+                                              (tail2, tail3, amplitudes, conductances))
+    if len(set(np.round(amplitudes, 4).tolist())) < 3:
+        raise MeasureError("tank law needs three swings or more")
+
+    def model(parameters):
+        gtank, per_tail, log_ref, exponent, log_ratio = parameters
+        small = math.exp(log_ref) * (tail3 / 1e-3) ** exponent
+        negm = small * compression(small, amplitudes, math.exp(log_ratio) * tail3)
+        return gtank + per_tail * tail2 - negm
+
+    def residual(parameters):
+        return (model(parameters) - conductances) / 1e-4
+
+    negm_guess = max(1e-4, -float(np.min(conductances[amplitudes == 0])) + 1e-3)
+    start = [1e-3, 0.0, math.log(negm_guess), 0.6, math.log(0.5)]
+    result = least_squares(residual, start,
+                           bounds=([-0.05, -1.0, -15, 0.05, -6], [0.05, 1.0, 0, 2.0, 6]))
+    if not result.success:
+        raise MeasureError(f"tank law did not converge: {result.message}")
+    gtank, per_tail, log_ref, exponent, log_ratio = result.x
+    misfit = float(np.max(np.abs(model(result.x) - conductances)))
+    return (float(gtank), float(per_tail), math.exp(log_ref), float(exponent),
+            math.exp(log_ratio)), misfit
+
+
+def series(first, second):
+    return first * second / (first + second)
+
+
+def varactor_law(vtune, capacitance, coupling):
+    """Tank capacitance against VTUNE as fixed + varactor in series with its
+    coupling capacitor, the varactor going from low to high along a tanh.
+
+    Returns (fixed, low, high, edge, width) and the worst misfit in farads.
+    """
+    vtune, capacitance = np.asarray(vtune, dtype=float), np.asarray(capacitance, dtype=float)
+    if len(vtune) < 6:
+        raise MeasureError(f"need six VTUNE points for the C-V law, got {len(vtune)}")
+    if coupling <= 0:
+        raise MeasureError(f"coupling capacitor of {coupling} F")
+
+    # fitted in fF, so that every parameter moves on a scale near 1
+    femto = capacitance / 1e-15
+    coupling_ff = coupling / 1e-15
+
+    def model(parameters):
+        fixed, low, high, edge, width = parameters
+        varactor = low + (high - low) * 0.5 * (1 + np.tanh((vtune - edge) / width))
+        return fixed + series(varactor, coupling_ff)
+
+    def residual(parameters):
+        return model(parameters) - femto
+
+    span = float(np.max(femto) - np.min(femto))
+    if span <= 0 or femto[-1] <= femto[0]:
+        raise MeasureError("the tank capacitance does not rise with VTUNE")
+    start = [float(np.min(femto)) - 0.2 * span, 0.3 * span, 2.0 * span,
+             float(vtune[np.argmin(np.abs(femto - np.min(femto) - span / 2))]), 0.2]
+    result = least_squares(residual, start,
+                           bounds=([0, 0.01, 0.01, 0.0, 0.02], [1e5, 1e5, 1e5, 2.0, 2.0]))
+    if not result.success:
+        raise MeasureError(f"C-V law did not converge: {result.message}")
+    misfit = 1e-15 * float(np.max(np.abs(residual(result.x))))
+    fixed, low, high, edge, width = result.x
+    return (1e-15 * fixed, 1e-15 * low, 1e-15 * high, float(edge), float(width)), misfit
