@@ -337,7 +337,9 @@ def check_episodes(plan, wave, tally, finals, name):
             passed, why = match(reference(plan, window, resets), found)
             results.append((passed, resets, why))
         good = [resets for passed, resets, _ in results if passed]
-        if tally.check(bool(good), f"{where}: {results[0][2]}"):
+        reasons = "; ".join(f"{'/'.join('reset' if choice else 'none' for choice in resets) or 'as planned'}"
+                            f": {why}" for _, resets, why in results)
+        if tally.check(bool(good), f"{where}: {reasons}"):
             for width, choice in zip(widths, good[0]):
                 outcomes["reset" if choice else "none"].append(width)
 
