@@ -139,5 +139,5 @@ item stands in ``signoff/pending``.
    * - R3-10
      - A PD pulse shorter than the reset chain's lead lets a gated clock edge through before reset.
      - minor
-     - Not fixed yet. It belongs with the sequencer's own bench.
-     - Not covered yet.
+     - CLK32 is gated by the latch-based sky130_fd_sc_hd__dlclkp_1, enabled by PD low through sky130_fd_sc_hd__inv_1, so PD in the clock's high phase neither makes nor cuts an edge; the reset delay's lead re-checked against the new gate (the note "Short PD pulses through the AND clock gate").
+     - ``sequencer`` (row sequencer_bench, PD pulses of 0.2 ns to two periods after BUF_EN and with the macro awake), and ``gate_lead`` at every corner for the reset delay.
