@@ -40,4 +40,6 @@ Every run below is on the schematic netlists of the kit cells, with the sequence
 | `... gate_lead --corner C`, gate netlist, each corner (05:58) | the table above |
 | `vvp -n build/logic/sequencer_sweep.vvp`, the sweep with the latch model (06:09) | 8699 checks, 0 failures, READY at most 188.98 ns |
 | the same sweep with the AND gate put back into its model (06:09) | 237 failures, every one a gated edge that PD's fall made in CLK32's high phase |
-| `... sequencer --corner tt` with the latch gate | see the sequencer bench's row |
+| `... sequencer --corner tt` with the latch gate (06:10) | 456 checks, 0 failures; READY at most 188.51 ns after PD, frequency 0.03% and amplitude 0.06% from final at READY; every pulse of 0.5 ns or more reset the sequencer, the three of 0.2 ns changed nothing |
+
+The model in these runs is model/vco_macro.va as merged from h9-model at 06:00 UTC, with its default parameters, which put code 4 at 0.561 GHz. The bench's checks read the model's FREQ and AMP against their own final values, so they do not depend on where the band lies.
