@@ -54,8 +54,10 @@ SURE_RESET_NS = 3.0
 # would decide by picoseconds; the two phases just around the edge are the
 # exceptions, and there the edge is not counted either way
 CLEARANCE_NS = 2.0
+# narrowest output pulse that the sequencer can make on its own
 SHORTEST_NS = 1.0
 
+# PD falls this long after a rising CLK32 edge
 PHASES_NS = [-0.2, 0.3] + [2.0 + 3.85 * index for index in range(8)]
 # PD raised at each step, from the rising edge before PD fell: in the
 # synchroniser, BIAS_EN high, clamp released, BUF_EN high, READY high
@@ -180,10 +182,12 @@ def deck(plan, directory, wrdata):
 {pd_source(plan)}
 xwake vdd 0 pd clk32 bias_en clamp buf_en ready vco_wake
 
-* wires to the macro's blocks, as in vco_top
-cbias_en bias_en 0 30f
-cclamp clamp 0 20f
-cbuf_en buf_en 0 20f
+* wire loads as in vco_top, and READY's load
+cwire_bias_en bias_en 0 30f
+cwire_clamp clamp 0 20f
+cwire_buf_en buf_en 0 20f
+cwire_outp outp 0 20f
+cwire_outn outn 0 20f
 cready ready 0 50f
 
 nmacro vdd 0 vtune b0 b1 b2 bias_en clamp buf_en outp outn freq amp macro_model

@@ -25,11 +25,11 @@ The reset delay (three clkdlybuf4s50_1) stays. Its rule is now read against the 
 
 Within a picosecond of the boundary the latch resolves late. At ss_cold the edge then came 1.6 ns after CLK32, after rst's release. This is harmless, because at the release every flop but the first synchroniser stage holds D = Q = 0. The late edge is counted or not, like any edge near the release, and the second stage resolves the first.
 
-The gate costs some power-down current. The latch's clock inverters keep toggling with CLK32, and pdcurrent at ff_hot read 0.334 uA against 0.028 uA before the change (limit 2 uA).
+The gate costs some power-down current. The latch's clock inverters keep toggling with CLK32 in power-down, and about 5 fF switched at 1.98 V and 32 MHz gives roughly 0.3 uA (an estimate, not a separate run). pdcurrent at ff_hot read 0.334 uA against 0.028 uA in the full run of 02:00 UTC before the change (limit 2 uA). pd_running, where the macro is powered down while running, read 0.976 uA at ss_hot against 0.78 uA.
 
 ## Runs
 
-Every run below is on the schematic netlists of the kit cells, with the sequencer co-simulated in Icarus unless the gate netlist is named.
+Every run below reads the kit cells' schematic netlists, with the sequencer co-simulated in Icarus unless the gate netlist is named. The macro benches (wakeup, pdcurrent, pd_running) simulate the core as extracted by Magic and the other analog blocks as schematics.
 
 | Run (started, UTC) | Figures |
 |---|---|
@@ -37,9 +37,10 @@ Every run below is on the schematic netlists of the kit cells, with the sequence
 | `... wakeup --corner tt --samples 0` (05:39) | f_ghz 0.9945, ready_ns 188.5, freq_err_pct 0.256, amp_err_pct 0.13 |
 | `... wakeup --corner ss_cold --samples 0` (05:42) | f_ghz 0.998, ready_ns 188.72, freq_err_pct 0.367, amp_err_pct 0.19 |
 | `... pdcurrent --corner ff_hot` (05:38) | ipd_ua 0.334 |
+| `... pd_running --corner ss_hot` (06:12) | ipd_ua 0.976 (0.78 in the full run of 02:00 UTC, before the change), wrong_levels 0 |
 | `... gate_lead --corner C`, gate netlist, each corner (05:58) | the table above |
 | `vvp -n build/logic/sequencer_sweep.vvp`, the sweep with the latch model (06:09) | 8699 checks, 0 failures, READY at most 188.98 ns |
 | the same sweep with the AND gate put back into its model (06:09) | 237 failures, every one a gated edge that PD's fall made in CLK32's high phase |
-| `... sequencer --corner tt` with the latch gate (06:10) | 456 checks, 0 failures; READY at most 188.51 ns after PD, frequency 0.03% and amplitude 0.06% from final at READY; every pulse of 0.5 ns or more reset the sequencer, the three of 0.2 ns changed nothing |
+| `... sequencer --corner tt` with the latch gate (06:16) | 456 checks, 0 failures; READY at most 188.51 ns after PD, frequency 0.03% and amplitude 0.06% from final at READY; every pulse of 0.5 ns or more reset the sequencer, the three of 0.2 ns changed nothing |
 
 The model in these runs is model/vco_macro.va as merged from h9-model at 06:00 UTC, with its default parameters, which put code 4 at 0.561 GHz. The bench's checks read the model's FREQ and AMP against their own final values, so they do not depend on where the band lies.
