@@ -27,15 +27,15 @@ xgate_enable PD VSS VSS VDD VDD run sky130_fd_sc_hd__inv_1
 xgate CLK32 run VSS VSS VDD VDD gclk sky130_fd_sc_hd__dlclkp_1
 
 * reset delay
-* rst must be released a removal time (0.2 ns in the fast Liberty, 0.8 ns in
-* the slow one) or more after the gated edge that PD's own fall lets through
-* the latch, so that this edge lands inside reset. Three clkdlybuf4s50_1 leave
-* 0.44 (ff_cold) to 1.13 ns (ss_cold) with PD 50 ps ahead of the latch's
-* boundary (gate_lead). Within a picosecond of it the latch resolves late, up
-* to 1.6 ns after CLK32 at ss_cold, and the edge can follow the release. Every
-* flop but the first synchroniser stage then has D = Q = 0, so that edge is
-* one for the synchroniser like any other near the release. One dlygate4sd3_1
-* is too short.
+* rst must be released a removal time or more (0.26 ns in the fast Liberty,
+* 0.84 ns in the slow one at -40 C) after the gated edge that PD's own fall
+* lets through the latch, so that this edge lands inside reset. Three
+* clkdlybuf4s50_1 leave 0.44 (ff_cold) to 1.13 ns (ss_cold) with PD 50 ps
+* ahead of the latch's boundary (gate_lead). Within a picosecond of it the
+* latch resolves late, up to 1.6 ns after CLK32 at ss_cold, and the edge can
+* follow the release. Every flop but the first synchroniser stage then has
+* D = Q = 0, so that edge is one for the synchroniser like any other near the
+* release. One dlygate4sd3_1 is too short.
 xdelay1 PD VSS VSS VDD VDD rst_1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay2 rst_1 VSS VSS VDD VDD rst_2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdelay3 rst_2 VSS VSS VDD VDD rst sky130_fd_sc_hd__clkdlybuf4s50_1
