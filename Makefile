@@ -71,13 +71,19 @@ flow: logic
 
 # long runs outside CI: the block benches at the crossing corners, and 30
 # mismatch samples at tt; each writes its table into doc/
-.PHONY: crossings mismatch gyrator-drive
+.PHONY: crossings mismatch gyrator-drive model-records
 
 crossings: all
 	$(PYTHON) bench/crossings.py
 
 mismatch: all
 	$(PYTHON) bench/mismatch_run.py
+
+# the fitted model over every code and VTUNE at tt, ss_hot and ff_cold, with
+# the tuning bench at tt for the plot's transistor points
+model-records: all
+	$(PYTHON) bench/model_records.py
+	$(PYTHON) doc/model_plot.py
 
 # the gyrator alone at 1 GHz and the planned swing, at the two cold corners
 gyrator-drive: netlists

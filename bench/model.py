@@ -12,9 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
 from fixture import ROOT, bits, common_sources, cpu_seconds, header_lines  # noqa: E402
-from measure.fundamental import interpolate, phasor, two_port_balance  # noqa: E402
-from measure.modelfit import (compression, gm_small, series, tail_law, tank_law, transconductance_law,  # noqa: E402
-                              varactor_law)
+from measure.fundamental import joint_balance, oscillation, phasor, two_port_balance  # noqa: E402
+from measure.modelfit import (compression, gm_small, refine, series, tail_law, tank_law, transconductance_law,  # noqa: E402
+                              varactor_law, worst_error)
 from measure.ngspice import SimulationError, signoff_paths, supply  # noqa: E402
 from measure.waveform import MeasureError, amplitude, frequency, load_wrdata  # noqa: E402
 import startpoint  # noqa: E402
@@ -24,34 +24,42 @@ from startpoint import (CLAMP_PULSE, MID_VTUNE, WAVE_NAMES, analog, balanced_poi
 CODES = tuple(range(8))
 OSDI = ROOT / "build" / "model" / "vco_macro.osdi"
 
-# the transistors from the clamp, as the tuning bench runs them; between 25-40 ns
-# and 50-60 ns the frequency moved by under 0.2% at tt
-REFERENCE_NS = 40
-WINDOW_NS = (25, 40)
+# the transistors from the clamp, as the tuning bench runs them; at ff_cold the
+# lowest code only starts to swing 14 ns after the release, and the frequency
+# still falls by 0.4% from 20-26 ns to 26-32 ns at code 4
+REFERENCE_NS = 60
+WINDOW_NS = (40, 60)
 
-# Driven blocks. The tank port is driven through 100 ohm and 20 pF per side and
-# the X port through 1 kohm; a port not driven is either shorted differentially
-# by 200 pF, which leaves its common mode to its loop, or left free. A path is
-# switched by its resistor (or 1 Gohm), so that every configuration keeps the
-# operating point of one deck. Small-signal values come from every code, the
-# describing functions from codes 0, 3 and 7: first each port alone at 1 GHz,
-# whose balance gives the drive frequency, then the tank alone and the tank
-# with X free at that frequency.
+# Driven blocks. Each port has a floating differential source, through 100 ohm
+# (tank) or 1 kohm (X) and 20 pF per side, so that no drive loads a common
+# mode. A port not driven is either shorted differentially by 200 pF or left
+# free. A path is switched by its resistors (or 1 Gohm), so that every
+# configuration keeps the operating point of one deck. Small-signal values come
+# from every code, the describing functions from four: first each port alone
+# at 1 GHz, whose balance gives the drive frequency, then the tank with X free
+# at that frequency, once more where that balance lies far from the drive.
 SMALL_HZ = 1e9
-DRIVEN_CODES = (0, 3, 7)
-ESTIMATE_SWINGS = (0.15, 0.25)
-TANK_SWINGS = (0.15, 0.2, 0.25)
-SETTLE_NS = 4
+# codes driven port by port first; the others take their joint drive from these
+ANCHOR_CODES = (0, 4, 7)
+# drive targets from the small-signal gain; the swings come out about a quarter lower
+TANK_SWINGS = (0.15, 0.22, 0.3)
+X_SWINGS = (0.15, 0.3)
+# joint swings against the estimate's balance, which read about 10% low at tt
+JOINT_SPREAD = (0.8, 1.05, 1.3)
+RETRY = 0.03
+DRIVE_STEP_PS = 20
+# the ports alone settle within 2 ns, the tank with X free within 3
+SETTLE_NS = {"t": 2, "x": 2, "free": 3}
 DRIVE_PERIODS = 3
 CV_CODE = 3
 CV_VTUNE = tuple(round(0.2 + 0.1 * step, 2) for step in range(15))
 
 PORTS = """
 .param drive_t=0 drive_x=0 fdrive=1e9 path_t=1e9 path_x=1e9 short_t=1e9 short_x=1e9
-vdrive_tp drive_tp 0 dc 0 ac 1 sin(0 {drive_t} {fdrive})
-vdrive_tn drive_tn 0 dc 0 ac 1 180 sin(0 {-drive_t} {fdrive})
-vdrive_xp drive_xp 0 dc 0 ac 1 sin(0 {drive_x} {fdrive})
-vdrive_xn drive_xn 0 dc 0 ac 1 180 sin(0 {-drive_x} {fdrive})
+vdrive_t drive_tp drive_tn dc 0 ac 2 sin(0 {2*drive_t} {fdrive})
+vdrive_x drive_xp drive_xn dc 0 ac 2 sin(0 {2*drive_x} {fdrive})
+rfloat_t drive_tn 0 1e9
+rfloat_x drive_xn 0 1e9
 rpath_tp drive_tp couple_tp {path_t}
 rpath_tn drive_tn couple_tn {path_t}
 rpath_xp drive_xp couple_xp {path_x}
@@ -117,18 +125,18 @@ def small_signal(directory, code):
             control += [f"alterparam vtune={vtune}", "reset"] + ac_lines("t", f"cv{index}")
         control += [f"alterparam vtune={MID_VTUNE}"]
 
-    # the clamp pulse of the transistor runs, read before its release
-    control += ["alterparam path_t=1e9", "alterparam short_x=1e9", "reset",
-                "tran 10p 2n 0 10p", "let offset = v(xp)-v(xn)",
-                "meas tran clamp_offset find offset at=1.95n"]
+        # the clamp pulse of the transistor runs, read before its release
+        control += ["alterparam path_t=1e9", "alterparam short_x=1e9", "reset",
+                    "tran 10p 2n 0 10p", "let offset = v(xp)-v(xn)",
+                    "meas tran clamp_offset find offset at=1.95n"]
     circuit = "\n".join([CLAMP_PULSE, analog(), PORTS])
     log = simulate(deck(name, code, MID_VTUNE, circuit, "\n".join(control),
                         nodeset_lines(point)), directory, name)
-    keys = ["tail1", "tail2", "tail3", "clamp_offset"]
+    keys = ["tail1", "tail2", "tail3"]
     keys += [f"{port}_{name}" for port in ("t", "x")
              for name in ("self_re", "self_im", "transfer_re", "transfer_im", "gain")]
     if code == CV_CODE:
-        keys += [f"cv{index}_self_im" for index in range(len(CV_VTUNE))]
+        keys += [f"cv{index}_self_im" for index in range(len(CV_VTUNE))] + ["clamp_offset"]
     return {key: startpoint.read_value(log, key) for key in keys}
 
 
@@ -139,10 +147,11 @@ def driven(directory, code, name, drives):
     control = [f"save {PORT_NODES}"]
     for configuration, hertz, level, wrdata in drives:
         port = "x" if configuration == "x" else "t"
-        stop_ns = SETTLE_NS + 1e9 * DRIVE_PERIODS / hertz
+        stop_ns = SETTLE_NS[configuration] + 1e9 * DRIVE_PERIODS / hertz
         control += [DRIVE[configuration], "alterparam drive_t=0", "alterparam drive_x=0",
                     f"alterparam drive_{port}={level:.6g}", f"alterparam fdrive={hertz:.6g}",
-                    "reset", f"tran 10p {stop_ns:.3f}n 0 10p", f"wrdata {wrdata} {PORT_NODES}",
+                    "reset", f"tran {DRIVE_STEP_PS}p {stop_ns:.3f}n 0 {DRIVE_STEP_PS}p",
+                    f"wrdata {wrdata} {PORT_NODES}",
                     "destroy all"]
     circuit = "\n".join(["vclamp clamp 0 0", analog(), PORTS])
     simulate(deck(name, code, MID_VTUNE, circuit, "\n".join(control), nodeset_lines(point)),
@@ -168,7 +177,7 @@ def fundamentals(path, configuration, hertz):
             "omega": 2 * math.pi * hertz}
 
 
-def drive_frequency(small, estimate):
+def drive_frequency(small, tanks, xs):
     """Balance of the ports measured one at a time at SMALL_HZ, which puts the
     joint drive within a few percent of the oscillation."""
     omega = 2 * math.pi * SMALL_HZ
@@ -176,53 +185,103 @@ def drive_frequency(small, estimate):
     tank_transfer = [(0.0, complex(small["t_transfer_re"], small["t_transfer_im"]))]
     x_self = [(0.0, complex(small["x_self_re"], small["x_self_im"]))]
     x_transfer = [(0.0, complex(small["x_transfer_re"], small["x_transfer_im"]))]
-    for tank, x in estimate:
-        tank_self.append((tank["swing"], tank["self"]))
-        tank_transfer.append((tank["swing"], tank["transfer"]))
-        x_self.append((x["swing"], x["self"]))
-        x_transfer.append((x["swing"], x["transfer"]))
+    tank_self += [(tank["swing"], tank["self"]) for tank in tanks]
+    tank_transfer += [(tank["swing"], tank["transfer"]) for tank in tanks]
+    x_self += [(x["swing"], x["self"]) for x in xs]
+    x_transfer += [(x["swing"], x["transfer"]) for x in xs]
+    # a little past the largest drive, where the end segments carry on
     swing, balance = two_port_balance(omega, tank_self, tank_transfer, x_self, x_transfer,
-                                      0.01, max(point[0] for point in tank_self))
+                                      0.01, 1.3 * max(point[0] for point in tank_self))
     return balance / (2 * math.pi), swing
 
 
-def block_code(directory, code):
-    """Small-signal deck, the driven transients and the transistor reference of one code."""
-    small = small_signal(directory, code)
-    joint, estimate = [], []
-    if code in DRIVEN_CODES:
-        gm1 = abs(complex(small["t_transfer_re"], small["t_transfer_im"]))
-        gm2 = abs(complex(small["x_transfer_re"], small["x_transfer_im"]))
-        x_per_tank = math.sqrt(gm1 * small["t_self_im"] / (gm2 * small["x_self_im"]))
-        drives = []
-        for index, swing in enumerate(ESTIMATE_SWINGS):
-            drives.append(("t", SMALL_HZ, 2 * swing / small["t_gain"], f"estimate_t{index}_{code}.txt"))
-            drives.append(("x", SMALL_HZ, 2 * swing * x_per_tank / small["x_gain"],
-                           f"estimate_x{index}_{code}.txt"))
-        driven(directory, code, f"estimate_{code}", drives)
-        estimate = [(fundamentals(directory / f"estimate_t{index}_{code}.txt", "t", SMALL_HZ),
-                     fundamentals(directory / f"estimate_x{index}_{code}.txt", "x", SMALL_HZ))
-                    for index in range(len(ESTIMATE_SWINGS))]
-        hertz, _ = drive_frequency(small, estimate)
-        print(f"# code {code}: joint drive at {1e-9 * hertz:.4f} GHz", flush=True)
+def joint_drives(directory, code, hertz, balance, name):
+    """The tank with X free at three swings around balance."""
+    drives = [("free", hertz, balance * spread, f"{name}_free{index}_{code}.txt")
+              for index, spread in enumerate(JOINT_SPREAD)]
+    driven(directory, code, f"{name}_{code}", drives)
+    return [fundamentals(directory / wrdata, "free", hertz) for _, _, _, wrdata in drives]
 
-        # the tank alone takes a larger source for the same swing: its admittance
-        # at the nearest estimate, moved to the drive frequency, sets the divider
-        drives = []
-        for index, swing in enumerate(TANK_SWINGS):
-            tank, _ = min(estimate, key=lambda pair: abs(pair[0]["swing"] - swing))
-            admittance = complex(tank["self"].real, tank["self"].imag * hertz / SMALL_HZ)
-            for configuration in ("t", "free"):
-                level = swing * abs(1 + 100 * admittance) if configuration == "t" else swing
-                drives.append((configuration, hertz, level,
-                               f"joint_{configuration}{index}_{code}.txt"))
-        driven(directory, code, f"joint_{code}", drives)
-        for index in range(len(TANK_SWINGS)):
-            joint.append((fundamentals(directory / f"joint_t{index}_{code}.txt", "t", hertz),
-                          fundamentals(directory / f"joint_free{index}_{code}.txt", "free", hertz)))
+
+def tank_points(small, tanks, omega):
+    """The tank's own admittance at omega against its swing, X shorted: the
+    small-signal point and the driven ones, each as a conductance and a
+    capacitance."""
+    points = [(0.0, complex(small["t_self_re"], small["t_self_im"] * omega / (2 * math.pi * SMALL_HZ)))]
+    points += [(tank["swing"], complex(tank["self"].real, tank["self"].imag * omega / tank["omega"]))
+               for tank in tanks]
+    return points
+
+
+def small_signal_frequency(small):
+    """Angular frequency of the small-signal balance at SMALL_HZ."""
+    omega = 2 * math.pi * SMALL_HZ
+    product = -complex(small["t_transfer_re"], small["t_transfer_im"]) * complex(
+        small["x_transfer_re"], small["x_transfer_im"])
+    balance, _ = oscillation(small["t_self_im"] / omega, small["x_self_im"] / omega, product,
+                             small["x_self_re"])
+    return balance
+
+
+def settle_joint(directory, code, small, tanks, hertz, balance, joint):
+    """A second joint round where the first one's own balance lies far from its
+    drive or outside its swings; returns the joint drives kept, and their balance."""
+    omega = 2 * math.pi * hertz
+    balance_again, omega_again, inside = joint_balance(
+        omega, tank_points(small, tanks, omega), [(free["swing"], free["self"]) for free in joint])
+    if abs(omega_again / omega - 1) > RETRY or not inside:
+        hertz = omega_again / (2 * math.pi)
+        print(f"# code {code}: second joint drive at {1e-9 * hertz:.4f} GHz around "
+              f"{1e3 * balance_again:.1f} mV", flush=True)
+        joint = joint_drives(directory, code, hertz, balance_again, "again")
+        omega = 2 * math.pi * hertz
+        balance_again, omega_again, _ = joint_balance(
+            omega, tank_points(small, tanks, omega),
+            [(free["swing"], free["self"]) for free in joint])
+    return joint, balance_again, omega_again
+
+
+def anchor_code(directory, code, small):
+    """Each port alone at SMALL_HZ, then the joint drive at their balance: the
+    codes whose balance places the joint drives of the others."""
+    gm1 = abs(complex(small["t_transfer_re"], small["t_transfer_im"]))
+    gm2 = abs(complex(small["x_transfer_re"], small["x_transfer_im"]))
+    x_per_tank = math.sqrt(gm1 * small["t_self_im"] / (gm2 * small["x_self_im"]))
+    drives = [("t", SMALL_HZ, 2 * swing / small["t_gain"], f"estimate_t{index}_{code}.txt")
+              for index, swing in enumerate(TANK_SWINGS)]
+    drives += [("x", SMALL_HZ, 2 * swing * x_per_tank / small["x_gain"],
+                f"estimate_x{index}_{code}.txt") for index, swing in enumerate(X_SWINGS)]
+    driven(directory, code, f"estimate_{code}", drives)
+    tanks = [fundamentals(directory / f"estimate_t{index}_{code}.txt", "t", SMALL_HZ)
+             for index in range(len(TANK_SWINGS))]
+    xs = [fundamentals(directory / f"estimate_x{index}_{code}.txt", "x", SMALL_HZ)
+          for index in range(len(X_SWINGS))]
+    hertz, balance = drive_frequency(small, tanks, xs)
+    print(f"# code {code}: joint drive at {1e-9 * hertz:.4f} GHz around {1e3 * balance:.1f} mV",
+          flush=True)
+    joint = joint_drives(directory, code, hertz, balance, "joint")
+    joint, balance, omega = settle_joint(directory, code, small, tanks, hertz, balance, joint)
+    return joint, tanks, balance, omega
+
+
+def placed_code(directory, code, small, anchors):
+    """The joint drive of a code between the anchors, at their balance carried
+    over by the small-signal frequencies."""
+    anchor_codes = sorted(anchors)
+    ratios = [anchors[anchor][2] / small_signal_frequency(anchors[anchor][3])
+              for anchor in anchor_codes]
+    swings = [anchors[anchor][1] for anchor in anchor_codes]
+    omega = small_signal_frequency(small) * float(np.interp(code, anchor_codes, ratios))
+    balance = float(np.interp(code, anchor_codes, swings))
+    hertz = omega / (2 * math.pi)
+    print(f"# code {code}: joint drive at {1e-9 * hertz:.4f} GHz around {1e3 * balance:.1f} mV",
+          flush=True)
+    return joint_drives(directory, code, hertz, balance, "joint")
+
+
+def reference(directory, code):
     transients(directory, f"reference_{code}", code,
                [(MID_VTUNE, f"reference_{code}.txt")], REFERENCE_NS)
-    return small, joint, [tank for tank, _ in estimate]
 
 
 def mim_lines(netlist):
@@ -298,6 +357,11 @@ def bias_settling(directory):
 GM_LAW = ("ref", "exponent", "curvature", "limit", "sharpness")
 
 
+def law_tail(parameters, tail, code):
+    return parameters[f"tail{tail}_base"] + sum(
+        bit * parameters[f"tail{tail}_bit{index}"] for index, bit in enumerate(bits(code)))
+
+
 def gm_law_value(parameters, name, tail, swing):
     small = gm_small(*(parameters[f"{name}_{key}"] for key in GM_LAW[:3]), tail)
     return small * compression(small, swing, parameters[f"{name}_limit"] * tail,
@@ -309,8 +373,9 @@ def fit(results, coupling, output_coupling, tau_bias):
     omega_small = 2 * math.pi * SMALL_HZ
     codes = sorted(results)
     small = {code: results[code][0] for code in codes}
-    joint = [(code, tank, free) for code in codes for tank, free in results[code][1]]
-    estimates = {code: results[code][2] for code in codes}
+    # driven points: (code, tank with X shorted) and (code, tank with X free)
+    tanks = [(code, tank) for code in codes for tank in results[code][2]]
+    frees = [(code, free) for code in codes for free in results[code][1]]
     parameters, misfits = {}, {}
 
     def ac(code, name):
@@ -328,18 +393,18 @@ def fit(results, coupling, output_coupling, tau_bias):
     parameters["gx"], parameters["gx_per_tail"] = float(intercept), float(slope)
 
     # Gm1 against its tail and the tank swing, X shorted
-    tails = [small[code]["tail1"] for code in codes] + [small[code]["tail1"] for code, _, _ in joint]
-    swings = [0.0] * len(codes) + [tank["swing"] for _, tank, _ in joint]
+    tails = [small[code]["tail1"] for code in codes] + [small[code]["tail1"] for code, _ in tanks]
+    swings = [0.0] * len(codes) + [tank["swing"] for _, tank in tanks]
     values = [abs(ac(code, "t_transfer")) for code in codes] + [abs(tank["transfer"])
-                                                               for _, tank, _ in joint]
+                                                               for _, tank in tanks]
     law, misfits["gm1"] = transconductance_law(tails, swings, values)
     parameters.update({f"gm1_{key}": value for key, value in zip(GM_LAW, law)})
 
     # tank conductance with the negm pair, and the tank capacitance, X shorted
-    tail2 = [small[code]["tail2"] for code in codes] + [small[code]["tail2"] for code, _, _ in joint]
-    tail3 = [small[code]["tail3"] for code in codes] + [small[code]["tail3"] for code, _, _ in joint]
+    tail2 = [small[code]["tail2"] for code in codes] + [small[code]["tail2"] for code, _ in tanks]
+    tail3 = [small[code]["tail3"] for code in codes] + [small[code]["tail3"] for code, _ in tanks]
     conductances = [small[code]["t_self_re"] for code in codes] + [tank["self"].real
-                                                                   for _, tank, _ in joint]
+                                                                   for _, tank in tanks]
     law, misfits["tank_siemens"] = tank_law(tail2, tail3, swings, conductances)
     for name, value in zip(("gtank", "gtank_per_tail", "negm_ref", "negm_exponent", "negm_limit"),
                            law):
@@ -352,9 +417,9 @@ def fit(results, coupling, output_coupling, tau_bias):
     parameters.update(varactor_low=low, varactor_high=high, varactor_edge=edge,
                       varactor_width=width, coupling=coupling)
     rows = [[1.0, small[code]["tail3"], 0.0] for code in codes]
-    rows += [[1.0, small[code]["tail3"], tank["swing"]] for code, tank, _ in joint]
+    rows += [[1.0, small[code]["tail3"], tank["swing"]] for code, tank in tanks]
     caps = [small[code]["t_self_im"] / omega_small for code in codes]
-    caps += [tank["self"].imag / tank["omega"] for _, tank, _ in joint]
+    caps += [tank["self"].imag / tank["omega"] for _, tank in tanks]
     (fixed, per_tail, per_volt), *_ = np.linalg.lstsq(np.array(rows), np.array(caps), rcond=None)
     parameters["ctank"] = float(fixed - varactor_mid)
     parameters["ctank_per_tail"] = float(per_tail)
@@ -372,30 +437,26 @@ def fit(results, coupling, output_coupling, tau_bias):
         angles.append(math.atan2(product.imag, product.real))
         angle_swings.append(0.0)
         angle_omegas.append(omega_small)
-    for code in codes:
-        pairs = results[code][1]
-        if not pairs:
-            continue
-        # the tank's conductance and capacitance against its swing, from every
-        # drive of this code with X shorted
-        tank_points = [(0.0, complex(small[code]["t_self_re"], small[code]["t_self_im"] / omega_small))]
-        tank_points += [(tank["swing"], complex(tank["self"].real, tank["self"].imag / tank["omega"]))
-                        for tank in [pair[0] for pair in pairs] + estimates[code]]
-        for _, free in pairs:
-            omega = free["omega"]
-            conductance_capacitance = interpolate(tank_points, free["swing"])
-            tank_here = complex(conductance_capacitance.real, omega * conductance_capacitance.imag)
-            x_admittance = complex(small[code]["x_self_re"], small[code]["x_self_im"] * omega / omega_small)
-            product = (free["self"] - tank_here) * x_admittance
-            tails.append(small[code]["tail2"])
-            swings.append(free["x_swing"])
-            values.append(abs(product) / gm_law_value(parameters, "gm1", small[code]["tail1"],
-                                                       free["swing"]))
-            angles.append(math.atan2(product.imag, product.real))
-            angle_swings.append(free["swing"])
-            angle_omegas.append(omega)
-            print(f"# code {code} joint: tank {1e3 * free['swing']:.1f} mV, X {1e3 * free['x_swing']:.1f} mV, "
-                  f"Gm2 {1e3 * values[-1]:.3f} mS, phase {math.degrees(angles[-1]):.2f} deg")
+    for code, free in frees:
+        omega = free["omega"]
+        # the tank's own admittance from its laws, since most codes have no tank drive
+        tail2, tail3, swing = small[code]["tail2"], small[code]["tail3"], free["swing"]
+        negm = parameters["negm_ref"] * (tail3 / 1e-3) ** parameters["negm_exponent"]
+        negm *= compression(negm, swing, parameters["negm_limit"] * tail3)
+        tank_here = complex(
+            parameters["gtank"] + parameters["gtank_per_tail"] * tail2 - negm,
+            omega * (fixed + per_tail * tail3 + per_volt * swing))
+        x_admittance = complex(small[code]["x_self_re"], small[code]["x_self_im"] * omega / omega_small)
+        product = (free["self"] - tank_here) * x_admittance
+        tails.append(small[code]["tail2"])
+        swings.append(free["x_swing"])
+        values.append(abs(product) / gm_law_value(parameters, "gm1", small[code]["tail1"],
+                                                   free["swing"]))
+        angles.append(math.atan2(product.imag, product.real))
+        angle_swings.append(free["swing"])
+        angle_omegas.append(omega)
+        print(f"# code {code} joint: tank {1e3 * free['swing']:.1f} mV, X {1e3 * free['x_swing']:.1f} mV, "
+              f"Gm2 {1e3 * values[-1]:.3f} mS, phase {math.degrees(angles[-1]):.2f} deg")
     law, misfits["gm2"] = transconductance_law(tails, swings, values)
     parameters.update({f"gm2_{key}": value for key, value in zip(GM_LAW, law)})
     # the product's excess phase: a constant, a part that follows the swing and
@@ -405,13 +466,32 @@ def fit(results, coupling, output_coupling, tau_bias):
     parameters.update(gyrator_phase=float(phase), gyrator_phase_swing=float(per_volt),
                       gyrator_delay=float(delay))
 
+    # every gyrator and tank law at once, against the driven blocks
+    points = []
+    for code in codes:
+        tails = tuple(law_tail(parameters, tail, code) for tail in (1, 2, 3))
+        points.append({"kind": "tank", "tails": tails, "swing": 0.0, "omega": omega_small,
+                       "gm1": abs(ac(code, "t_transfer")), "admittance": ac(code, "t_self")})
+        points.append({"kind": "small", "tails": tails, "swing": 0.0, "omega": omega_small,
+                       "product": -ac(code, "t_transfer") * ac(code, "x_transfer")})
+        for tank in results[code][2]:
+            points.append({"kind": "tank", "tails": tails, "swing": tank["swing"],
+                           "omega": tank["omega"], "gm1": abs(tank["transfer"]),
+                           "admittance": tank["self"]})
+        for free in results[code][1]:
+            points.append({"kind": "joint", "tails": tails, "swing": free["swing"],
+                           "omega": free["omega"], "admittance": free["self"]})
+    parameters, refined = refine(parameters, points, MID_VTUNE)
+    for kind, value in refined.items():
+        misfits[f"refined_{kind}"] = value
+
     # clamp, bias and buffer
-    parameters["clamp_offset"] = float(np.mean([abs(small[code]["clamp_offset"]) for code in codes]))
+    parameters["clamp_offset"] = abs(small[CV_CODE]["clamp_offset"])
     parameters["tau_bias"] = tau_bias
     # source gain B and a real output resistance R from each loaded complex gain
     # g = B Z_L / (Z_L + R + Z_C) at its drive frequency
     gains, resistances = [], []
-    for _, _, free in joint:
+    for _, free in frees:
         omega, gain = free["omega"], free["output"]
         load = 1 / (1 / LOAD_RESISTANCE + 1j * omega * LOAD_CAPACITANCE)
         coupling_impedance = 1 / (1j * omega * output_coupling)
@@ -478,10 +558,27 @@ def main():
     if not OSDI.is_file():
         raise SimulationError(f"{OSDI} is missing: run make model")
     with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {code: pool.submit(block_code, directory, code) for code in CODES}
         coupling_job = pool.submit(capacitors, directory, netlist)
         bias_job = pool.submit(bias_settling, directory)
-        results = {code: job.result() for code, job in jobs.items()}
+        smalls = {code: job.result() for code, job in
+                  {code: pool.submit(small_signal, directory, code) for code in CODES}.items()}
+        anchor_jobs = {code: pool.submit(anchor_code, directory, code, smalls[code])
+                       for code in ANCHOR_CODES}
+        anchors = {}
+        for code, job in anchor_jobs.items():
+            joint, tanks, balance, omega = job.result()
+            anchors[code] = (joint, balance, omega, smalls[code], tanks)
+        placed = {code: pool.submit(placed_code, directory, code, smalls[code], anchors)
+                  for code in CODES if code not in anchors}
+        references = [pool.submit(reference, directory, code) for code in CODES]
+        results = {}
+        for code in CODES:
+            if code in anchors:
+                results[code] = (smalls[code], anchors[code][0], anchors[code][4])
+            else:
+                results[code] = (smalls[code], placed[code].result(), [])
+        for job in references:
+            job.result()
         coupling, output_coupling = coupling_job.result()
         tau_bias = bias_job.result()
 
@@ -497,20 +594,26 @@ def main():
     simulate(model_deck(parameters, runs, REFERENCE_NS, directory), directory, "model_runs",
              outputs=[wrdata for _, _, wrdata in runs])
 
-    freq_errors, amp_errors = [], []
+    frequencies, amplitudes = {}, {}
     for code in CODES:
         f_model, a_model = measured(directory / f"model_{code}.txt", MODEL_NAMES)
         f_ref, a_ref = measured(directory / f"reference_{code}.txt", WAVE_NAMES)
-        freq_errors.append(100 * abs(f_model / f_ref - 1))
-        amp_errors.append(100 * abs(a_model / a_ref - 1))
+        frequencies[code] = (f_model, f_ref)
+        amplitudes[code] = (a_model, a_ref)
         print(f"f_code{code}_transistor_ghz = {1e-9 * f_ref:.4f}")
         print(f"f_code{code}_model_ghz = {1e-9 * f_model:.4f}")
-        print(f"freq_error_code{code}_pct = {freq_errors[-1]:.2f}")
+        print(f"freq_error_code{code}_pct = {100 * abs(f_model / f_ref - 1):.2f}")
         print(f"amp_code{code}_transistor_mvpp = {1e3 * a_ref:.1f}")
         print(f"amp_code{code}_model_mvpp = {1e3 * a_model:.1f}")
-        print(f"amp_error_code{code}_pct = {amp_errors[-1]:.2f}")
-    print(f"freq_error_pct = {max(freq_errors):.2f}")
-    print(f"amp_error_pct = {max(amp_errors):.2f}")
+        print(f"amp_error_code{code}_pct = {100 * abs(a_model / a_ref - 1):.2f}")
+    worst_code, worst = worst_error({code: pair[0] for code, pair in frequencies.items()},
+                                    {code: pair[1] for code, pair in frequencies.items()})
+    amp_code, amp_worst = worst_error({code: pair[0] for code, pair in amplitudes.items()},
+                                      {code: pair[1] for code, pair in amplitudes.items()})
+    print(f"freq_error_pct = {worst:.2f}")
+    print(f"freq_error_worst_code = {worst_code}")
+    print(f"amp_error_pct = {amp_worst:.2f}")
+    print(f"amp_error_worst_code = {amp_code}")
     print(f"runs = {startpoint.runs}")
     return 0
 

@@ -70,14 +70,22 @@ def oscillation(c_tank, c_x, product, g_x):
     return omega, g_tank
 
 
-def interpolate(points, amplitude):
-    """Linear interpolation of complex values over (amplitude, value) points."""
-    amplitudes = np.array([point[0] for point in points])
-    order = np.argsort(amplitudes)
-    amplitudes = amplitudes[order]
-    values = np.array([point[1] for point in points])[order]
-    return complex(np.interp(amplitude, amplitudes, values.real),
-                   np.interp(amplitude, amplitudes, values.imag))
+def interpolate(points, amplitude, extend=True):
+    """Complex value at amplitude, linear between (amplitude, value) points and,
+    with extend, along the end segments beyond them (else held at the ends)."""
+    if len(points) < 2:
+        raise MeasureError(f"need two points to interpolate, got {len(points)}")
+    ordered = sorted(points, key=lambda point: point[0])
+    amplitudes = np.array([point[0] for point in ordered])
+    values = np.array([point[1] for point in ordered])
+    if not extend:
+        amplitude = min(max(amplitude, amplitudes[0]), amplitudes[-1])
+    index = int(np.clip(np.searchsorted(amplitudes, amplitude) - 1, 0, len(ordered) - 2))
+    low, high = amplitudes[index], amplitudes[index + 1]
+    if high <= low:
+        raise MeasureError(f"two points at the same amplitude {low:.4g}")
+    weight = (amplitude - low) / (high - low)
+    return complex(values[index] + weight * (values[index + 1] - values[index]))
 
 
 def two_port_balance(omega_drive, tank_self, tank_transfer, x_self, x_transfer, low, high):
@@ -93,10 +101,11 @@ def two_port_balance(omega_drive, tank_self, tank_transfer, x_self, x_transfer, 
     def state(swing):
         y_tank = interpolate(tank_self, swing)
         gm1 = interpolate(tank_transfer, swing)
-        x_swing = swing * abs(gm1) / abs(interpolate(x_self, 0.0))
+        x_swing = swing * abs(gm1) / abs(interpolate(x_self, 0.0, extend=False))
         for _ in range(40):
-            y_x = interpolate(x_self, x_swing)
-            gm2 = interpolate(x_transfer, x_swing)
+            # X beyond its drives is held, so that Gm2 never crosses zero
+            y_x = interpolate(x_self, x_swing, extend=False)
+            gm2 = interpolate(x_transfer, x_swing, extend=False)
             omega, need = oscillation(y_tank.imag / omega_drive, y_x.imag / omega_drive,
                                       -gm1 * gm2, y_x.real)
             x_swing = swing * abs(gm1) / abs(complex(y_x.real, y_x.imag * omega / omega_drive))
@@ -114,3 +123,57 @@ def two_port_balance(omega_drive, tank_self, tank_transfer, x_self, x_transfer, 
             high = middle
     swing = 0.5 * (low + high)
     return swing, state(swing)[0]
+
+
+def joint_balance(omega_drive, tank_self, joint_self):
+    """Swing and angular frequency at which the tank with its gyrator, driven
+    at omega_drive with X free, needs no drive, and whether that swing lies
+    within the drives (outside them it is extrapolated).
+
+    tank_self holds (swing, admittance) of the tank with X shorted, joint_self
+    the same with X free. The gyrator's part is their difference, taken as an
+    inductance in series with a resistance so that it moves with frequency.
+    """
+    def state(swing):
+        tank = interpolate(tank_self, swing)
+        gyrator = 1 / (interpolate(joint_self, swing) - tank)
+        inductance, resistance = gyrator.imag / omega_drive, gyrator.real
+        capacitance, conductance = tank.imag / omega_drive, tank.real
+        if inductance <= 0 or capacitance <= 0:
+            raise MeasureError(f"the gyrator is not inductive at {swing:.3g} V")
+
+        def reactive(omega):
+            return omega * capacitance + (1 / complex(resistance, omega * inductance)).imag
+
+        low, high = 0.2 * omega_drive, 5 * omega_drive
+        if reactive(low) * reactive(high) > 0:
+            raise MeasureError(f"no resonance at {swing:.3g} V")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if reactive(middle) * reactive(low) > 0:
+                low = middle
+            else:
+                high = middle
+        omega = 0.5 * (low + high)
+        return omega, conductance + (1 / complex(resistance, omega * inductance)).real
+
+    swings = sorted(point[0] for point in joint_self)
+    low, high = swings[0], swings[-1]
+    excess_low, excess_high = state(low)[1], state(high)[1]
+    if excess_low * excess_high > 0:
+        # outside the drives: a straight line through the two ends, and the
+        # frequency of the nearer end, for the next drive only
+        if excess_high == excess_low:
+            raise MeasureError(f"no balance between {low:.3g} and {high:.3g} V")
+        swing = low - excess_low * (high - low) / (excess_high - excess_low)
+        nearer = low if abs(excess_low) < abs(excess_high) else high
+        return max(swing, 0.2 * low), state(nearer)[0], False
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        excess = state(middle)[1]
+        if excess * excess_low > 0:
+            low, excess_low = middle, excess
+        else:
+            high = middle
+    swing = 0.5 * (low + high)
+    return swing, state(swing)[0], True

@@ -15,7 +15,7 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
 
     // bias, buffer and clamp states, normalised to 1
     electrical bias, buffer, hold;
-    // tank amplitude per side (V) and the unit quadrature oscillator
+    // ln of the tank's peak swing per side over 0.2 V, and the unit quadrature oscillator
     electrical envelope, phase_c, phase_s;
     // buffer sources ahead of the output resistance and coupling capacitor
     electrical source_p, source_n, coupled_p, coupled_n;
@@ -99,7 +99,7 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
     real gm1, gm2, gneg, gm1_eff, gm2_eff, gneg_eff, x_amp, loss_x;
     real c_varactor, c_tank, inductance, omega2, omega, frequency, loss_tank, product, phase;
     real amp, growth, radius2, running, clamp_amp, tank_diff, inductor_current;
-    real w, z_load_re, z_load_im, z_total_re, z_total_im, load_factor, out_vpp;
+    real z_load_re, z_load_im, z_total_re, z_total_im, load_factor, out_vpp;
     integer pass;
 
     analog begin
@@ -147,7 +147,8 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
         // tank capacitance: varactor in series with its coupling capacitor
         c_varactor = varactor_low + (varactor_high - varactor_low)
             * 0.5 * (1 + tanh((V(VTUNE, VSS) - varactor_edge) / varactor_width));
-        amp = limexp(V(envelope));
+        // Newton starts the swing at 0.2 V, near where the macro runs
+        amp = 0.2 * limexp(V(envelope));
         c_tank = ctank + ctank_per_tail * tail3 - ctank_swing * amp
             + c_varactor * coupling / (c_varactor + coupling);
 
@@ -169,7 +170,7 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
             inductance = cx / (product * cos(phase));
             omega2 = 1.0 / (inductance * c_tank) - pow(loss_x / cx, 2)
                 - loss_x * product * sin(phase) / (omega * cx * cx * c_tank);
-            omega = sqrt(max(omega2, 1e6));
+            omega = sqrt(max(omega2, 1e18));
         end
         frequency = omega / (2 * `M_PI);
 
@@ -212,15 +213,15 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
         I(coupled_n, OUTN) <+ ddt(output_coupling * V(coupled_n, OUTN));
 
         // monitors: frequency in GHz while oscillating, differential output in Vpp
-        w = omega;
-        z_load_re = load_resistance / (1 + pow(w * load_resistance * load_capacitance, 2));
-        z_load_im = -w * load_resistance * load_resistance * load_capacitance
-            / (1 + pow(w * load_resistance * load_capacitance, 2));
+        // into the load parameters
+        z_load_re = load_resistance / (1 + pow(omega * load_resistance * load_capacitance, 2));
+        z_load_im = -omega * load_resistance * load_resistance * load_capacitance
+            / (1 + pow(omega * load_resistance * load_capacitance, 2));
         z_total_re = z_load_re + output_resistance;
-        z_total_im = z_load_im - 1 / (w * output_coupling);
+        z_total_im = z_load_im - 1 / (omega * output_coupling);
         load_factor = sqrt((z_load_re * z_load_re + z_load_im * z_load_im)
             / (z_total_re * z_total_re + z_total_im * z_total_im));
-        out_vpp = 4 * amp * buffer_gain * V(buffer) * load_factor;
+        out_vpp = 4 * amp * buffer_gain * V(buffer) * load_factor * running;
         V(FREQ, VSS) <+ 1e-9 * frequency * running * V(bias);
         V(AMP, VSS) <+ out_vpp;
     end
