@@ -43,4 +43,4 @@ Every run below reads the kit cells' schematic netlists, with the sequencer co-s
 | the same sweep with the AND gate put back into its model (06:09) | 237 failures, every one a gated edge that PD's fall made in CLK32's high phase |
 | `... sequencer --corner tt` with the latch gate (06:16) | 456 checks, 0 failures; READY at most 188.51 ns after PD, frequency 0.03% and amplitude 0.06% from final at READY; every pulse of 0.5 ns or more reset the sequencer, the three of 0.2 ns changed nothing |
 
-The model in these runs is model/vco_macro.va as merged from h9-model at 06:00 UTC, with its default parameters, which put code 4 at 0.561 GHz. The bench's checks read the model's FREQ and AMP against their own final values, so they do not depend on where the band lies.
+The model in these runs is model/vco_macro.va with its default parameters, which put code 4 at 0.561 GHz. The run of 06:16 used the model merged from h9-model at 06:00 UTC, and a rerun at 06:27 with the model merged then gave the same figures. The bench's checks read the model's FREQ and AMP against their own final values, so they do not depend on where the band lies.
