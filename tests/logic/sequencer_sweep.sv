@@ -75,7 +75,8 @@ module sequencer_sweep;
 
     task automatic fail(input string what);
         failures = failures + 1;
-        $display("FAIL corner %0d, PD at %0.3f ns, now %0.3f, pd %b rst %b: %s", corner, pd_fall, $realtime, pd, rst, what);
+        $display("FAIL corner %0d, PD at %0.3f ns, now %0.3f ns, pd %b rst %b: %s",
+                 corner, pd_fall, $realtime, pd, rst, what);
     endtask
 
     initial begin
