@@ -11,9 +11,9 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 LOGIC := build/logic/vco_sequencer.vvp build/logic/vco_wake_gates.spice \
 	build/logic/reset_test.vvp build/logic/sequencer_sweep.vvp
 
-.PHONY: all netlists logic layout test pytest signoff logic-tests flow gyrator-drive clean
+.PHONY: all netlists logic layout model test pytest signoff logic-tests flow gyrator-drive clean
 
-all: netlists logic layout
+all: netlists logic layout model
 
 netlists: $(NETLISTS)
 
@@ -44,6 +44,13 @@ build/logic/reset_test.vvp: rtl/vco_sequencer.sv tests/logic/vco_sequencer_cosim
 build/logic/sequencer_sweep.vvp: rtl/vco_sequencer.sv tests/logic/sequencer_sweep.sv
 	iverilog -g2012 -o $@ $^
 
+# behavioural model of the macro
+model: build/model/vco_macro.osdi
+
+build/model/vco_macro.osdi: model/vco_macro.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # drawn core, flat on the kit's generated device cells
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -54,7 +61,8 @@ build/layout/vco_core.mag: layout/vco_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl > build/layout/magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
 
-# RTL benches and the stock flow, outside signoff until their rows are wired in
+# RTL benches and the stock flow by hand; signoff runs the reset test and the flow
+# as the benches reset and flow
 logic-tests: logic
 	vvp -n build/logic/reset_test.vvp
 	vvp -n build/logic/sequencer_sweep.vvp
@@ -64,13 +72,19 @@ flow: logic
 
 # long runs outside CI: the block benches at the crossing corners, and 30
 # mismatch samples at tt; each writes its table into doc/
-.PHONY: crossings mismatch gyrator-drive
+.PHONY: crossings mismatch gyrator-drive model-records
 
 crossings: all
 	$(PYTHON) bench/crossings.py
 
 mismatch: all
 	$(PYTHON) bench/mismatch_run.py
+
+# the fitted model over every code and VTUNE at tt, ss_hot and ff_cold, with
+# the tuning bench at tt for the plot's transistor points
+model-records: all
+	$(PYTHON) bench/model_records.py
+	$(PYTHON) doc/model_plot.py
 
 # the gyrator alone at 1 GHz and the planned swing, at the two cold corners
 gyrator-drive: netlists
