@@ -11,10 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import ROOT, bits, common_sources, cpu_seconds, header_lines  # noqa: E402
+from fixture import ROOT, bits, common_sources, cpu_seconds  # noqa: E402
 from measure.fundamental import joint_balance, oscillation, phasor, two_port_balance  # noqa: E402
-from measure.modelfit import (compression, gm_small, refine, series, tail_law, tank_law, transconductance_law,  # noqa: E402
-                              varactor_law, worst_error)
+from measure.modelfit import (compression, gm_small, refine, series, tail_law,  # noqa: E402
+                              tank_law, transconductance_law, varactor_law, worst_error)
 from measure.ngspice import SimulationError, signoff_paths, supply  # noqa: E402
 from measure.waveform import MeasureError, amplitude, frequency, load_wrdata  # noqa: E402
 import startpoint  # noqa: E402
@@ -35,11 +35,11 @@ WINDOW_NS = (40, 60)
 # mode. A port not driven is either shorted differentially by 200 pF or left
 # free. A path is switched by its resistors (or 1 Gohm), so that every
 # configuration keeps the operating point of one deck. Small-signal values come
-# from every code, the describing functions from four: first each port alone
-# at 1 GHz, whose balance gives the drive frequency, then the tank with X free
-# at that frequency, once more where that balance lies far from the drive.
+# from every code. At the anchor codes each port is first driven alone at
+# 1 GHz, and their balance sets the joint drive (the tank with X free), which
+# is repeated where its own balance lies far from it. The other codes get
+# their joint drive from the anchors' balance.
 SMALL_HZ = 1e9
-# codes driven port by port first; the others take their joint drive from these
 ANCHOR_CODES = (0, 4, 7)
 # drive targets from the small-signal gain; the swings come out about a quarter lower
 TANK_SWINGS = (0.15, 0.22, 0.3)
@@ -100,8 +100,7 @@ def ac_lines(port, prefix):
     lines = [f"ac lin 1 {SMALL_HZ:g} {SMALL_HZ:g}",
              f"let self = (i(vsense_{port}p)-i(vsense_{port}n))/({across})",
              f"let transfer = -2*{other}/({across})",
-             f"let gain = abs({across})",
-             f"let output = (v(outp)-v(outn))/({across})"]
+             f"let gain = abs({across})"]
     for name, value in (("self_re", "real(self)"), ("self_im", "imag(self)"),
                         ("transfer_re", "real(transfer)"), ("transfer_im", "imag(transfer)"),
                         ("gain", "gain")):

@@ -1,4 +1,6 @@
 // Behavioural model of the VCO macro: band and VTUNE to frequency, amplitude and wake-up
+// Defaults are the tt fit of bench/model.py on the extracted core (run started
+// 2026-12-25 06:24 UTC); benches pass each corner's own fit on the .model line.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -20,76 +22,76 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
     // buffer sources ahead of the output resistance and coupling capacitor
     electrical source_p, source_n, coupled_p, coupled_n;
 
-    // logic inputs
+    // logic inputs (set, not fitted)
     parameter real logic_width = 0.03 from (0:inf);
     parameter real input_resistance = 1e9 from (0:inf);
 
     // tail currents of the band DAC, base and per bit (A)
-    parameter real tail1_base = 1.2e-4 from [0:inf);
-    parameter real tail1_bit0 = 2.5e-5 from [0:inf);
-    parameter real tail1_bit1 = 5.0e-5 from [0:inf);
-    parameter real tail1_bit2 = 1.0e-4 from [0:inf);
-    parameter real tail2_base = 1.2e-3 from [0:inf);
-    parameter real tail2_bit0 = 1.5e-4 from [0:inf);
-    parameter real tail2_bit1 = 3.0e-4 from [0:inf);
-    parameter real tail2_bit2 = 6.0e-4 from [0:inf);
-    parameter real tail3_base = 4.0e-4 from [0:inf);
-    parameter real tail3_bit0 = 5.0e-5 from [0:inf);
-    parameter real tail3_bit1 = 1.0e-4 from [0:inf);
-    parameter real tail3_bit2 = 2.0e-4 from [0:inf);
+    parameter real tail1_base = 0.000331655 from [0:inf);
+    parameter real tail1_bit0 = 7.64555e-05 from [0:inf);
+    parameter real tail1_bit1 = 0.00015291 from [0:inf);
+    parameter real tail1_bit2 = 0.000305819 from [0:inf);
+    parameter real tail2_base = 0.00132357 from [0:inf);
+    parameter real tail2_bit0 = 0.000228695 from [0:inf);
+    parameter real tail2_bit1 = 0.00045739 from [0:inf);
+    parameter real tail2_bit2 = 0.000914785 from [0:inf);
+    parameter real tail3_base = 0.000763089 from [0:inf);
+    parameter real tail3_bit0 = 5.07773e-05 from [0:inf);
+    parameter real tail3_bit1 = 0.000101553 from [0:inf);
+    parameter real tail3_bit2 = 0.000203104 from [0:inf);
 
     // transconductances per side against their tails, and each one's output
     // limit over its tail with the sharpness of its knee
-    parameter real gm1_ref = 1.5e-3 from (0:inf);
-    parameter real gm1_exponent = 0.7 from (0:2];
-    parameter real gm1_curvature = 0.0;
-    parameter real gm1_limit = 0.5 from (0:inf);
-    parameter real gm1_sharpness = 2.0 from (0:inf);
-    parameter real gm2_ref = 5.0e-3 from (0:inf);
-    parameter real gm2_exponent = 0.7 from (0:2];
-    parameter real gm2_curvature = 0.0;
-    parameter real gm2_limit = 0.5 from (0:inf);
-    parameter real gm2_sharpness = 2.0 from (0:inf);
-    parameter real negm_ref = 4.0e-3 from (0:inf);
-    parameter real negm_exponent = 0.6 from (0:2];
-    parameter real negm_limit = 0.5 from (0:inf);
+    parameter real gm1_ref = 0.00224412 from (0:inf);
+    parameter real gm1_exponent = 0.464851 from (0:2];
+    parameter real gm1_curvature = -0.119682;
+    parameter real gm1_limit = 0.564694 from (0:inf);
+    parameter real gm1_sharpness = 2.4115 from (0:inf);
+    parameter real gm2_ref = 0.00956091 from (0:inf);
+    parameter real gm2_exponent = 0.998882 from (0:2];
+    parameter real gm2_curvature = -0.118245;
+    parameter real gm2_limit = 0.478255 from (0:inf);
+    parameter real gm2_sharpness = 2.90086 from (0:inf);
+    parameter real negm_ref = 0.0075799 from (0:inf);
+    parameter real negm_exponent = 0.661612 from (0:2];
+    parameter real negm_limit = 0.754382 from (0:inf);
 
     // capacitances per side (F): X node, fixed tank share with its parts that follow
     // the negm tail (F/A) and the swing (F/V), varactor C-V and its coupling
-    parameter real cx = 2.5e-13 from (0:inf);
-    parameter real ctank = 3.0e-13 from (0:inf);
-    parameter real ctank_per_tail = 0.0;
-    parameter real ctank_swing = 0.0;
-    parameter real varactor_low = 1.0e-13 from (0:inf);
-    parameter real varactor_high = 4.0e-13 from (0:inf);
-    parameter real varactor_edge = 0.9;
-    parameter real varactor_width = 0.2 from (0:inf);
-    parameter real coupling = 1.5e-12 from (0:inf);
+    parameter real cx = 4.52586e-13 from (0:inf);
+    parameter real ctank = 7.09447e-13 from (0:inf);
+    parameter real ctank_per_tail = 6.49234e-12;
+    parameter real ctank_swing = 2.72891e-13;
+    parameter real varactor_low = 1.26187e-13 from (0:inf);
+    parameter real varactor_high = 6.22655e-13 from (0:inf);
+    parameter real varactor_edge = 0.834064;
+    parameter real varactor_width = 0.226769 from (0:inf);
+    parameter real coupling = 1.81805e-12 from (0:inf);
 
     // losses per side (S): tank with a share that follows the Gm2 tail, X with a
     // share that follows the Gm1 tail, and the excess phase of Gm1 Gm2 (rad)
-    parameter real gtank = 5.0e-4;
-    parameter real gtank_per_tail = 0.0;
-    parameter real gx = 2.0e-4;
-    parameter real gx_per_tail = 0.0;
-    parameter real gyrator_phase = 0.0 from (-1.5:1.5);
-    parameter real gyrator_phase_swing = 0.0;
-    parameter real gyrator_delay = 0.0;
+    parameter real gtank = 0.00135115;
+    parameter real gtank_per_tail = 0.93492;
+    parameter real gx = 9.44274e-05;
+    parameter real gx_per_tail = 0.364081;
+    parameter real gyrator_phase = 0.31006 from (-1.5:1.5);
+    parameter real gyrator_phase_swing = 0.306481;
+    parameter real gyrator_delay = 6.39748e-11;
 
-    // clamp: differential offset held on X (V), and the hold time constant
-    parameter real clamp_offset = 0.05 from [0:inf);
+    // clamp: differential offset held on X (V), and the hold time constant (set, not fitted)
+    parameter real clamp_offset = 0.209055 from [0:inf);
     parameter real tau_clamp = 1e-10 from (0:inf);
 
-    // bias settling, buffer enable and output stage
-    parameter real tau_bias = 1.5e-8 from (0:inf);
+    // bias settling, buffer enable (set, not fitted) and output stage
+    parameter real tau_bias = 3.48956e-09 from (0:inf);
     parameter real tau_buffer = 2e-9 from (0:inf);
-    parameter real buffer_gain = 0.5 from [0:inf);
-    parameter real output_resistance = 300 from (0:inf);
-    parameter real output_coupling = 1e-12 from (0:inf);
-    parameter real load_resistance = 20e3 from (0:inf);
-    parameter real load_capacitance = 40e-15 from (0:inf);
+    parameter real buffer_gain = 0.815122 from [0:inf);
+    parameter real output_resistance = 443.148 from (0:inf);
+    parameter real output_coupling = 2.95245e-13 from (0:inf);
+    parameter real load_resistance = 20000 from (0:inf);
+    parameter real load_capacitance = 6e-14 from (0:inf);
 
-    // oscillator housekeeping: seed amplitude and the unit circle's restoring rate
+    // oscillator housekeeping (set): seed amplitude and the unit circle's restoring rate
     parameter real seed = 1e-6 from (0:inf);
     parameter real circle_rate = 0.5 from (0:inf);
 
