@@ -326,11 +326,12 @@ echo "output_coupling = $&output"
 
 
 def bias_settling(directory):
-    """Time constant of the Gm2 tail after BIAS_EN rises, from its 1% settling (code 7)."""
+    """Time constant of the Gm2 tail after BIAS_EN rises, from its 1% settling (code 7).
+    CLAMP stays high, as it does through the macro's wake-up."""
     vdd = "{vdd}"
     circuit = "\n".join([
         ".option rshunt=1e9",
-        "vclamp clamp 0 0",
+        "vclamp clamp 0 {vdd}",
         "ven_late late_source 0 pwl(0 0 2n 0 2.2n {vdd})",
         "rlate late_source bias_en_late 1k",
         "xbias vdd 0 iref bias_en_late vbn vbnc vbp vco_bias",

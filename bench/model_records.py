@@ -119,7 +119,7 @@ def main():
         command = ["sh", "-c", " && ".join(
             [f"signoff sim signoff/vco.toml model --corner {corner} -j {arguments.j} "
              f"--out build/model-records/{corner}" for corner in CORNERS]
-            + [f"signoff sim signoff/vco.toml tuning --corner tt -j {arguments.j} "
+            + [f"signoff sim signoff/vco.toml tuning --corner tt --samples 0 -j {arguments.j} "
                f"--out build/model-records/tuning_tt"])]
         stamped_run(command, OUT)
         for corner in CORNERS:

@@ -6,6 +6,26 @@ VTUNE 0.9 V over the eight codes. The row (model_agreement) allows 2% on
 frequency. The first fits missed it by up to 19%, and this note keeps the
 attempts that got it under, with the figure of each.
 
+## Where the parameters come from
+Every block simulation runs in the same bench and corner as the comparison,
+on the netlist that signoff gives it (the extracted core with the bias, band
+DAC, clamp and buffers on their schematics). None of them lets the macro
+oscillate by itself.
+
+| Parameters | Block simulation |
+|---|---|
+| tail1 to tail3, base and per bit | operating point of each code, currents through the tails' sense sources |
+| gm1 law, tank conductance and negm law, tank capacitance | the tank driven alone (X shorted by 200 pF) at three swings and 1 GHz at codes 0, 4 and 7, and AC at every code |
+| cx, gx | AC of X driven alone (tank shorted) at every code |
+| gm2 law, gyrator phase and delay | the tank driven with X free at every code, near its own balance, less the tank's own admittance, times the X admittance |
+| varactor C-V | AC of the tank at code 3, VTUNE 0.2 to 1.6 V, with the varactor's coupling capacitor taken from the extracted netlist and simulated alone |
+| clamp_offset | X offset at the end of the clamp pulse, code 3 |
+| tau_bias | bias cell and DAC alone, Gm2 tail's 1% settling after BIAS_EN at code 7 |
+| buffer_gain, output_resistance, output_coupling | the loaded output of the joint drives, with the buffer's output capacitor from the netlist |
+
+All gyrator and tank laws are refined together at the end, so that the model
+reproduces the driven admittances where the balance is decided.
+
 ## Why the obvious fit misses
 The carrier sits a quarter below the tank's small-signal resonance, because
 Gm1 and Gm2 compress at the swing the macro runs at. The frequency therefore
@@ -16,6 +36,8 @@ frequency, so the amplitude equation matters as much as the inductance.
 ## Attempts
 Each line is one `signoff sim signoff/vco.toml model --corner CORNER` run on
 2026-12-25, or a rerun of the fit on a finished run's folder (marked replay).
+Runs up to 06:19 compared the model with a transistor reference over 20 to
+32 ns or 25 to 40 ns after the start.
 Frequency error is the worst over the eight codes.
 
 | Time (UTC) | Corner | Change | Worst frequency error | CPU (s) |
@@ -33,15 +55,43 @@ Frequency error is the worst over the eight codes.
 | 06:05 | ff_cold | floating drive sources, so that no drive loads the tank's common mode | 1.57% | 210 |
 | 06:09 | tt | drives shortened (20 ps steps, 2 to 3 ns of settling), reference 32 ns | 1.18% | 170 |
 | 06:11 | ss_hot | same | 1.30% | |
+| 06:14 | ss_cold | same | no figure: the model's operating point fell back to a transient | 180 |
+| 06:19 | ff_cold | the joint drive at every code, placed by the balance of three anchor codes (0, 4 and 7), and the model's swing state started at 0.2 V so that its operating point converges | 1.83% | 192 |
+| 06:22 | ff_cold | the transistor reference over 40 to 60 ns of a 60 ns run, as in the tuning bench | 1.51% | 259 |
 
-Two probes ran outside the bench on the ff_cold folder of 06:05. A drive
-through a series resonator, which leaves the tank's harmonics free, moved code
-0's joint balance from 0.7806 to 0.7760 GHz (transistors 0.7880 GHz), so the
-harmonics are not what the describing function misses. Letting the joint drive
-settle for 12 and 25 ns instead of 4 ns moved it by 0.25%.
+The last change matters more than it looks. At ff_cold the lowest code only
+starts to swing about 14 ns after the clamp lets go, and at code 4 the
+frequency still falls by 0.4% between the 20-26 ns and 26-32 ns windows, so a
+32 ns reference compared the model with a start-up that had not settled.
+
+Two probes ran outside the bench. A drive through a series resonator, which
+leaves the tank's harmonics free, moved code 0's joint balance at ff_cold from
+0.7806 to 0.7760 GHz (transistors 0.7880 GHz), so the harmonics are not what
+the describing function misses. Letting the joint drive settle for 8, 12 or
+25 ns instead of 3 to 4 ns, or stepping it at 10 ps instead of 20 ps, moved
+the balance by 0.3% at most.
+
+## Result
+The bench as committed, one corner at a time from 06:24 to 06:33 UTC
+(`signoff sim signoff/vco.toml model --corner CORNER`, extracted core):
+
+| Corner | Worst frequency error | Worst code | Worst amplitude error | CPU (s) |
+|---|---|---|---|---|
+| tt | 1.34% | 1 | 5.89% | 244 |
+| ss_cold | 1.40% | 0 | 6.36% | 265 |
+| ss_hot | 1.36% | 7 | 3.36% | 252 |
+| ff_cold | 1.51% | 3 | 6.68% | 286 |
+| ff_hot | 1.48% | 1 | 3.65% | 341 |
+
+The row is met at every corner, with about a quarter of the limit to spare.
+The five corners take about 23 CPU-minutes, more than twice the share we had
+planned for the bench. The 60 ns transistor reference is about half of it, and
+the driven blocks with their operating points most of the rest.
 
 ## What is left
 At every corner the joint drive's own balance reads about 1% low in frequency
-and 5% low in swing against the free-running transistors, and the laws that
-carry four driven codes to all eight add up to about 0.5%. The model's output
-amplitude is 6 to 8% below the transistors' for the same reason.
+against the free-running transistors, and we have not found why. The laws
+that carry the drives across the codes add up to about 0.5%, which is the
+margin that the row has left. The model's output amplitude is 3 to 7% off the
+transistors', partly because the model's output is a pure sine while the
+transistors' peak-to-peak includes the tank's harmonics.
