@@ -1,6 +1,6 @@
 // Behavioural model of the VCO macro: band and VTUNE to frequency, amplitude and wake-up
-// Defaults are the tt fit of bench/model.py on the extracted core (run started
-// 2026-12-25 06:24 UTC); benches pass each corner's own fit on the .model line.
+// Defaults are the tt fit of bench/model.py on the extracted core (make model-records,
+// run started 2026-12-25 06:54 UTC); benches pass each corner's own fit on the .model line.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -83,7 +83,7 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
     parameter real tau_clamp = 1e-10 from (0:inf);
 
     // bias settling, buffer enable (set, not fitted) and output stage
-    parameter real tau_bias = 3.48956e-09 from (0:inf);
+    parameter real tau_bias = 3.32018e-09 from (0:inf);
     parameter real tau_buffer = 2e-9 from (0:inf);
     parameter real buffer_gain = 0.815122 from [0:inf);
     parameter real output_resistance = 443.148 from (0:inf);
