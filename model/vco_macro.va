@@ -97,7 +97,7 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
 
     real vdd, threshold;
     real bias_enable, clamp_on, buffer_enable, bit0, bit1, bit2;
-    real tail1, tail2, tail3;
+    real tail1, tail2, tail3, bias_level;
     real gm1, gm2, gneg, gm1_eff, gm2_eff, gneg_eff, x_amp, loss_x;
     real c_varactor, c_tank, inductance, omega2, omega, frequency, loss_tank, product, phase;
     real amp, growth, radius2, running, clamp_amp, tank_diff, inductor_current;
@@ -123,26 +123,30 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
         I(B2, VSS) <+ V(B2, VSS) / input_resistance;
         I(VTUNE, VSS) <+ V(VTUNE, VSS) / input_resistance;
 
-        // bias and buffer settling, first order
-        I(bias) <+ tau_bias * 1e-12 * ddt(V(bias));
-        I(bias) <+ 1e-12 * (V(bias) - bias_enable);
-        I(buffer) <+ tau_buffer * 1e-12 * ddt(V(buffer));
-        I(buffer) <+ 1e-12 * (V(buffer) - buffer_enable * V(bias));
-        I(hold) <+ tau_clamp * 1e-12 * ddt(V(hold));
-        I(hold) <+ 1e-12 * (V(hold) - clamp_on);
+        // bias and buffer settling, first order, on 1 mS so that the simulator's
+        // current tolerances sit far below these states
+        I(bias) <+ tau_bias * 1e-3 * ddt(V(bias));
+        I(bias) <+ 1e-3 * (V(bias) - bias_enable);
+        I(buffer) <+ tau_buffer * 1e-3 * ddt(V(buffer));
+        I(buffer) <+ 1e-3 * (V(buffer) - buffer_enable * V(bias));
+        I(hold) <+ tau_clamp * 1e-3 * ddt(V(hold));
+        I(hold) <+ 1e-3 * (V(hold) - clamp_on);
 
-        // band DAC tails
-        tail1 = V(bias) * (tail1_base + bit0 * tail1_bit0 + bit1 * tail1_bit1 + bit2 * tail1_bit2);
-        tail2 = V(bias) * (tail2_base + bit0 * tail2_bit0 + bit1 * tail2_bit1 + bit2 * tail2_bit2);
-        tail3 = V(bias) * (tail3_base + bit0 * tail3_bit0 + bit1 * tail3_bit1 + bit2 * tail3_bit2);
-        tail1 = max(tail1, 1e-9);
-        tail2 = max(tail2, 1e-9);
-        tail3 = max(tail3, 1e-9);
+        // band DAC tails once the bias has settled
+        tail1 = tail1_base + bit0 * tail1_bit0 + bit1 * tail1_bit1 + bit2 * tail1_bit2;
+        tail2 = tail2_base + bit0 * tail2_bit0 + bit1 * tail2_bit1 + bit2 * tail2_bit2;
+        tail3 = tail3_base + bit0 * tail3_bit0 + bit1 * tail3_bit1 + bit2 * tail3_bit2;
 
-        // small-signal transconductances
-        gm1 = `GM_SMALL(gm1_ref, gm1_exponent, gm1_curvature, tail1);
-        gm2 = `GM_SMALL(gm2_ref, gm2_exponent, gm2_curvature, tail2);
-        gneg = negm_ref * pow(tail3 / 1e-3, negm_exponent);
+        // Small-signal transconductances. The laws are fitted over the band codes
+        // only, so while the bias settles they are scaled from their settled
+        // values rather than taken far below that range.
+        bias_level = 0.5 * (V(bias) + sqrt(V(bias) * V(bias) + 1e-12));
+        gm1 = `GM_SMALL(gm1_ref, gm1_exponent, gm1_curvature, tail1) * bias_level;
+        gm2 = `GM_SMALL(gm2_ref, gm2_exponent, gm2_curvature, tail2) * bias_level;
+        gneg = negm_ref * pow(tail3 / 1e-3, negm_exponent) * bias_level;
+        tail1 = tail1 * bias_level;
+        tail2 = tail2 * bias_level;
+        tail3 = tail3 * bias_level;
         loss_x = gx + gx_per_tail * tail1;
         loss_tank = gtank + gtank_per_tail * tail2;
 
@@ -188,7 +192,7 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
         // release that current's energy moves into the tank: A = I sqrt(L / Ct)
         inductor_current = gm2 * 0.5 * clamp_offset
             * `COMPRESSION(gm2, 0.5 * clamp_offset, gm2_limit * tail2, gm2_sharpness);
-        clamp_amp = inductor_current * sqrt(cx / (gm1 * gm2 * c_tank)) + seed;
+        clamp_amp = bias_level * inductor_current * sqrt(cx / (gm1 * gm2 * c_tank)) + seed;
         I(envelope) <+ 1e-12 * ddt(V(envelope));
         I(envelope) <+ -1e-12 * (running * (growth + seed * omega / amp)
             + (1 - running) * (clamp_amp / amp - 1) / tau_clamp);
