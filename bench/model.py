@@ -4,6 +4,7 @@
 import math
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,6 +23,7 @@ from startpoint import (CLAMP_PULSE, MID_VTUNE, WAVE_NAMES, analog, balanced_poi
                         nodeset_lines, simulate, transients)
 
 CODES = tuple(range(8))
+PRINT_LOCK = threading.Lock()
 OSDI = ROOT / "build" / "model" / "vco_macro.osdi"
 
 # the transistors from the clamp, as the tuning bench runs them; at ff_cold the
@@ -212,6 +214,12 @@ def tank_points(small, tanks, omega):
     return points
 
 
+def progress(text):
+    """One line of progress from a worker thread, never run into another's."""
+    with PRINT_LOCK:
+        print(text, flush=True)
+
+
 def small_signal_frequency(small):
     """Angular frequency of the small-signal balance at SMALL_HZ."""
     omega = 2 * math.pi * SMALL_HZ
@@ -230,8 +238,8 @@ def settle_joint(directory, code, small, tanks, hertz, balance, joint):
         omega, tank_points(small, tanks, omega), [(free["swing"], free["self"]) for free in joint])
     if abs(omega_again / omega - 1) > RETRY or not inside:
         hertz = omega_again / (2 * math.pi)
-        print(f"# code {code}: second joint drive at {1e-9 * hertz:.4f} GHz around "
-              f"{1e3 * balance_again:.1f} mV", flush=True)
+        progress(f"# code {code}: second joint drive at {1e-9 * hertz:.4f} GHz around "
+              f"{1e3 * balance_again:.1f} mV")
         joint = joint_drives(directory, code, hertz, balance_again, "again")
         omega = 2 * math.pi * hertz
         balance_again, omega_again, _ = joint_balance(
@@ -256,8 +264,7 @@ def anchor_code(directory, code, small):
     xs = [fundamentals(directory / f"estimate_x{index}_{code}.txt", "x", SMALL_HZ)
           for index in range(len(X_SWINGS))]
     hertz, balance = drive_frequency(small, tanks, xs)
-    print(f"# code {code}: joint drive at {1e-9 * hertz:.4f} GHz around {1e3 * balance:.1f} mV",
-          flush=True)
+    progress(f"# code {code}: joint drive at {1e-9 * hertz:.4f} GHz around {1e3 * balance:.1f} mV")
     joint = joint_drives(directory, code, hertz, balance, "joint")
     joint, balance, omega = settle_joint(directory, code, small, tanks, hertz, balance, joint)
     return joint, tanks, balance, omega
@@ -273,8 +280,7 @@ def placed_code(directory, code, small, anchors):
     omega = small_signal_frequency(small) * float(np.interp(code, anchor_codes, ratios))
     balance = float(np.interp(code, anchor_codes, swings))
     hertz = omega / (2 * math.pi)
-    print(f"# code {code}: joint drive at {1e-9 * hertz:.4f} GHz around {1e3 * balance:.1f} mV",
-          flush=True)
+    progress(f"# code {code}: joint drive at {1e-9 * hertz:.4f} GHz around {1e3 * balance:.1f} mV")
     return joint_drives(directory, code, hertz, balance, "joint")
 
 
