@@ -83,7 +83,11 @@ The bench as committed, one corner at a time from 06:24 to 06:33 UTC
 | ff_cold | 1.51% | 3 | 6.68% | 286 |
 | ff_hot | 1.48% | 1 | 3.65% | 341 |
 
-The row is met at every corner, with about a quarter of the limit to spare.
+The bias deck was then changed to hold CLAMP high, as in the wake-up, which
+moves only tau_bias. ss_cold and ff_hot gave the same figures with it (07:06 to
+07:10 UTC), and tt gave 1.34% again after the model's wake-up fix (note
+"vco_macro: stuck step at BIAS_EN", run 07:13 UTC, 277 CPU-seconds). The row
+is met at every corner, with about a quarter of the limit to spare.
 The five corners take about 23 CPU-minutes, more than twice the share we had
 planned for the bench. The 60 ns transistor reference is about half of it, and
 the driven blocks with their operating points most of the rest.
