@@ -4,6 +4,7 @@
 import math
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,10 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
-from fixture import ROOT, bits, common_sources, cpu_seconds, header_lines  # noqa: E402
+from fixture import ROOT, bits, common_sources, cpu_seconds  # noqa: E402
 from measure.fundamental import joint_balance, oscillation, phasor, two_port_balance  # noqa: E402
-from measure.modelfit import (compression, gm_small, refine, series, tail_law, tank_law, transconductance_law,  # noqa: E402
-                              varactor_law, worst_error)
+from measure.modelfit import (compression, gm_small, refine, series, tail_law,  # noqa: E402
+                              tank_law, transconductance_law, varactor_law, worst_error)
 from measure.ngspice import SimulationError, signoff_paths, supply  # noqa: E402
 from measure.waveform import MeasureError, amplitude, frequency, load_wrdata  # noqa: E402
 import startpoint  # noqa: E402
@@ -22,6 +23,7 @@ from startpoint import (CLAMP_PULSE, MID_VTUNE, WAVE_NAMES, analog, balanced_poi
                         nodeset_lines, simulate, transients)
 
 CODES = tuple(range(8))
+PRINT_LOCK = threading.Lock()
 OSDI = ROOT / "build" / "model" / "vco_macro.osdi"
 
 # the transistors from the clamp, as the tuning bench runs them; at ff_cold the
@@ -35,11 +37,11 @@ WINDOW_NS = (40, 60)
 # mode. A port not driven is either shorted differentially by 200 pF or left
 # free. A path is switched by its resistors (or 1 Gohm), so that every
 # configuration keeps the operating point of one deck. Small-signal values come
-# from every code, the describing functions from four: first each port alone
-# at 1 GHz, whose balance gives the drive frequency, then the tank with X free
-# at that frequency, once more where that balance lies far from the drive.
+# from every code. At the anchor codes each port is first driven alone at
+# 1 GHz, and their balance sets the joint drive (the tank with X free), which
+# is repeated where its own balance lies far from it. The other codes get
+# their joint drive from the anchors' balance.
 SMALL_HZ = 1e9
-# codes driven port by port first; the others take their joint drive from these
 ANCHOR_CODES = (0, 4, 7)
 # drive targets from the small-signal gain; the swings come out about a quarter lower
 TANK_SWINGS = (0.15, 0.22, 0.3)
@@ -100,8 +102,7 @@ def ac_lines(port, prefix):
     lines = [f"ac lin 1 {SMALL_HZ:g} {SMALL_HZ:g}",
              f"let self = (i(vsense_{port}p)-i(vsense_{port}n))/({across})",
              f"let transfer = -2*{other}/({across})",
-             f"let gain = abs({across})",
-             f"let output = (v(outp)-v(outn))/({across})"]
+             f"let gain = abs({across})"]
     for name, value in (("self_re", "real(self)"), ("self_im", "imag(self)"),
                         ("transfer_re", "real(transfer)"), ("transfer_im", "imag(transfer)"),
                         ("gain", "gain")):
@@ -213,6 +214,12 @@ def tank_points(small, tanks, omega):
     return points
 
 
+def progress(text):
+    """One line of progress from a worker thread, never run into another's."""
+    with PRINT_LOCK:
+        print(text, flush=True)
+
+
 def small_signal_frequency(small):
     """Angular frequency of the small-signal balance at SMALL_HZ."""
     omega = 2 * math.pi * SMALL_HZ
@@ -231,8 +238,8 @@ def settle_joint(directory, code, small, tanks, hertz, balance, joint):
         omega, tank_points(small, tanks, omega), [(free["swing"], free["self"]) for free in joint])
     if abs(omega_again / omega - 1) > RETRY or not inside:
         hertz = omega_again / (2 * math.pi)
-        print(f"# code {code}: second joint drive at {1e-9 * hertz:.4f} GHz around "
-              f"{1e3 * balance_again:.1f} mV", flush=True)
+        progress(f"# code {code}: second joint drive at {1e-9 * hertz:.4f} GHz around "
+              f"{1e3 * balance_again:.1f} mV")
         joint = joint_drives(directory, code, hertz, balance_again, "again")
         omega = 2 * math.pi * hertz
         balance_again, omega_again, _ = joint_balance(
@@ -257,8 +264,7 @@ def anchor_code(directory, code, small):
     xs = [fundamentals(directory / f"estimate_x{index}_{code}.txt", "x", SMALL_HZ)
           for index in range(len(X_SWINGS))]
     hertz, balance = drive_frequency(small, tanks, xs)
-    print(f"# code {code}: joint drive at {1e-9 * hertz:.4f} GHz around {1e3 * balance:.1f} mV",
-          flush=True)
+    progress(f"# code {code}: joint drive at {1e-9 * hertz:.4f} GHz around {1e3 * balance:.1f} mV")
     joint = joint_drives(directory, code, hertz, balance, "joint")
     joint, balance, omega = settle_joint(directory, code, small, tanks, hertz, balance, joint)
     return joint, tanks, balance, omega
@@ -274,8 +280,7 @@ def placed_code(directory, code, small, anchors):
     omega = small_signal_frequency(small) * float(np.interp(code, anchor_codes, ratios))
     balance = float(np.interp(code, anchor_codes, swings))
     hertz = omega / (2 * math.pi)
-    print(f"# code {code}: joint drive at {1e-9 * hertz:.4f} GHz around {1e3 * balance:.1f} mV",
-          flush=True)
+    progress(f"# code {code}: joint drive at {1e-9 * hertz:.4f} GHz around {1e3 * balance:.1f} mV")
     return joint_drives(directory, code, hertz, balance, "joint")
 
 
@@ -327,11 +332,12 @@ echo "output_coupling = $&output"
 
 
 def bias_settling(directory):
-    """Time constant of the Gm2 tail after BIAS_EN rises, from its 1% settling (code 7)."""
+    """Time constant of the Gm2 tail after BIAS_EN rises, from its 1% settling (code 7).
+    CLAMP stays high, as it does through the macro's wake-up."""
     vdd = "{vdd}"
     circuit = "\n".join([
         ".option rshunt=1e9",
-        "vclamp clamp 0 0",
+        "vclamp clamp 0 {vdd}",
         "ven_late late_source 0 pwl(0 0 2n 0 2.2n {vdd})",
         "rlate late_source bias_en_late 1k",
         "xbias vdd 0 iref bias_en_late vbn vbnc vbp vco_bias",

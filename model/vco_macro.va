@@ -1,4 +1,6 @@
 // Behavioural model of the VCO macro: band and VTUNE to frequency, amplitude and wake-up
+// Defaults are the tt fit of bench/model.py on the extracted core (make model-records,
+// run started 2026-12-25 06:54 UTC); benches pass each corner's own fit on the .model line.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -20,82 +22,82 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
     // buffer sources ahead of the output resistance and coupling capacitor
     electrical source_p, source_n, coupled_p, coupled_n;
 
-    // logic inputs
+    // logic inputs (set, not fitted)
     parameter real logic_width = 0.03 from (0:inf);
     parameter real input_resistance = 1e9 from (0:inf);
 
     // tail currents of the band DAC, base and per bit (A)
-    parameter real tail1_base = 1.2e-4 from [0:inf);
-    parameter real tail1_bit0 = 2.5e-5 from [0:inf);
-    parameter real tail1_bit1 = 5.0e-5 from [0:inf);
-    parameter real tail1_bit2 = 1.0e-4 from [0:inf);
-    parameter real tail2_base = 1.2e-3 from [0:inf);
-    parameter real tail2_bit0 = 1.5e-4 from [0:inf);
-    parameter real tail2_bit1 = 3.0e-4 from [0:inf);
-    parameter real tail2_bit2 = 6.0e-4 from [0:inf);
-    parameter real tail3_base = 4.0e-4 from [0:inf);
-    parameter real tail3_bit0 = 5.0e-5 from [0:inf);
-    parameter real tail3_bit1 = 1.0e-4 from [0:inf);
-    parameter real tail3_bit2 = 2.0e-4 from [0:inf);
+    parameter real tail1_base = 0.000331655 from [0:inf);
+    parameter real tail1_bit0 = 7.64555e-05 from [0:inf);
+    parameter real tail1_bit1 = 0.00015291 from [0:inf);
+    parameter real tail1_bit2 = 0.000305819 from [0:inf);
+    parameter real tail2_base = 0.00132357 from [0:inf);
+    parameter real tail2_bit0 = 0.000228695 from [0:inf);
+    parameter real tail2_bit1 = 0.00045739 from [0:inf);
+    parameter real tail2_bit2 = 0.000914785 from [0:inf);
+    parameter real tail3_base = 0.000763089 from [0:inf);
+    parameter real tail3_bit0 = 5.07773e-05 from [0:inf);
+    parameter real tail3_bit1 = 0.000101553 from [0:inf);
+    parameter real tail3_bit2 = 0.000203104 from [0:inf);
 
     // transconductances per side against their tails, and each one's output
     // limit over its tail with the sharpness of its knee
-    parameter real gm1_ref = 1.5e-3 from (0:inf);
-    parameter real gm1_exponent = 0.7 from (0:2];
-    parameter real gm1_curvature = 0.0;
-    parameter real gm1_limit = 0.5 from (0:inf);
-    parameter real gm1_sharpness = 2.0 from (0:inf);
-    parameter real gm2_ref = 5.0e-3 from (0:inf);
-    parameter real gm2_exponent = 0.7 from (0:2];
-    parameter real gm2_curvature = 0.0;
-    parameter real gm2_limit = 0.5 from (0:inf);
-    parameter real gm2_sharpness = 2.0 from (0:inf);
-    parameter real negm_ref = 4.0e-3 from (0:inf);
-    parameter real negm_exponent = 0.6 from (0:2];
-    parameter real negm_limit = 0.5 from (0:inf);
+    parameter real gm1_ref = 0.00224412 from (0:inf);
+    parameter real gm1_exponent = 0.464851 from (0:2];
+    parameter real gm1_curvature = -0.119682;
+    parameter real gm1_limit = 0.564694 from (0:inf);
+    parameter real gm1_sharpness = 2.4115 from (0:inf);
+    parameter real gm2_ref = 0.00956091 from (0:inf);
+    parameter real gm2_exponent = 0.998882 from (0:2];
+    parameter real gm2_curvature = -0.118245;
+    parameter real gm2_limit = 0.478255 from (0:inf);
+    parameter real gm2_sharpness = 2.90086 from (0:inf);
+    parameter real negm_ref = 0.0075799 from (0:inf);
+    parameter real negm_exponent = 0.661612 from (0:2];
+    parameter real negm_limit = 0.754382 from (0:inf);
 
     // capacitances per side (F): X node, fixed tank share with its parts that follow
     // the negm tail (F/A) and the swing (F/V), varactor C-V and its coupling
-    parameter real cx = 2.5e-13 from (0:inf);
-    parameter real ctank = 3.0e-13 from (0:inf);
-    parameter real ctank_per_tail = 0.0;
-    parameter real ctank_swing = 0.0;
-    parameter real varactor_low = 1.0e-13 from (0:inf);
-    parameter real varactor_high = 4.0e-13 from (0:inf);
-    parameter real varactor_edge = 0.9;
-    parameter real varactor_width = 0.2 from (0:inf);
-    parameter real coupling = 1.5e-12 from (0:inf);
+    parameter real cx = 4.52586e-13 from (0:inf);
+    parameter real ctank = 7.09447e-13 from (0:inf);
+    parameter real ctank_per_tail = 6.49234e-12;
+    parameter real ctank_swing = 2.72891e-13;
+    parameter real varactor_low = 1.26187e-13 from (0:inf);
+    parameter real varactor_high = 6.22655e-13 from (0:inf);
+    parameter real varactor_edge = 0.834064;
+    parameter real varactor_width = 0.226769 from (0:inf);
+    parameter real coupling = 1.81805e-12 from (0:inf);
 
     // losses per side (S): tank with a share that follows the Gm2 tail, X with a
     // share that follows the Gm1 tail, and the excess phase of Gm1 Gm2 (rad)
-    parameter real gtank = 5.0e-4;
-    parameter real gtank_per_tail = 0.0;
-    parameter real gx = 2.0e-4;
-    parameter real gx_per_tail = 0.0;
-    parameter real gyrator_phase = 0.0 from (-1.5:1.5);
-    parameter real gyrator_phase_swing = 0.0;
-    parameter real gyrator_delay = 0.0;
+    parameter real gtank = 0.00135115;
+    parameter real gtank_per_tail = 0.93492;
+    parameter real gx = 9.44274e-05;
+    parameter real gx_per_tail = 0.364081;
+    parameter real gyrator_phase = 0.31006 from (-1.5:1.5);
+    parameter real gyrator_phase_swing = 0.306481;
+    parameter real gyrator_delay = 6.39748e-11;
 
-    // clamp: differential offset held on X (V), and the hold time constant
-    parameter real clamp_offset = 0.05 from [0:inf);
+    // clamp: differential offset held on X (V), and the hold time constant (set, not fitted)
+    parameter real clamp_offset = 0.209055 from [0:inf);
     parameter real tau_clamp = 1e-10 from (0:inf);
 
-    // bias settling, buffer enable and output stage
-    parameter real tau_bias = 1.5e-8 from (0:inf);
+    // bias settling, buffer enable (set, not fitted) and output stage
+    parameter real tau_bias = 3.32018e-09 from (0:inf);
     parameter real tau_buffer = 2e-9 from (0:inf);
-    parameter real buffer_gain = 0.5 from [0:inf);
-    parameter real output_resistance = 300 from (0:inf);
-    parameter real output_coupling = 1e-12 from (0:inf);
-    parameter real load_resistance = 20e3 from (0:inf);
-    parameter real load_capacitance = 40e-15 from (0:inf);
+    parameter real buffer_gain = 0.815122 from [0:inf);
+    parameter real output_resistance = 443.148 from (0:inf);
+    parameter real output_coupling = 2.95245e-13 from (0:inf);
+    parameter real load_resistance = 20000 from (0:inf);
+    parameter real load_capacitance = 6e-14 from (0:inf);
 
-    // oscillator housekeeping: seed amplitude and the unit circle's restoring rate
+    // oscillator housekeeping (set): seed amplitude and the unit circle's restoring rate
     parameter real seed = 1e-6 from (0:inf);
     parameter real circle_rate = 0.5 from (0:inf);
 
     real vdd, threshold;
     real bias_enable, clamp_on, buffer_enable, bit0, bit1, bit2;
-    real tail1, tail2, tail3;
+    real tail1, tail2, tail3, bias_level;
     real gm1, gm2, gneg, gm1_eff, gm2_eff, gneg_eff, x_amp, loss_x;
     real c_varactor, c_tank, inductance, omega2, omega, frequency, loss_tank, product, phase;
     real amp, growth, radius2, running, clamp_amp, tank_diff, inductor_current;
@@ -121,26 +123,30 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
         I(B2, VSS) <+ V(B2, VSS) / input_resistance;
         I(VTUNE, VSS) <+ V(VTUNE, VSS) / input_resistance;
 
-        // bias and buffer settling, first order
-        I(bias) <+ tau_bias * 1e-12 * ddt(V(bias));
-        I(bias) <+ 1e-12 * (V(bias) - bias_enable);
-        I(buffer) <+ tau_buffer * 1e-12 * ddt(V(buffer));
-        I(buffer) <+ 1e-12 * (V(buffer) - buffer_enable * V(bias));
-        I(hold) <+ tau_clamp * 1e-12 * ddt(V(hold));
-        I(hold) <+ 1e-12 * (V(hold) - clamp_on);
+        // bias and buffer settling, first order, on 1 mS so that the simulator's
+        // current tolerances sit far below these states
+        I(bias) <+ tau_bias * 1e-3 * ddt(V(bias));
+        I(bias) <+ 1e-3 * (V(bias) - bias_enable);
+        I(buffer) <+ tau_buffer * 1e-3 * ddt(V(buffer));
+        I(buffer) <+ 1e-3 * (V(buffer) - buffer_enable * V(bias));
+        I(hold) <+ tau_clamp * 1e-3 * ddt(V(hold));
+        I(hold) <+ 1e-3 * (V(hold) - clamp_on);
 
-        // band DAC tails
-        tail1 = V(bias) * (tail1_base + bit0 * tail1_bit0 + bit1 * tail1_bit1 + bit2 * tail1_bit2);
-        tail2 = V(bias) * (tail2_base + bit0 * tail2_bit0 + bit1 * tail2_bit1 + bit2 * tail2_bit2);
-        tail3 = V(bias) * (tail3_base + bit0 * tail3_bit0 + bit1 * tail3_bit1 + bit2 * tail3_bit2);
-        tail1 = max(tail1, 1e-9);
-        tail2 = max(tail2, 1e-9);
-        tail3 = max(tail3, 1e-9);
+        // band DAC tails once the bias has settled
+        tail1 = tail1_base + bit0 * tail1_bit0 + bit1 * tail1_bit1 + bit2 * tail1_bit2;
+        tail2 = tail2_base + bit0 * tail2_bit0 + bit1 * tail2_bit1 + bit2 * tail2_bit2;
+        tail3 = tail3_base + bit0 * tail3_bit0 + bit1 * tail3_bit1 + bit2 * tail3_bit2;
 
-        // small-signal transconductances
-        gm1 = `GM_SMALL(gm1_ref, gm1_exponent, gm1_curvature, tail1);
-        gm2 = `GM_SMALL(gm2_ref, gm2_exponent, gm2_curvature, tail2);
-        gneg = negm_ref * pow(tail3 / 1e-3, negm_exponent);
+        // Small-signal transconductances. The laws are fitted over the band codes
+        // only, so while the bias settles they are scaled from their settled
+        // values rather than taken far below that range.
+        bias_level = 0.5 * (V(bias) + sqrt(V(bias) * V(bias) + 1e-12));
+        gm1 = `GM_SMALL(gm1_ref, gm1_exponent, gm1_curvature, tail1) * bias_level;
+        gm2 = `GM_SMALL(gm2_ref, gm2_exponent, gm2_curvature, tail2) * bias_level;
+        gneg = negm_ref * pow(tail3 / 1e-3, negm_exponent) * bias_level;
+        tail1 = tail1 * bias_level;
+        tail2 = tail2 * bias_level;
+        tail3 = tail3 * bias_level;
         loss_x = gx + gx_per_tail * tail1;
         loss_tank = gtank + gtank_per_tail * tail2;
 
@@ -186,7 +192,7 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
         // release that current's energy moves into the tank: A = I sqrt(L / Ct)
         inductor_current = gm2 * 0.5 * clamp_offset
             * `COMPRESSION(gm2, 0.5 * clamp_offset, gm2_limit * tail2, gm2_sharpness);
-        clamp_amp = inductor_current * sqrt(cx / (gm1 * gm2 * c_tank)) + seed;
+        clamp_amp = bias_level * inductor_current * sqrt(cx / (gm1 * gm2 * c_tank)) + seed;
         I(envelope) <+ 1e-12 * ddt(V(envelope));
         I(envelope) <+ -1e-12 * (running * (growth + seed * omega / amp)
             + (1 - running) * (clamp_amp / amp - 1) / tau_clamp);
