@@ -100,7 +100,7 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
     real tail1, tail2, tail3, bias_level;
     real gm1, gm2, gneg, gm1_eff, gm2_eff, gneg_eff, x_amp, loss_x;
     real c_varactor, c_tank, inductance, omega2, omega, frequency, loss_tank, product, phase;
-    real amp, growth, radius2, running, clamp_amp, tank_diff, inductor_current;
+    real amp, swing_held, growth, radius2, running, clamp_amp, tank_diff, inductor_current;
     real z_load_re, z_load_im, z_total_re, z_total_im, load_factor, out_vpp;
     integer pass;
 
@@ -155,7 +155,11 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
             * 0.5 * (1 + tanh((V(VTUNE, VSS) - varactor_edge) / varactor_width));
         // Newton starts the swing at 0.2 V, near where the macro runs
         amp = 0.2 * limexp(V(envelope));
-        c_tank = ctank + ctank_per_tail * tail3 - ctank_swing * amp
+        // The swing term is fitted over 0.2 to 0.5 V. It is held below 1 V,
+        // because Newton's trial swings can be far larger and would turn the
+        // tank capacitance negative.
+        swing_held = amp / pow(1 + pow(amp, 8), 0.125);
+        c_tank = ctank + ctank_per_tail * tail3 - ctank_swing * swing_held
             + c_varactor * coupling / (c_varactor + coupling);
 
         // fundamentals at the present swing: Gm1 from the tank's, Gm2 from X's,
