@@ -49,7 +49,39 @@ Tail currents in uA with every tail at 0.4 V, from `bench/dac_sweep.sp` in the f
 | ff_hot | 758 | 809 | 860 | 911 | 963 | 1014 | 1065 | 1116 |
 
 ## DAC range
-The plan's 2.75x came from an estimate of frequency against current with all three tails scaled together. The law re-centred on the extracted core moves TAIL1 by 2.6x and TAIL2 by 2.2x, and it covers 0.9 to 1.1 GHz at every corner with at least 33 MHz of overlap. We tried TAIL2 at 44 + 11 x BAND units (range 2.77 at tt) with the other tails unchanged (`signoff sim signoff/vco.toml tuning --corner C --samples 0`, 2026-12-25 02:21 UTC, extracted core). The larger steps opened gaps between adjacent bands: least overlap -16.4 MHz at ff_hot, -4.8 MHz at ss_hot, 4.2 MHz at tt. The varactor's span on the extracted core is too narrow for steps that size, so the law stays at 52 + 9 x BAND and the row stays open.
+The plan's 2.75x came from an estimate of frequency against current with all three tails scaled together. The law re-centred on the extracted core moves TAIL1 by 2.6x and TAIL2 by 2.2x, and it covers 0.9 to 1.1 GHz at every corner with at least 30 MHz of overlap. Three other laws have been tried, each on the extracted core with the rest of the macro on its schematics, and none could be kept. The runs are `signoff sim signoff/vco.toml BENCH --corner C` (with `--samples 0` for the command benches), started on 2026-12-25 at the times given.
+
+| # | TAIL1 (units) | TAIL2 (units) | TAIL3 (units) | dac_range | Worst band figure | Why it was not kept |
+|---|---|---|---|---|---|---|
+| 1 | 13 + 3 x BAND | 44 + 11 x BAND | 30 + 2 x BAND | 2.77 (tt) | overlap -16.4 MHz (ff_hot) | gaps between bands |
+| 2 | 19.5 + 2.5 x BAND, in 12.5 uA half units | 40 + 10 x BAND | unchanged | 2.755 (ff_cold) to 2.767 (tt) | overlap -9.1 MHz (ff_hot) | gap between codes 0 and 1 |
+| 3 | 22 + BAND | 42 + 9 B0 + 20 B1 + 44 B2 | unchanged | 2.743 (ff_cold) to 2.845 (ss_cold) | overlap 23.3 MHz (ff_hot) | pushing at ff_cold 127.2 MHz/V |
+
+Attempt 1 had TAIL2 steps of 11 units with TAIL1 unchanged (tuning at every corner, 02:21 UTC). The larger steps opened gaps between adjacent bands: least overlap -16.4 MHz at ff_hot, -4.8 MHz at ss_hot and 4.2 MHz at tt.
+
+Attempt 2 moved range from TAIL1 to TAIL2 and aimed to keep the product of the two tails, and so the frequency steps, as they were. TAIL1 needed a step of 2.5 units, so its segments were built from half units (all three devices W=2, same lengths). A half unit gives 11.5 uA at tt rather than 12.5 uA (narrow-width effect), so the first cut at 34 + 5 x BAND half units was raised to 39 + 5 x BAND before the tuning runs. TAIL2 was the same in both, and dac_sweep read 2.767 at tt and 2.755 at ff_cold with the first cut (05:36 UTC, schematic).
+
+| Corner | Lowest (GHz) | Highest (GHz) | Least overlap (MHz) | Least amplitude (mVpp) | Run |
+|---|---|---|---|---|---|
+| tt | 0.4643 | 1.3288 | 10.2 | 516.3 | tuning, 05:38 UTC |
+| ss_hot | 0.4409 | 1.1700 | 5.5 | 525.6 | tuning, 05:37 UTC |
+| ff_hot | 0.4830 | 1.3235 | -9.1 | 459.8 | tuning, 05:38 UTC |
+
+At ff_hot code 0 reaches 0.5943 GHz and code 1 starts at 0.6033 GHz. The product of the tails is the wrong thing to hold, because the frequency follows TAIL2 far more than TAIL1. Fitting f to TAIL1^a TAIL2^b over the ends of the bands of attempt 2 and of today's law gives roughly a = 0.1 and b = 0.9. Gm1 at L=0.25 and 0.3 to 0.9 mA runs deep in strong inversion, where its gm barely follows the current. A linear law with a TAIL2 range of 2.7 has a first step of at least 25% in TAIL2 and so in frequency, while the varactor spans only 1.23x at ff_hot code 0. The ss_cold and ff_cold tuning runs were not made.
+
+Attempt 3 keeps the range in TAIL2 but gives its bits other weights than 1:2:4, so that no step exceeds about 22% (TAIL2 levels 42, 51, 62, 71, 86, 95, 106 and 115 units). TAIL2 at code 7 stays at 115 units, so its level in the macro and bias_headroom do not change, and TAIL1 is nearly flat, which lowers it at code 7 from 34 to 29 units. The generator then took one unit count per bit (tail2_bit0 and so on) in place of a step.
+
+| Corner | dac_range | Lowest (GHz) | Highest (GHz) | Least overlap (MHz) | Least amplitude (mVpp) | bias_headroom (mV) | Midband code, pushing (MHz/V) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.754 | 0.5203 | 1.3483 | 42.4 | 497.4 | 43.2 | 4, 167.9 |
+| ss_cold | 2.845 | 0.5575 | 1.4149 | 55.7 | 466.5 | 28.1 | 3, 197.3 |
+| ss_hot | 2.790 | 0.4926 | 1.1678 | 32.2 | 502.3 | -99.0 | not run |
+| ff_cold | 2.743 | 0.6030 | 1.7000 | 52.1 | 436.4 | 47.0 | 2, 127.2 |
+| ff_hot | 2.749 | 0.5371 | 1.3271 | 23.3 | 446.2 | 42.9 | 4, 98.1 |
+
+dac_sweep and bias_op ran at 06:30 UTC (schematic of the bias and the DAC), tuning at 06:06 UTC (tt, ss_hot, ff_hot) and 06:11 UTC (ss_cold, ff_cold), and midband at 06:11 UTC (tt) and 06:25 to 06:26 UTC (the others). The power at tt is 8.853 mW at code 4. Every band, overlap and amplitude row held, and so did bias_headroom wherever it holds today. The wakeup bench at every corner, run with this law and the sink-only clamp (06:20 to 06:23 UTC), held all its rows, with READY at 188.4 to 188.7 ns and at most 0.36% frequency error. Supply pushing, however, rose at ff_cold from 83.6 MHz/V (full run at 02:00 UTC) to 127.2 MHz/V, and at ff_hot from 87.9 to 98.1 MHz/V. The pushing row holds at both fast corners today, so the law was put back. The midband search takes a lower code at ff_cold (code 2, with TAIL1 at 24 units against 19 today), and we have not separated which of the two tails moves the slope.
+
+The law stays at 13 + 3 x BAND, 52 + 9 x BAND and 30 + 2 x BAND, and the row stays open. A TAIL2 range of 2.7 leaves the overlap rows little room on the present varactor, and attempt 3 shows that the power and overlap rows can hold with it. What is left is the pushing at the fast corners, which the open pushing row (the note "Supply pushing at ss_hot on the extracted core") would have to solve first.
 
 The tables below are from before the re-centring, with the old unit counts.
 
