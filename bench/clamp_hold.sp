@@ -1,4 +1,4 @@
-clamp_hold: vco_clamp on two 20 kohm X nodes at the X replica level, disturbed by half the Gm1 tail at code 7
+clamp_hold: vco_clamp on two X nodes with copies of the X loads at the X replica level, disturbed by half the Gm1 tail at code 7
 * vco_cmfb from its leaf schematic for the X replica level, as the drawn core is one flat cell
 .include build/xschem/vco_cmfb.spice
 vdd vdd 0 {vdd}
@@ -12,7 +12,7 @@ vss vss 0 0
 * and the replica level of vco_cmfb, where the X loop holds the X nodes.
 .param idisturb=0.25m
 .param xlevel=0.95
-.param xtie=0.95
+.param xgate=0.5
 
 * reference current, fed apart from VDD
 vref_supply vref_supply 0 {vdd}
@@ -48,17 +48,25 @@ vtail3 tail3 vss 0.6
 vsense sense vss {xlevel}
 xcmfb vdd vss sense sense sense_mid amplifier_out amplifier_out vbn vbnc vbp bias_en vco_cmfb
 
-* X nodes, 20 kohm each to a level set so that their common mode sits at the
-* replica level while clamped, as the X loop would hold it. The clamp's source
-* and sink differ by tens of uA, which would otherwise move it by 0.1 to 0.3 V.
-* The AC sources drive P and N in antiphase for the released capacitance.
-vcmp cmp vss dc {xtie} ac 1
-vcmn cmn vss dc {xtie} ac 1 180
+* X nodes, 20 kohm each to the replica level. The AC sources drive P and N in
+* antiphase for the released capacitance.
+vcmp cmp vss dc {xlevel} ac 1
+vcmn cmn vss dc {xlevel} ac 1 180
 rp cmp p 20k
 rn cmn n 20k
 
-* disturbance, +idisturb then -idisturb
-idist n p pwl(0 0 105n 0 106n {idisturb*(1-pd)} 115n {idisturb*(1-pd)} 116n {-idisturb*(1-pd)} 125n {-idisturb*(1-pd)} 126n 0)
+* X loads as drawn in vco_gyrator, on a gate level searched below so that the
+* clamped common mode sits at the replica level, as the X loop would hold it.
+* The clamp's sinks draw their whole current through these loads.
+vxgate xgate vss {xgate*(1-pd)*(1-acrun) + vdd*max(pd, acrun)}
+vsl vdd vddl 0
+xloadp p xgate vddl vddl sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+xloadn n xgate vddl vddl sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+
+* latched Gm1 pair: the whole tail into N (along the offset), then into P
+* (against it), and half into each node before and after
+igm1p p vss pwl(0 {idisturb*(1-pd)*(1-acrun)} 105n {idisturb*(1-pd)*(1-acrun)} 106n 0 115n 0 116n {2*idisturb*(1-pd)*(1-acrun)} 125n {2*idisturb*(1-pd)*(1-acrun)} 126n {idisturb*(1-pd)*(1-acrun)})
+igm1n n vss pwl(0 {idisturb*(1-pd)*(1-acrun)} 105n {idisturb*(1-pd)*(1-acrun)} 106n {2*idisturb*(1-pd)*(1-acrun)} 115n {2*idisturb*(1-pd)*(1-acrun)} 116n 0 125n 0 126n {idisturb*(1-pd)*(1-acrun)})
 
 vsc vdd vddc 0
 vmp p pc 0
@@ -67,7 +75,7 @@ xclamp vddc vss pc nc clamp vbn vbnc vbp vco_clamp
 
 .control
 set num_threads=1
-save vtail1#branch v(xcmfb.ref) v(p) v(n) i(vsc) i(vmp) i(vmn)
+save vtail1#branch v(xcmfb.ref) v(vdd) v(p) v(n) i(vsc) i(vmp) i(vmn) i(vsl)
 
 * TAIL1 at code 7 and the replica level, once the bias has settled
 tran 0.1n 100n
@@ -87,28 +95,49 @@ let x_level_v = replica
 echo "itail1_ua = $&itail1_ua"
 echo "idisturb_ua = $&idisturb_ua"
 echo "x_level_v = $&x_level_v"
+let supply = -1
+meas tran supply avg v(vdd) from=80n to=100n
+if supply < 0
+  echo "error: supply not measured"
+  quit 1
+end
 set replica_level = "$&replica"
+set supply_level = "$&supply"
 alterparam idisturb = $&half_tail1
 alterparam xlevel = $&replica
-alterparam xtie = $&replica
 reset
 
-* tie level that puts the clamped common mode on the replica level, in three steps
-set tie_level = "$replica_level"
-repeat 3
-  tran 10p 135n 0 10p
-  let cm = (v(p)+v(n))/2
-  let quiet = (time ge 128n) * (time le 130n)
-  let cm_clamped = vecmax(cm*quiet - 1e3*(1-quiet))
-  let tie = $tie_level + $replica_level - cm_clamped
-  if tie > 2 | tie < 0
-    echo "error: no tie level for the replica common mode"
+* load gate that puts the clamped common mode on the replica level, by bisection
+set gate_low = 0
+set gate_high = "$supply_level"
+repeat 16
+  let gate = ($gate_low + $gate_high)/2
+  set gate_now = "$&gate"
+  alterparam xgate = $gate_now
+  reset
+  tran 0.1n 100n
+  let cm_search = (v(p)+v(n))/2
+  let cm_clamped = 1e30
+  meas tran cm_clamped avg cm_search from=95n to=100n
+  if cm_clamped > 1e29
+    echo "error: clamped common mode not measured"
     quit 1
   end
-  set tie_level = "$&tie"
-  alterparam xtie = $&tie
-  reset
+  if cm_clamped > $replica_level
+    set gate_low = "$gate_now"
+  else
+    set gate_high = "$gate_now"
+  end
 end
+let gate = ($gate_low + $gate_high)/2
+if gate < 0.01 | gate > $supply_level - 0.01
+  echo "error: no load gate level for the replica common mode"
+  quit 1
+end
+let xgate_v = gate
+echo "xgate_v = $&xgate_v"
+alterparam xgate = $&gate
+reset
 
 * released capacitance per node, differential drive, bias off so that the
 * operating point has no latch to settle
@@ -142,6 +171,14 @@ echo "offset_mv = $&offset_mv"
 echo "offset_nom_mv = $&offset_nom_mv"
 echo "offset_max_mv = $&offset_max_mv"
 echo "cm_shift_mv = $&cm_shift_mv"
+let iload = 1e30
+meas tran iload avg i(vsl) from=128n to=130n
+if iload < 1e29
+  let iload_ua = iload*1e6
+  echo "iload_ua = $&iload_ua"
+else
+  echo "error: load current not measured"
+end
 let idd = 1e30
 meas tran idd avg i(vsc) from=128n to=130n
 if idd < 1e29
@@ -151,21 +188,21 @@ else
   echo "error: supply current not measured"
 end
 
-* Release is timed from the CLAMP edge's midpoint until P - N has fallen
-* below a tenth of its undisturbed clamped value for good.
+* Release is timed from the start of the CLAMP edge until P - N has fallen
+* below a tenth of its undisturbed clamped value for good. The sink lets go
+* within the 0.2 ns edge, so the edge's midpoint would give a negative time.
 let threshold = 0.1*offset_nom
 let released = 1e30
 meas tran released when od=$&threshold fall=last
 if released < 1e29
-  let release_ns = (released - 130.1n)*1e9
+  let release_ns = (released - 130n)*1e9
   echo "release_ns = $&release_ns"
 else
   echo "error: release not measured"
 end
 
-* power-down, CLAMP high with the bias off and X tied at the replica level
+* power-down, CLAMP high with the bias and the loads off and X tied at the replica level
 alterparam pd=1
-alterparam xtie = $replica_level
 reset
 tran 1n 200n
 let ipd = 1e30
@@ -176,6 +213,6 @@ if ipd < 1e29
 else
   echo "error: power-down current not measured"
 end
-echo "runs = 7"
+echo "runs = 21"
 .endc
 .end

@@ -75,11 +75,11 @@ Attempt 3 keeps the range in TAIL2 but gives its bits other weights than 1:2:4, 
 |---|---|---|---|---|---|---|---|
 | tt | 2.754 | 0.5203 | 1.3483 | 42.4 | 497.4 | 43.2 | 4, 167.9 |
 | ss_cold | 2.845 | 0.5575 | 1.4149 | 55.7 | 466.5 | 28.1 | 3, 197.3 |
-| ss_hot | 2.790 | 0.4926 | 1.1678 | 32.2 | 502.3 | -99.0 | not run |
+| ss_hot | 2.790 | 0.4926 | 1.1678 | 32.2 | 502.3 | -99.0 | run stopped |
 | ff_cold | 2.743 | 0.6030 | 1.7000 | 52.1 | 436.4 | 47.0 | 2, 127.2 |
 | ff_hot | 2.749 | 0.5371 | 1.3271 | 23.3 | 446.2 | 42.9 | 4, 98.1 |
 
-dac_sweep and bias_op ran at 06:30 UTC (schematic of the bias and the DAC), tuning at 06:06 UTC (tt, ss_hot, ff_hot) and 06:11 UTC (ss_cold, ff_cold), and midband at 06:11 UTC (tt) and 06:25 to 06:26 UTC (the others). The power at tt is 8.853 mW at code 4. Every band, overlap and amplitude row held, and so did bias_headroom wherever it holds today. The wakeup bench at every corner, run with this law and the sink-only clamp (06:20 to 06:23 UTC), held all its rows, with READY at 188.4 to 188.7 ns and at most 0.36% frequency error. Supply pushing, however, rose at ff_cold from 83.6 MHz/V (full run at 02:00 UTC) to 127.2 MHz/V, and at ff_hot from 87.9 to 98.1 MHz/V. The pushing row holds at both fast corners today, so the law was put back. The midband search takes a lower code at ff_cold (code 2, with TAIL1 at 24 units against 19 today), and we have not separated which of the two tails moves the slope.
+dac_sweep and bias_op ran at 06:30 UTC (schematic of the bias and the DAC), tuning at 06:06 UTC (tt, ss_hot, ff_hot) and 06:11 UTC (ss_cold, ff_cold), and midband at 06:11 UTC (tt) and 06:25 to 06:26 UTC (the others). The power at tt is 8.853 mW at code 4. Every band, overlap and amplitude row held, and so did bias_headroom wherever it holds today. The wakeup bench at every corner, run with this law and the first, 44-unit version of the sink-only clamp (06:20 to 06:23 UTC), held all its rows, with READY at 188.4 to 188.7 ns and at most 0.37% frequency error. Supply pushing, however, rose at ff_cold from 83.6 MHz/V (full run at 02:00 UTC) to 127.2 MHz/V, and at ff_hot from 87.9 to 98.1 MHz/V. The pushing row holds at both fast corners today, so the law was put back. With today's law and the sink-only clamp, midband reads 73.0 MHz/V at ff_cold and 91.4 MHz/V at ff_hot (06:39 UTC), so the rise comes from the law. The midband search takes a lower code at ff_cold (code 2, with TAIL1 at 24 units against 19 today), and we have not separated which of the two tails moves the slope.
 
 The law stays at 13 + 3 x BAND, 52 + 9 x BAND and 30 + 2 x BAND, and the row stays open. A TAIL2 range of 2.7 leaves the overlap rows little room on the present varactor, and attempt 3 shows that the power and overlap rows can hold with it. What is left is the pushing at the fast corners, which the open pushing row (the note "Supply pushing at ss_hot on the extracted core") would have to solve first.
 

@@ -1,58 +1,57 @@
 # vco_clamp
 
-The clamp is a floating offset source across the tank nodes P and N. Twenty PMOS unit sources from VBP push 0.5 mA into P, twenty cascoded NMOS unit sinks from VBN and VBNC pull the same current out of N, and between P and N the current crosses a resistor path of 0.65 to 1 kohm over corners (R1, native switch M3, R2). V(P) - V(N) is then the path current times its resistance, while the two equal currents leave the common mode to the tank's own loop. All three switches are NMOS with their gates on CLAMP, so no inverter is needed. When CLAMP falls, M2 and M4 cut the source and the sink off P and N, M3 opens the resistor path, and P and N are left with the switches' junctions and overlaps.
+The clamp holds a differential offset on the gyrator's X nodes while CLAMP is high, with P above N. It is one NMOS sink on N. Forty-eight unit sinks, each a cascode on VBNC over a mirror on VBN as in the band DAC, pull 1.2 mA out of N through the switch M1. The X loop holds the common mode of X, so it makes up the 1.2 mA through both X loads, and P gains 0.6 mA while N loses 0.6 mA. Nothing sits between VDD and X, so the clamp needs no room above the X level, which is 1.16 to 1.23 V on a 1.62 V supply. When CLAMP falls, M1 cuts the sink off N and the X nodes keep only M1's and the dummy's junctions and overlaps.
+
+While the clamp holds X, the tank is latched and the Gm1 pair steers its whole tail into one X node, which acts as half of TAIL1 (0.43 mA at code 7) against the offset. The sink's own half must be larger than that, so the sink must carry more than TAIL1. The rest, about 0.17 mA, moves P and N apart against the output resistance of the X loads until the sink's cascode leaves saturation, so the offset is set by those currents and not by a resistor.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| VDD | supply | 1.62 to 1.98 V |
+| VDD | supply | not used inside, kept for the macro's port list |
 | VSS | supply | ground |
-| P | inout | tank node held high |
-| N | inout | tank node held low |
+| P | inout | X node held high |
+| N | inout | X node held low |
 | CLAMP | input | VDD logic, active high |
 | VBN | input | mirror gate line of the unit sink |
 | VBNC | input | cascode gate line of the unit sink |
-| VBP | input | gate line of the PMOS unit source |
+| VBP | input | not used inside, kept for the macro's port list |
 
 ## Sizes
 
 | Device | Size | Why |
 |---|---|---|
-| M1 source | 20 x pfet_01v8 W=8 L=0.5 | 0.5 mA from VBP |
-| M5, M6 sink | 20 units, cascode over mirror | 0.5 mA from VBN and VBNC |
-| M2 source switch | nfet_03v3_nvt W=10 L=0.5 nf=2 | conducts at P up to 1.3 V at ss_cold |
-| M3 path switch | nfet_03v3_nvt W=10 L=0.5 nf=2 | 250 to 470 ohm over corners and common mode |
-| M4 sink switch | nfet_01v8_lvt W=10 L=0.15 nf=2 | its source stays below 0.9 V, so an LVT device is enough |
-| R1, R2 | res_high_po W=4 L=2.2, 280 ohm each | with M3, a path of 0.65 to 1 kohm |
+| M1 switch | nfet_01v8_lvt W=10 L=0.15 nf=2 | N is the low node, so an LVT switch keeps its overdrive at 1.2 mA |
+| M2, M3 sink | 48 units, nfet_01v8 W=4 L=0.5 cascode over W=4 L=0.5 mirror | 1.2 mA, against TAIL1 of at most 0.88 mA at code 7 |
+| M4 dummy | nfet_01v8_lvt W=10 L=0.15 nf=2, gate and source on VSS | gives P the same junction and overlap as N |
 
-The native devices are there because nothing else conducts at a 0.95 V common mode on a 1.62 V supply. At ss_cold an LVT transmission gate of W=10 on each side measures 1.5 kohm there, while the native switch measures 250 ohm.
-
-While clamped the tank is latched, and the Gm1 pair pushes half its tail, about 0.28 mA at code 7, through the same path as the 0.5 mA. The offset is then (0.5 mA ± 0.28 mA) times the path. Holding 100 mV with 0.28 mA against us needs at least 450 ohm, which makes the undisturbed offset 320 to 490 mV rather than 150 mV. The clamp had 16 units until the bench pushed the real Gm1 current (the note "vco_clamp: offset against the latched Gm1 pair").
+In power-down VBN and VBNC are low, so the sink draws nothing although CLAMP stays high.
 
 ## Results
 
-From bench/clamp_hold.sp, which builds vco_bias and vco_band_dac at code 7, pushes half of the measured TAIL1 current first against and then along the offset, and ties each node through 20 kohm to a level that puts the clamped common mode on the replica level of vco_cmfb. The figures by corner are in the note "vco_clamp: offset against the latched Gm1 pair". The worst-case offset is 141 mV (ff_cold) and the slowest release 0.78 ns (ss_cold).
+From `signoff sim signoff/vco.toml clamp_hold --corner CORNER`, started 2026-12-25 06:49 to 06:52 UTC (schematic of the clamp, bias and DAC). The bench builds vco_bias and vco_band_dac at code 7 and reads TAIL1 and the replica level of vco_cmfb. It loads P and N with copies of the X loads whose gate level it searches, so that the clamped common mode sits on the replica level, and ties each node through 20 kohm to that level. Two current sinks stand for the latched Gm1 pair. They take half of TAIL1 from each node, then the whole of it from N (along the offset) and then from P (against it).
 
-release_ns is the time from the CLAMP edge's midpoint until P - N stays below a tenth of its clamped value. The offset itself collapses within 0.1 ns. The rest is a bump of about 40 mV from the switches' channel charge on the bench's bare 20 kohm nodes, which the real tank's 0.6 pF shrinks about fiftyfold. The capacitance is taken at 1 GHz with P and N driven in antiphase and the bias off, so it includes the coupling across the open path switch.
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| half of TAIL1 (uA) | 433 | 437 | 438 | 433 | 436 |
+| replica level (V) | 1.231 | 1.198 | 1.156 | 1.229 | 1.205 |
+| offset_mv, against | 195.3 | 143.4 | 165.1 | 252.8 | 258.5 |
+| offset_nom_mv, balanced | 842 | 593 | 623 | 1190 | 1164 |
+| release_ns | 0.108 | 0.092 | 0.103 | 0.127 | 0.138 |
+| X load gate (V) | 0.444 | 0.091 | 0.064 | 0.776 | 0.770 |
+| both X loads while clamped (mA) | 2.09 | 2.10 | 2.10 | 2.09 | 2.10 |
+| cap_ff per node, released | 4.5 | 4.7 | 4.8 | 4.2 | 4.2 |
+
+release_ns runs from the start of the CLAMP edge until P - N stays below a tenth of its balanced value. M1 turns off early in the 0.2 ns edge, and the X loads then charge N within about 0.1 ns. The released capacitance is taken at 1 GHz with P and N driven in antiphase and the bias off. It is about 7 fF per node less than with the clamp of PMOS source, resistor path and sink (11.8 fF at tt on the same bench), and the bands moved up by about 1% with it.
 
 ## Common mode
 
-The figures in this section were taken with 16 units and bench stand-ins for the bias. The source and the sink are equal only to the accuracy of two different mirrors. In the bench the sink wins by 11 to 26 uA, which pulls the common mode 0.1 to 0.26 V below 0.95 V through the 10 kohm that the two resistors make together. In the macro the common-mode loop supplies this current instead.
+While clamped, each X load carries half of TAIL1 plus half of the sink, about 1.05 mA at code 7, against 0.43 mA while running. At the slow corners the bench needs the loads' gate within 0.1 V of VSS for that, so the X loop's amplifier runs near the bottom of its range. When CLAMP falls, the loop must take the extra 0.6 mA per load back, and X rises until it has. The whole-macro wakeup bench covers both. Its rows held at every corner with this clamp (see the note "vco_clamp: offset against the latched Gm1 pair").
 
-In a development run with an ideal common-mode servo in place of the resistors, at all five corners, the worst-case offset stays above 106 mV from 0.6 to 1.3 V. The servo current is what the tank's loop would have to supply.
-
-| Common mode | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| 0.6 V | 10 uA | 21 uA | 8 uA | 6 uA | -3 uA |
-| 0.95 V | 28 uA | 42 uA | 59 uA | 22 uA | 16 uA |
-| 1.05 V | 34 uA | 69 uA | 122 uA | 26 uA | 21 uA |
-| 1.3 V | 117 uA | 331 uA | 314 uA | 41 uA | 40 uA |
-
-These are undisturbed figures. At the slow corners the PMOS source runs out of headroom once P comes within about 0.5 V of VDD, and the sink's current is then made up by the loop. The tank's planned common mode of 0.85 to 1.0 V keeps this under 60 uA.
+The command benches start the core from a balanced point and pulse CLAMP for its first 2.2 ns, which the X loop cannot follow. With this clamp the short band-search runs of the wakeup bench read 3 to 4% higher at ff_cold than before (code 1 at 0.960 GHz against 0.930 GHz), so the search takes code 1 there, and the woken macro settles at 0.910 GHz where it settled at 1.020 GHz on code 2. That still meets the 0.9 GHz floor, with 10 MHz to spare. We think the search windows (15 to 30 ns) still see X recovering from the pulse, but we have not traced it.
 
 ## Caveats
 
-- After release at ff_hot the native source switch leaks 56 nA from its open drain into P with P at 0.6 V, and 1.5 uA with P at 0.45 V. This matters only if the tank sits at the bottom of the 0.6 to 1.3 V range. At 0.95 V the leakage is in the pA range.
-- CLAMP drives the gates of M2, M3 and M4, an estimated 40 fF.
-- The offset figures depend on VBN, VBNC and VBP only through the unit current, but the common-mode shift depends on how well the two mirrors of vco_bias match.
+- CLAMP drives the gate of M1 only, an estimated 15 to 20 fF.
+- The sink adds 48 unit mirrors to VBN and 48 cascodes to VBNC, where the clamp used to load them with 20 each and VBP with 20 PMOS units.
+- The offset depends on VBN and VBNC only through the unit current, and it tracks TAIL1 because both come from the same units.
