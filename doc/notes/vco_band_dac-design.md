@@ -67,7 +67,7 @@ Attempt 2 moved range from TAIL1 to TAIL2 and aimed to keep the product of the t
 | ss_hot | 0.4409 | 1.1700 | 5.5 | 525.6 | tuning, 05:37 UTC |
 | ff_hot | 0.4830 | 1.3235 | -9.1 | 459.8 | tuning, 05:38 UTC |
 
-At ff_hot code 0 reaches 0.5943 GHz and code 1 starts at 0.6033 GHz. The product of the tails is the wrong thing to hold, because the frequency follows TAIL2 far more than TAIL1. Fitting f to TAIL1^a TAIL2^b over the ends of the bands of attempt 2 and of today's law gives roughly a = 0.1 and b = 0.9. Gm1 at L=0.25 and 0.3 to 0.9 mA runs deep in strong inversion, where its gm barely follows the current. A linear law with a TAIL2 range of 2.7 has a first step of at least 25% in TAIL2 and so in frequency, while the varactor spans only 1.23x at ff_hot code 0. The ss_cold and ff_cold tuning runs were not made.
+At ff_hot code 0 reaches 0.5943 GHz and code 1 starts at 0.6033 GHz. The product of the tails is the wrong thing to hold, because the frequency follows TAIL2 far more than TAIL1. Fitting f to TAIL1^a TAIL2^b over the ends of the bands at ss_hot, of attempt 2 and of today's law, gives roughly a = 0.1 and b = 0.9. We think Gm1 (L=0.25, 0.3 to 0.9 mA) runs so far into strong inversion that its gm barely follows the current, but we have not checked it with gm_sweep. A linear law with a TAIL2 range of 2.7 has a first step of at least 25% in TAIL2, about 22% in frequency, while the varactor spans only 1.23x at ff_hot code 0. The ss_cold and ff_cold tuning runs were not made.
 
 Attempt 3 keeps the range in TAIL2 but gives its bits other weights than 1:2:4, so that no step exceeds about 22% (TAIL2 levels 42, 51, 62, 71, 86, 95, 106 and 115 units). TAIL2 at code 7 stays at 115 units, so its level in the macro and bias_headroom do not change, and TAIL1 is nearly flat, which lowers it at code 7 from 34 to 29 units. The generator then took one unit count per bit (tail2_bit0 and so on) in place of a step.
 
@@ -79,7 +79,7 @@ Attempt 3 keeps the range in TAIL2 but gives its bits other weights than 1:2:4, 
 | ff_cold | 2.743 | 0.6030 | 1.7000 | 52.1 | 436.4 | 47.0 | 2, 127.2 |
 | ff_hot | 2.749 | 0.5371 | 1.3271 | 23.3 | 446.2 | 42.9 | 4, 98.1 |
 
-dac_sweep and bias_op ran at 06:30 UTC (schematic of the bias and the DAC), tuning at 06:06 UTC (tt, ss_hot, ff_hot) and 06:11 UTC (ss_cold, ff_cold), and midband at 06:11 UTC (tt) and 06:25 to 06:26 UTC (the others). The power at tt is 8.853 mW at code 4. Every band, overlap and amplitude row held, and so did bias_headroom wherever it holds today. The wakeup bench at every corner, run with this law and the first, 44-unit version of the sink-only clamp (06:20 to 06:23 UTC), held all its rows, with READY at 188.4 to 188.7 ns and at most 0.37% frequency error. Supply pushing, however, rose at ff_cold from 83.6 MHz/V (full run at 02:00 UTC) to 127.2 MHz/V, and at ff_hot from 87.9 to 98.1 MHz/V. The pushing row holds at both fast corners today, so the law was put back. With today's law and the sink-only clamp, midband reads 73.0 MHz/V at ff_cold and 91.4 MHz/V at ff_hot (06:39 UTC), so the rise comes from the law. The midband search takes a lower code at ff_cold (code 2, with TAIL1 at 24 units against 19 today), and we have not separated which of the two tails moves the slope.
+dac_sweep and bias_op ran at 06:30 UTC (schematic of the bias and the DAC), tuning at 06:06 UTC (tt, ss_hot, ff_hot) and 06:11 UTC (ss_cold, ff_cold), and midband at 06:11 UTC (tt) and 06:25 to 06:26 UTC (the others, with the first, 44-unit version of the sink-only clamp in place). The power at tt is 8.853 mW at code 4. Every band, overlap and amplitude row held, and so did bias_headroom wherever it holds today. The wakeup bench at every corner, run with this law and the first, 44-unit version of the sink-only clamp (06:20 to 06:23 UTC), held all its rows, with READY at 188.4 to 188.7 ns and at most 0.37% frequency error. Supply pushing, however, rose at ff_cold from 83.6 MHz/V (full run at 02:00 UTC) to 127.2 MHz/V, and at ff_hot from 87.9 to 98.1 MHz/V. The pushing row holds at both fast corners today, so the law was put back. With today's law and the 48-unit sink-only clamp, midband reads 73.0 MHz/V at ff_cold and 91.4 MHz/V at ff_hot (06:39 UTC), so we put the rise down to the law. At ff_cold its midband search takes code 2, where today's law gives code 1, and we have not separated which of the two tails moves the slope.
 
 The law stays at 13 + 3 x BAND, 52 + 9 x BAND and 30 + 2 x BAND, and the row stays open. A TAIL2 range of 2.7 leaves the overlap rows little room on the present varactor, and attempt 3 shows that the power and overlap rows can hold with it. What is left is the pushing at the fast corners, which the open pushing row (the note "Supply pushing at ss_hot on the extracted core") would have to solve first.
 
