@@ -46,7 +46,7 @@ release_ns runs from the start of the CLAMP edge until P - N stays below a tenth
 
 ## Common mode
 
-While clamped, each X load carries half of TAIL1 plus half of the sink, about 1.05 mA at code 7, against 0.43 mA while running. At the slow corners the bench needs the loads' gate within 0.1 V of VSS for that, so the X loop's amplifier runs near the bottom of its range. When CLAMP falls, the loop must take the extra 0.6 mA per load back, and X rises until it has. The whole-macro wakeup bench covers both. Its rows held at every corner with this clamp (see the note "vco_clamp: offset against the latched Gm1 pair").
+While clamped, each X load carries half of TAIL1 plus half of the sink, about 1.05 mA at code 7, against 0.43 mA while running. At the slow corners the bench needs the loads' gate within 0.1 V of VSS for that, so the X loop's amplifier runs near the bottom of its range. When CLAMP falls, the loop must take the extra 0.6 mA per load back, and X will rise until it has. The whole-macro wakeup bench covers both. Its rows held at every corner with this clamp (see the note "vco_clamp: offset against the latched Gm1 pair").
 
 The command benches start the core from a balanced point and pulse CLAMP for its first 2.2 ns, which the X loop cannot follow. With this clamp the short band-search runs of the wakeup bench read 3 to 4% higher at ff_cold than before (code 1 at 0.960 GHz against 0.930 GHz), so the search takes code 1 there, and the woken macro settles at 0.910 GHz where it settled at 1.020 GHz on code 2. That still meets the 0.9 GHz floor, with 10 MHz to spare. We think the search windows (15 to 30 ns) still see X recovering from the pulse, but we have not traced it.
 
@@ -55,3 +55,4 @@ The command benches start the core from a balanced point and pulse CLAMP for its
 - CLAMP drives the gate of M1 only, an estimated 15 to 20 fF.
 - The sink adds 48 unit mirrors to VBN and 48 cascodes to VBNC, where the clamp used to load them with 20 each and VBP with 20 PMOS units.
 - The offset depends on VBN and VBNC only through the unit current, and it tracks TAIL1 because both come from the same units.
+- We have not looked at the level of X in the macro while it is clamped, nor at the X loop's output there. The bench's load gate stands in for it.
