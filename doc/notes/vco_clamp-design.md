@@ -48,6 +48,8 @@ release_ns runs from the start of the CLAMP edge until P - N stays below a tenth
 
 While clamped, each X load carries half of TAIL1 plus half of the sink, about 1.05 mA at code 7, against 0.43 mA while running. At the slow corners the bench needs the loads' gate within 0.1 V of VSS for that, so the X loop's amplifier runs near the bottom of its range. When CLAMP falls, the loop must take the extra 0.6 mA per load back, and X will rise until it has. The whole-macro wakeup bench covers both. Its rows held at every corner with this clamp (see the note "vco_clamp: offset against the latched Gm1 pair").
 
+The macro's X loop cannot go as far as the bench's search. We reran the wakeup bench's own deck at ss_hot from its run folder with X and PGX saved (ngspice by hand, started 07:09 UTC, extracted core). Right after BIAS_EN the sink pulls X's common mode down to about 0.26 V before the loop catches up. Over the last 12 ns before the release X sits at 0.94 V, 0.22 V below the replica level, with PGX at 0.34 V, the bottom of the X amplifier's range, and P - N is still 0.62 V. At the release X rises to 1.34 V and is back near 1.21 V within 5 to 13 ns. The bench's gate level of 0.06 to 0.09 V at the slow corners is therefore out of the loop's reach, and the bench holds X on the replica level where the macro does not.
+
 The command benches start the core from a balanced point and pulse CLAMP for its first 2.2 ns, which the X loop cannot follow. With this clamp the short band-search runs of the wakeup bench read 3 to 4% higher at ff_cold than before (code 1 at 0.960 GHz against 0.930 GHz), so the search takes code 1 there, and the woken macro settles at 0.910 GHz where it settled at 1.020 GHz on code 2. That still meets the 0.9 GHz floor, with 10 MHz to spare. We think the search windows (15 to 30 ns) still see X recovering from the pulse, but we have not traced it.
 
 ## Caveats
@@ -55,4 +57,3 @@ The command benches start the core from a balanced point and pulse CLAMP for its
 - CLAMP drives the gate of M1 only, an estimated 15 to 20 fF.
 - The sink adds 48 unit mirrors to VBN and 48 cascodes to VBNC, where the clamp used to load them with 20 each and VBP with 20 PMOS units.
 - The offset depends on VBN and VBNC only through the unit current, and it tracks TAIL1 because both come from the same units.
-- We have not looked at the level of X in the macro while it is clamped, nor at the X loop's output there. The bench's load gate stands in for it.
