@@ -97,9 +97,11 @@ The whole macro, with the extracted core, the 48-unit clamp and today's DAC law,
 | cmloop | all five | phase margin 52.7 (ff_cold) to 64.2 deg (ss_hot) | 52.6 (ff_cold) | 06:35 to 06:36 |
 | vtune_sweep | all five | 0 steps with the wrong sign | 0 | 06:57 to 07:03 |
 | phasenoise | tt | -87.35 dBc/Hz | -87.5 dBc/Hz | 06:57 |
+| tuning, 5 mismatch samples | tt | least overlap 54.5 MHz (sample 4) | 53.7 MHz (02:28) | 07:07 |
+| wakeup, 5 mismatch samples | tt | amplitude at READY 0.14% at most (sample 1) | 0.14% (02:28) | 07:07 |
 
 The clamp's released capacitance on X fell by about 7 fF per node, and the bands rose by about 1% with it. Power at tt rose by 58 uW to 8.955 mW, and the pushing at tt, which fails already, went from 157.5 to 167.4 MHz/V. At ff_cold the wakeup bench's band search now takes code 1 (see the note "vco_clamp", section Common mode), so the woken macro runs at 0.910 GHz, 10 MHz above the row's floor.
 
-The wakeup runs used `--samples 0`. In the same benches with the 44-unit sink and DAC attempt 3 (06:20 to 06:23 UTC), wakeup held at all five corners and pd_running read 0.443 uA at ff_hot.
+The corner runs of wakeup, tuning, midband, vtune_sweep and phasenoise used `--samples 0`. In the same benches with the 44-unit sink and DAC attempt 3 (06:20 to 06:23 UTC), wakeup held at all five corners and pd_running read 0.443 uA at ff_hot.
 
 The offset is now the sink's surplus over half of TAIL1, set against the X loads, and it no longer depends on a PMOS source. The row holds at every corner, so the clamp was kept. The price is current in the X loop while clamped. Each X load carries about 1.05 mA at code 7, and at the slow corners the bench needs their gate within 0.1 V of VSS.
