@@ -32,17 +32,19 @@ vtail1 tail1 0 0.4
 vtail2 tail2 0 0.4
 vtail3 tail3 0 0.4
 
-* other consumers: 86 unit sinks (common-mode loops, clamp, buffers) enabled with the bias
+* other consumers enabled with the bias, 78 unit sinks: the clamp's 48, 12 in each buffer,
+* 2 in each common-mode loop and 2 in the varactor's VB source
 vload_en load_en_source 0 pwl(0 0 100n 0 100.2n {vdd})
 rload_en load_en_source load_en 1k
 vload_drain load_drain 0 0.4
-xload_cascode load_drain vbnc load_mid 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=86 m=86
-xload_switch load_mid load_en load_low 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=86 m=86
-xload_mirror load_low vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=86 m=86
+xload_cascode load_drain vbnc load_mid 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=78 m=78
+xload_switch load_mid load_en load_low 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=78 m=78
+xload_mirror load_low vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=78 m=78
 
-* 24 PMOS unit sources on VBP
+* 5 PMOS unit sources on VBP: one in each common-mode loop, the Gm1 lift and two
+* in the varactor's VB source
 vpmos_drain pmos_drain 0 0.8
-xload_pmos pmos_drain vbp load_supply load_supply sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=24 m=24
+xload_pmos pmos_drain vbp load_supply load_supply sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=5 m=5
 
 .control
 set num_threads=1
@@ -50,7 +52,7 @@ save v(vdd) v(bias_en) v(vbn) v(vbnc) v(vbp) vdd#branch vtail1#branch vtail2#bra
 tran 20p 300n
 
 let itail2 = -vtail2#branch
-let ipmos = vpmos_drain#branch/24
+let ipmos = vpmos_drain#branch/5
 let isupply = -vdd#branch
 let ileak = -(vtail1#branch + vtail2#branch + vtail3#branch)
 

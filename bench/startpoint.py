@@ -215,7 +215,13 @@ def transients(directory, name, code, runs_of_code, stop_ns, vdd="{vdd}", nodes=
              directory, name, outputs=[wrdata for _, wrdata in runs_of_code])
 
 
-def band_search(directory, target=1.0, stop_ns=30, window_ns=15, step_ps=STEP_PS):
+# At ff_cold the sink-only clamp leaves the tank still about 14 ns after the
+# release, and the frequency then settles from a few percent high. A window of
+# 15 to 30 ns read code 2 at 1.045 GHz (1.02 GHz settled) and picked code 1.
+SEARCH_STOP_NS = 50
+
+
+def band_search(directory, target=1.0, stop_ns=SEARCH_STOP_NS, window_ns=15, step_ps=STEP_PS):
     """Code nearest the target at mid-VTUNE.
 
     The band DAC raises every tail with the code, so the frequency rises with

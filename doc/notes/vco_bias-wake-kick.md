@@ -7,3 +7,6 @@ We made three changes. The DAC switch now sits between mirror and cascode, so an
 Consumers that switch their units at the mirror's source would bring the kick back: an off unit with its cascode on dumps its whole channel charge into VBN.
 
 The figures here come from plain-ngspice development runs of the block benches on the schematic netlists, not from a signoff run.
+
+## Consumers in bias_wake
+bias_wake stands for the blocks around the bias and the DAC with unit stacks of its own, enabled with BIAS_EN. Their count had not followed the design: it still held 86 NMOS units and 24 PMOS units from an earlier core. Counted from the schematic netlists with the sink-only clamp, there are 78 NMOS units (48 in the clamp, 12 in each buffer, 2 in each common-mode loop and 2 in the varactor's VB source) and 5 PMOS units on VBP (one in each common-mode loop, the Gm1 lift and two in the VB source). With 114 NMOS units (the old count plus the clamp's new 28) the VBP unit took 49.6 ns at ss_hot. With the real 78 and 5, `signoff sim signoff/vco.toml bias_wake --corner CORNER` (schematic, started 07:34 to 07:36 UTC) gave 16.2 to 34.0 ns for the Gm2 tail and 22.1 to 32.7 ns for the VBP unit over the five corners.

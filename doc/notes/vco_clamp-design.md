@@ -52,6 +52,8 @@ The macro's X loop cannot go as far as the bench's search. We reran the wakeup b
 
 The command benches start the core from a balanced point and pulse CLAMP for its first 2.2 ns, which the X loop cannot follow. With this clamp the short band-search runs of the wakeup bench read 3 to 4% higher at ff_cold than before (code 1 at 0.960 GHz against 0.930 GHz), so the search takes code 1 there, and the woken macro settles at 0.910 GHz where it settled at 1.020 GHz on code 2. That still meets the 0.9 GHz floor, with 10 MHz to spare. We think the search windows (15 to 30 ns) still see X recovering from the pulse, but we have not traced it.
 
+The zero crossings of the search runs at ff_cold (the run of 07:21 UTC, `signoff sim signoff/vco.toml wakeup --corner ff_cold --samples 0`) show the cause. The tank stays still for about 14 ns after the release, and the oscillation then starts a few percent fast and settles downward. Code 2 read 1.070 GHz at 18 ns, 1.046 GHz at 23 ns and 1.044 GHz at 26 ns, against 1.02 GHz settled, and code 1 read 0.951, 0.933 and 0.929 GHz. The search's 15 to 30 ns window therefore saw code 2 farther from 1.0 GHz than code 1. The search runs now last 50 ns and are measured over their last 15 ns (bench/startpoint.py), and the same bench then took code 2 and settled at 1.0253 GHz (started 07:36 UTC), with READY at 188.43 ns and 0.30% frequency error at READY. The late start itself is left as it is, since it still leaves about 45 ns before READY.
+
 ## Caveats
 
 - CLAMP drives the gate of M1 only, an estimated 15 to 20 fF.
