@@ -16,7 +16,7 @@ gates on VTUNE and their source and drain coupled to the tank through
 cap_mim_m3_1. The specification names pfet_01v8 inversion-mode varactors. The
 pfet_01v8 that was built first had its n-well on VTUNE, and its capacitance
 dipped by 5.7% (tt) to 15.9% (ss_cold) below about 0.5 V of VTUNE, so the
-tuning gain changed sign there (the note "Varactor: the dip below 0.5 V of
+tuning gain changed sign there (the note "Varactor capacitance dipped at low
 VTUNE"). The nfet cannot accumulate, so its capacitance rises monotonically
 with VTUNE. A pfet_01v8 with its n-well on VDD has not been tried yet.
 
