@@ -99,3 +99,9 @@ that carry the drives across the codes add up to about 0.5%, which is the
 margin that the row has left. The model's output amplitude is 3 to 7% off the
 transistors', partly because the model's output is a pure sine while the
 transistors' peak-to-peak includes the tank's harmonics.
+
+## The swing term at BIAS_EN
+The sequencer bench, run around the model with these tt defaults, stopped at the first BIAS_EN with "timestep too small" (`signoff sim signoff/vco.toml sequencer --corner tt`, started 07:16 UTC). The model with the earlier, unfitted defaults had run. Setting ctank_swing to 0 alone let it run, so the fitted swing term was the cause. Newton's trial values of the envelope state are far larger than any real swing, and with ctank_swing at 0.27 pF/V such a trial turned the tank capacitance negative, so sqrt and the frequency gave no value. The swing that enters the capacitance is now held below 1 V by a smooth limit, which changes it by less than 0.1% at the 0.2 to 0.5 V where the term was fitted. The model bench at tt then gave 1.34% again (started 07:21 UTC), and the sequencer bench passed its 456 checks with no failure (started 07:21 UTC, 192 CPU-seconds).
+
+## The planted buffer fault in the model
+tests/faults/vco_buffer_output_cap.patch makes the buffer's output coupling capacitor a tenth of its size. We ran the model bench at tt on a clone with the patch applied (started 07:13 UTC, extracted core). Its fit read the smaller capacitor, and the model's output at code 0 fell to 195.9 mVpp, against 460 mVpp in the records run of 06:54 UTC, while its frequency error stayed at 1.36%. The row that catches the fault is buffer_swing.
