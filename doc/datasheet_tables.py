@@ -60,12 +60,11 @@ def values(path):
 def number(value):
     if value is None:
         return "no value"
-    magnitude = abs(value)
-    if magnitude >= 100:
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
+    if abs(value) >= 100:
         return f"{value:.1f}"
-    if magnitude >= 1:
-        return f"{value:.2f}"
-    return f"{value:.3g}"
+    return f"{value:#.4g}"
 
 
 def limit(row):

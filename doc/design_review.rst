@@ -30,7 +30,7 @@ item stands in ``signoff/pending``.
      - Gm2's tail below twice the inductor current clips, and frequency follows amplitude.
      - fatal
      - Gm2's tail at 1.2 to 3.3 mA over the codes, Gm1 at gm/Id near 4.
-     - ``tuning`` prints the tank swing of every code; the gyrator alone at 1 GHz is still to come (pending ``dr3_gyrator_drive``).
+     - ``tuning`` prints the tank swing of every code; ``make gyrator-drive`` drives the gyrator alone at 1 GHz and the planned swing at ss_cold and ff_cold and prints Gm2's peak current against its tail (the note "The gyrator alone at 1 GHz").
    * - DR-4
      - Gm1's overdrive leaves the DAC under it in triode at ss_cold.
      - fatal
@@ -129,8 +129,8 @@ item stands in ``signoff/pending``.
    * - R3-8
      - clamp_hold disturbs with 0.2 mA where the latched core pushes TAIL1(code 7)/2.
      - minor
-     - clamp_hold builds the real bias and DAC at code 7, pushes half of the measured TAIL1 both ways with X tied to the X loop's replica level, and the clamp grew from 16 to 20 units (the note "vco_clamp: offset against the latched Gm1 pair"). Since the re-centred DAC and the Gm1 lift, TAIL1 at code 7 is about 0.86 mA and the replica level about 1.2 V, so the row fails again (42.6 mV at ff_cold, no tie level at ss_cold and ss_hot). Two clamp versions were tried. Not fixed.
-     - ``clamp_hold`` at every corner (row clamp_offset, open).
+     - clamp_hold builds the real bias and DAC at code 7, pushes half of the measured TAIL1 both ways with X tied to the X loop's replica level, and the clamp grew from 16 to 20 units (the note "vco_clamp: offset against the latched Gm1 pair"). Since the re-centred DAC and the Gm1 lift, TAIL1 at code 7 is about 0.86 mA and the replica level about 1.2 V, so the old clamp failed again (42.6 mV at ff_cold, no tie level at ss_cold and ss_hot). After two PMOS-sourced versions, the clamp became one 48-unit NMOS sink on N against the X loads, which needs no room above X, and clamp_hold now feeds X through copies of the X loads (the note "vco_clamp"). It holds 143 to 259 mV at the five corners.
+     - ``clamp_hold`` at every corner (rows clamp_offset and clamp_release), and ``wakeup`` with the whole macro.
    * - R3-9
      - A failed meas in cmloop kept the previous code's value.
      - minor
