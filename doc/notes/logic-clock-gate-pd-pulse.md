@@ -13,7 +13,7 @@ The sequencer bench shows both cases. We ran it at tt on a scratch copy of the d
 
 CLK32 is now gated by the latch-based kit clock gate sky130_fd_sc_hd__dlclkp_1, with sky130_fd_sc_hd__inv_1 driving GATE from PD. The latch is transparent only while CLK32 is low, so PD moving in the high phase can neither make nor cut a gated edge. A pulse in the low phase can at most take one edge away, which delays the wake-up by a period and never brings READY early.
 
-The reset delay (three clkdlybuf4s50_1) stays. Its rule is now read against the edge that the latch passes when PD falls just before CLK32 rises. The deck bench/gate_lead.sp bisects PD's fall to the picosecond at which that edge stops, and measures the reset's lead over it with PD 50 ps earlier. The lead must be at least the removal time of dfrtp_1, which at 0.2 ns slews interpolates to 0.41 ns in tt_025C_1v80, 0.84 and 0.74 ns in ss_n40C_1v60 and ss_100C_1v60, and 0.26 ns in both ff_1v95 files. The rows reset_lead_typical, reset_lead_slow and reset_lead_fast hold gate_lead to 0.41, 0.84 and 0.27 ns.
+The reset delay (three clkdlybuf4s50_1) stays. Its rule is now read against the edge that the latch passes when PD falls just before CLK32 rises. The deck bench/gate_lead.sp bisects PD's fall to the picosecond at which that edge stops, and measures the reset's lead over it with PD 50 ps earlier. The reset's lead must be at least the removal time of dfrtp_1, which at 0.2 ns slews interpolates to 0.41 ns in tt_025C_1v80, 0.84 and 0.74 ns in ss_n40C_1v60 and ss_100C_1v60, and 0.26 ns in both ff_1v95 files. The rows reset_lead_typical, reset_lead_slow and reset_lead_fast hold gate_lead to 0.41, 0.84 and 0.27 ns.
 
 | Corner | PD ahead of CLK32 at the boundary (ns) | CLK32 to gated clock (ns) | PD to rst (ns) | Lead, PD 50 ps ahead (ns) | Gated edge after CLK32, PD 1 ps ahead (ns) |
 |---|---|---|---|---|---|

@@ -10,4 +10,4 @@ The runs were made with the bench sequencer_cosim.sp and the sequencer replaced 
 
 ## Since the latch clock gate
 
-The and2b_1 gate has since been replaced by dlclkp_1 (the note "Short PD pulses through the AND clock gate"). The lead is now measured against the edge that the latch passes, by the deck bench/gate_lead.sp, and held by its own rows to the removal time of dfrtp_1 interpolated at 0.2 ns slews: 0.41 ns (tt), 0.84 and 0.74 ns (ss, cold and hot) and 0.26 ns (ff). The 0.2 and 0.77 ns above were read from the fast and slow Liberty before that interpolation.
+The and2b_1 gate has since been replaced by dlclkp_1 (the note "Short PD pulses through the AND clock gate"). The reset's lead is now measured against the edge that the latch passes, by the deck bench/gate_lead.sp, and held by its own rows to the removal time of dfrtp_1 interpolated at 0.2 ns slews: 0.41 ns (tt), 0.84 and 0.74 ns (ss, cold and hot) and 0.26 ns (ff). The 0.2 and 0.77 ns above were read from the fast and slow Liberty before that interpolation.
