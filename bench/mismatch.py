@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from fixture import (WAVE_NAMES, common_sources, cosim_lines, finish, header_lines,  # noqa: E402
                      run_lines)
-from startpoint import CLAMP_PULSE, balanced_point, nodeset_lines  # noqa: E402
+from startpoint import CLAMP_PULSE, balanced_point, top_nodeset  # noqa: E402
 from measure.bands import span  # noqa: E402
 from measure.ngspice import run, signoff_paths  # noqa: E402
 from measure.waveform import amplitude, frequency, load_wrdata  # noqa: E402
@@ -44,25 +44,6 @@ cwire_buf_en_q BUF_EN_Q VSS 20f
 """
 
 
-# vco_analog's own nets, and its pins, which keep their names at the top
-ANALOG_NETS = {"tp", "tn", "xp", "xn", "pgt", "pgx", "vbn", "vbnc", "vbp", "tail1", "tail2", "tail3"}
-ANALOG_PINS = {"vdd", "iref", "vtune", "b0", "b1", "b2", "bias_en", "clamp", "buf_en", "outp",
-               "outn"}
-
-
-def open_nodeset(point):
-    """The balanced point of vco_analog built from its cells, under the names
-    that vco_top_open gives its nodes. It comes from another draw of the
-    mismatch, so it only starts Newton near this die's own point."""
-    named = {}
-    for node, value in point.items():
-        if node in ANALOG_NETS or node.startswith("x"):
-            named[f"xdut.xanalog.{node}"] = value
-        elif node in ANALOG_PINS:
-            named[node] = value
-    return nodeset_lines(named)
-
-
 def open_deck(title, code, runs, stop_ns, directory):
     """vco_top_open with PD high and the enables from the bench, started at the
     code's balanced point and the clamp pulsed as in bench/startpoint.py."""
@@ -84,7 +65,7 @@ rbuf_en en_source buf_en 1k
 {CLAMP_PULSE}
 xdut vdd 0 iref pd clk32 b0 b1 b2 vtune outp outn ready bias_en clamp buf_en vco_top_open
 cready ready 0 50f
-{open_nodeset(point)}
+{top_nodeset(point, enables="")}
 .control
 set num_threads=1
 save {nodes}
@@ -121,8 +102,9 @@ def wake(directory, code):
     figures = wake_run(directory, code, "wake", PHASES["after_edge"], includes=INCLUDES)
     tank_mv = 1e3 * figures.tank_at_release
     return {"ready_ns": 1e9 * figures.schedule.ready, "tank_at_release_mv": tank_mv,
-            "wrong_polarity": int(tank_mv >= 0), "f_wake_ghz": 1e-9 * figures.final_frequency,
-            "final_amp_mvpp": 1e3 * figures.final_amplitude, "final_drift_pct": figures.drift_pct,
+            "wrong_polarity": int(tank_mv >= 0), "f_wake_ghz": 1e-9 * figures.final.frequency,
+            "final_amp_mvpp": 1e3 * figures.final.amplitude,
+            "final_drift_pct": figures.final.drift_pct,
             "freq_err_pct": figures.frequency_error_pct,
             "amp_err_pct": figures.amplitude_error_pct}
 

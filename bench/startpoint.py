@@ -156,6 +156,30 @@ def bias_levels(vdd):
     return ".nodeset " + " ".join(entries)
 
 
+# vco_analog's own nets, and its pins, which keep their names at the top of a
+# deck around vco_top, except the enables, which are nets of vco_top
+ANALOG_NETS = {"tp", "tn", "xp", "xn", "pgt", "pgx", "vbn", "vbnc", "vbp", "tail1", "tail2", "tail3"}
+TOP_PINS = {"vdd", "iref", "vtune", "b0", "b1", "b2", "outp", "outn"}
+ENABLES = {"bias_en", "clamp", "buf_en"}
+
+
+def top_nodeset(point, enables="xdut."):
+    """The balanced point of vco_analog built from its cells, under the names
+    that a deck around vco_top as xdut gives its nodes. The enables sit under
+    the prefix enables, which is empty where the bench drives them itself. The
+    point comes from another draw of the mismatch, so it only starts Newton
+    near this die's own point."""
+    named = {}
+    for node, value in point.items():
+        if node in ENABLES:
+            named[f"{enables}{node}"] = value
+        elif node in ANALOG_NETS or node.startswith("x"):
+            named[f"xdut.xanalog.{node}"] = value
+        elif node in TOP_PINS:
+            named[node] = value
+    return nodeset_lines(named)
+
+
 _points = {}
 
 

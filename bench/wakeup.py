@@ -14,7 +14,8 @@ from fixture import (CONVERGENCE, WAVE_NAMES, bits, common_sources, cosim_lines,
 from measure.ngspice import run, signoff_paths  # noqa: E402
 from measure.waveform import (MeasureError, amplitude, frequency, load_wrdata,  # noqa: E402
                               rising_crossings, settle_errors)
-from startpoint import MID_VTUNE, band_search  # noqa: E402
+from startpoint import (MID_VTUNE, RELEASE_NS, balanced_point, band_search,  # noqa: E402
+                        top_nodeset)
 
 PERIOD_NS = 31.25
 # the clock crosses VDD/2 at 0.1 ns + k x 31.25 ns; PD falls near its edge 1 or 2
@@ -29,16 +30,25 @@ OTHER_PHASE = "before_edge"
 # period off. Driver delays under other loads are tens of picoseconds.
 SCHEDULE_TOLERANCE_NS = 1.0
 
-# Final values come from the last 40 ns window of the same run, and the window
-# before it must agree to 0.1%. The slowest node after the release is VTUNE
-# (the loop filter's 10 kohm against its 2 pF and the varactor gates, about
-# 30 ns), so the final window starts 135 ns or more after the release. The
-# macro run stops once the last window is done, or 340 ns after PD where no
-# logic run gives the release.
+# The final values come from a second run of the same netlist, at the same code
+# and corner, that starts from its balanced operating point with the bias
+# settled and every enable high, and pulses the clamp as the tuning bench does.
+# The band DAC's filter then sits at VBN from the start. A tail left on its gate
+# line at READY would decay over microseconds, so no window late in the wake-up
+# run itself can stand for the final value. The reference deck goes without the
+# 1 Gohm shunts of CONVERGENCE, which pull the filter some mV below VBN at DC;
+# the balanced point lets Newton converge there, as in the tuning bench.
+REFERENCE_RELEASE_NS = RELEASE_NS
+# The slowest node after the release is VTUNE (the loop filter's 10 kohm
+# against its 2 pF and the varactor gates, about 30 ns), so the final window
+# starts 135 ns after the release, and the window before it must agree to 0.1%.
 SETTLED_AFTER_RELEASE_NS = 135
 FINAL_WINDOW_NS = 40
 DRIFT_LIMIT_PCT = 0.1
-STOP_AFTER_PD_NS = 340
+# the wake-up run stops this long after READY, for the cycles that settle_errors reads
+AFTER_READY_NS = 15
+# where no logic run gives READY, the run lasts until the specification's latest READY
+READY_LIMIT_NS = 200
 WAKE_STEP_PS = 10
 # The search only ranks the codes, which lie about 10% apart.
 SEARCH_STEP_PS = 20
@@ -77,7 +87,8 @@ wrdata {wrdata} {nodes}
 .end"""
 
 
-def macro_deck(code, pd_fall_ns, stop_ns, wrdata, directory, includes=("spice/vco_top.spice",)):
+def macro_deck(code, pd_fall_ns, stop_ns, wrdata, directory, includes=("spice/vco_top.spice",),
+               nodes=MACRO_NODES, shunts=True):
     b0, b1, b2 = bits(code)
     return f"""* wakeup: whole macro from power-down
 {header_lines(includes)}
@@ -88,9 +99,9 @@ def macro_deck(code, pd_fall_ns, stop_ns, wrdata, directory, includes=("spice/vc
 {pd_source([pd_fall_ns])}
 xdut vdd 0 iref pd clk32 b0 b1 b2 vtune outp outn ready vco_top
 cready ready 0 50f
-{CONVERGENCE}
+{CONVERGENCE if shunts else ""}
 
-{transient_control(MACRO_NODES, stop_ns, wrdata)}
+{transient_control(nodes, stop_ns, wrdata)}
 """
 
 
@@ -164,35 +175,93 @@ def phase_schedules(directory):
     return {name: schedule_from(wave, fall) for name, fall in zip(names, falls)}
 
 
+def settled_lines(directory):
+    """vco_wake with its sequencer already out of reset, for the reference run.
+
+    The co-simulated sequencer gives zero on every output at the operating
+    point, so the reference run replaces it by sources behind the same kit
+    drivers: every enable high, and the clamp pulsed as in bench/startpoint.py.
+    Sources draw no mismatch, so every device keeps its draw from the wake-up
+    deck and both runs are one die.
+    """
+    schedule = """* sequencer outputs, awake from the operating point
+.subckt vco_sequencer_cosim VDD VSS clk rst bias_en clamp buf_en ready
+vbias_en bias_en VSS {vdd}
+vclamp clamp VSS pwl(0 0 0.2n 0 0.4n {vdd} 2n {vdd} 2.2n 0)
+vbuf_en buf_en VSS {vdd}
+vready ready VSS {vdd}
+.ends vco_sequencer_cosim"""
+    text = cosim_lines(directory)
+    first = text.index(".subckt vco_sequencer_cosim")
+    last = text.index(".ends vco_sequencer_cosim") + len(".ends vco_sequencer_cosim")
+    return text[:first] + schedule + text[last:]
+
+
+def reference_deck(code, wrdata, directory, includes=("spice/vco_top.spice",)):
+    b0, b1, b2 = bits(code)
+    stop = REFERENCE_RELEASE_NS + SETTLED_AFTER_RELEASE_NS + FINAL_WINDOW_NS + 1
+    return f"""* wakeup: whole macro from its settled operating point, the final values
+{header_lines(includes)}
+{settled_lines(directory)}
+.param band0={b0} band1={b1} band2={b2} vtune={MID_VTUNE}
+{common_sources()}
+{CLOCK_SOURCE}
+vpd pd_source 0 0
+rpd pd_source pd 1k
+xdut vdd 0 iref pd clk32 b0 b1 b2 vtune outp outn ready vco_top
+cready ready 0 50f
+{top_nodeset(balanced_point(directory, code))}
+
+{transient_control(MACRO_NODES, stop, wrdata)}
+"""
+
+
+@dataclass
+class Final:
+    """Frequency and amplitude of the reference run's last window, and the
+    frequency drift from the window before it."""
+    frequency: float
+    amplitude: float
+    drift_pct: float
+
+
+def final_values(wave):
+    time, positive, negative = wave["time"], wave["outp"], wave["outn"]
+    half = 0.5 * float(np.max(wave["bias_en"]))
+    releases = falling_crossings(time, wave["clamp"], half)
+    if len(releases) != 1 or np.min(wave["bias_en"]) < half:
+        raise MeasureError("the reference run must keep BIAS_EN high and release the clamp once")
+    end = time[-1]
+    window = 1e-9 * FINAL_WINDOW_NS
+    if end - 2 * window < releases[0] + 1e-9 * (SETTLED_AFTER_RELEASE_NS - FINAL_WINDOW_NS):
+        raise MeasureError(f"the reference run ends {1e9 * (end - releases[0]):.1f} ns after the "
+                           f"clamp's release, too early for a final window {SETTLED_AFTER_RELEASE_NS} ns "
+                           "after it")
+    final_frequency = frequency(time, positive, negative, end - window, end)
+    final_amplitude = amplitude(time, positive, negative, end - window, end)
+    earlier = frequency(time, positive, negative, end - 2 * window, end - window)
+    return Final(final_frequency, final_amplitude, 100.0 * abs(final_frequency / earlier - 1.0))
+
+
+def reference(directory, code, name="reference", includes=("spice/vco_top.spice",)):
+    run(reference_deck(code, f"{name}.txt", directory, includes), directory, name,
+        outputs=[f"{name}.txt"])
+    return final_values(load_wrdata(Path(directory) / f"{name}.txt", MACRO_NAMES))
+
+
 @dataclass
 class Wake:
-    """One wake-up of the macro, read from its own run."""
+    """One wake-up of the macro, judged against the final values of its reference run."""
     schedule: Schedule
     tank_at_release: float
-    final_frequency: float
-    final_amplitude: float
-    drift_pct: float
+    ready_frequency: float
+    final: Final
     frequency_error_pct: float
     amplitude_error_pct: float
 
 
-def final_values(wave, release):
-    """Frequency and amplitude of the last window, and the frequency drift from the one before."""
-    time, positive, negative = wave["time"], wave["outp"], wave["outn"]
-    end = time[-1]
-    window = 1e-9 * FINAL_WINDOW_NS
-    if end - window < release + 1e-9 * SETTLED_AFTER_RELEASE_NS:
-        raise MeasureError(f"the run ends {1e9 * (end - release):.1f} ns after the clamp's release, "
-                           f"too early for a final window {SETTLED_AFTER_RELEASE_NS} ns after it")
-    final_frequency = frequency(time, positive, negative, end - window, end)
-    final_amplitude = amplitude(time, positive, negative, end - window, end)
-    earlier = frequency(time, positive, negative, end - 2 * window, end - window)
-    drift = 100.0 * abs(final_frequency / earlier - 1.0)
-    return final_frequency, final_amplitude, drift
-
-
-def read_wake(path):
-    """Schedule, start polarity, final values and the errors at READY of one macro run."""
+def read_wake(path, final):
+    """Schedule, start polarity and the errors at READY of one macro run."""
     wave = load_wrdata(path, MACRO_NAMES)
     time = wave["time"]
     half = 0.5 * float(np.max(wave["ready"]))
@@ -209,19 +278,22 @@ def read_wake(path):
         raise MeasureError(f"{path.name}: no samples before the clamp's release")
     tank = float(np.mean(wave["tankp"][near] - wave["tankn"][near]))
 
-    final_frequency, final_amplitude, drift = final_values(wave, release)
     frequency_error, amplitude_error = settle_errors(
-        time, wave["outp"], wave["outn"], ready, final_frequency, final_amplitude)
-    return Wake(schedule, tank, final_frequency, final_amplitude, drift, frequency_error,
-                amplitude_error)
+        time, wave["outp"], wave["outn"], ready, final.frequency, final.amplitude)
+    # the same cycles as settle_errors, for the sign of the error
+    ready_frequency = frequency(time, wave["outp"], wave["outn"], ready,
+                                ready + 5.5 / final.frequency, min_cycles=4)
+    return Wake(schedule, tank, ready_frequency, final, frequency_error, amplitude_error)
 
 
 def wake(directory, code, name, pd_fall_ns, stop_ns=None, includes=("spice/vco_top.spice",)):
+    """The wake-up from PD falling at pd_fall_ns, and the reference run of the same die."""
     if stop_ns is None:
-        stop_ns = pd_fall_ns + STOP_AFTER_PD_NS
+        stop_ns = pd_fall_ns + READY_LIMIT_NS + AFTER_READY_NS
+    final = reference(directory, code, includes=includes)
     run(macro_deck(code, pd_fall_ns, stop_ns, f"{name}.txt", directory, includes), directory,
         name, outputs=[f"{name}.txt"])
-    return read_wake(directory / f"{name}.txt")
+    return read_wake(Path(directory) / f"{name}.txt", final)
 
 
 def main():
@@ -230,8 +302,7 @@ def main():
     print(f"code = {code}")
 
     schedules = phase_schedules(directory)
-    stop = (PHASES[MACRO_PHASE] + 1e9 * schedules[MACRO_PHASE].release + SETTLED_AFTER_RELEASE_NS
-            + FINAL_WINDOW_NS + 1)  # 1 ns to spare
+    stop = PHASES[MACRO_PHASE] + 1e9 * schedules[MACRO_PHASE].ready + AFTER_READY_NS
     macro = wake(directory, code, MACRO_PHASE, PHASES[MACRO_PHASE], stop)
     if macro.tank_at_release >= 0:
         raise MeasureError(f"tank reads {1e3 * macro.tank_at_release:.1f} mV at the clamp's "
@@ -254,16 +325,17 @@ def main():
         delays[name] = macro.schedule.ready + schedule.ready - schedules[MACRO_PHASE].ready
         print(f"ready_{name}_ns = {1e9 * delays[name]:.2f}")
 
-    print(f"f_ghz = {1e-9 * macro.final_frequency:.4f}")
-    print(f"final_amp_mvpp = {1e3 * macro.final_amplitude:.1f}")
-    print(f"final_drift_pct = {macro.drift_pct:.3f}")
+    print(f"f_ghz = {1e-9 * macro.final.frequency:.4f}")
+    print(f"final_amp_mvpp = {1e3 * macro.final.amplitude:.1f}")
+    print(f"final_drift_pct = {macro.final.drift_pct:.3f}")
+    print(f"f_ready_ghz = {1e-9 * macro.ready_frequency:.4f}")
     print(f"ready_ns = {1e9 * max(delays.values()):.2f}")
     print(f"freq_err_pct = {macro.frequency_error_pct:.3f}")
     print(f"amp_err_pct = {macro.amplitude_error_pct:.2f}")
-    print("runs = 10")
-    if macro.drift_pct > DRIFT_LIMIT_PCT:
-        print(f"# not settled: the last two {FINAL_WINDOW_NS} ns windows differ by more than "
-              f"{DRIFT_LIMIT_PCT}%")
+    print("runs = 11")
+    if macro.final.drift_pct > DRIFT_LIMIT_PCT:
+        print(f"# reference not settled: its last two {FINAL_WINDOW_NS} ns windows differ by "
+              f"more than {DRIFT_LIMIT_PCT}%")
         return 1
     return 0
 
