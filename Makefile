@@ -72,7 +72,7 @@ flow: logic
 
 # long runs outside CI: the block benches at the crossing corners, and 30
 # mismatch samples at tt; each writes its table into doc/
-.PHONY: crossings mismatch gyrator-drive model-records
+.PHONY: crossings mismatch gyrator-drive model-records wakeup-long
 
 crossings: all
 	$(PYTHON) bench/crossings.py
@@ -85,6 +85,11 @@ mismatch: all
 model-records: all
 	$(PYTHON) bench/model_records.py
 	$(PYTHON) doc/model_plot.py
+
+# one wake-up at ss_hot followed for 12 us, past the band DAC's filter join and
+# seal, against the final of the settled-bias start (about two hours of CPU)
+wakeup-long: all
+	signoff sim bench/crossings.toml wakeup_long --corner ss_hot --out build/signoff/wakeup_long
 
 # the gyrator alone at 1 GHz and the planned swing, at the two cold corners
 gyrator-drive: netlists

@@ -9,11 +9,11 @@ rref vref_supply iref 1meg
 cref vref_supply iref 0.5p
 vload_supply load_supply 0 {vdd}
 
-* BIAS_EN rises at 10 ns and CLAMP falls at 100 ns, and the figures are read once the wake sequence is over
+* BIAS_EN rises at 10 ns and BUF_EN at 100 ns, and the figures are read once the wake sequence is over
 ven en_source 0 pwl(0 0 10n 0 10.2n {vdd})
 ren en_source bias_en 1k
-vclamp clamp_source 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
-rclamp clamp_source clamp 1k
+vbuf_en buf_en_source 0 pwl(0 0 100n 0 100.2n {vdd})
+rbuf_en buf_en_source buf_en 1k
 vband band_level 0 {band}
 vb0 b0_source 0 {vdd*(band-2*floor(band/2))}
 vb1 b1_source 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -23,7 +23,7 @@ rb1 b1_source b1 1k
 rb2 b2_source b2 1k
 
 xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias
-xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac
+xdac vdd 0 vbn vbnc bias_en buf_en b0 b1 b2 tail1 tail2 tail3 vco_band_dac
 
 * Each tail is held 50 mV below the lowest level that it reaches in vco_analog at
 * code 7, VTUNE 0.9 V, over 30 to 50 ns of a 50 ns transient. The levels come from

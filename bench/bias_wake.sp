@@ -12,11 +12,11 @@ rref vref_supply iref 1meg
 cref vref_supply iref 0.5p
 vload_supply load_supply 0 {vdd}
 
-* BIAS_EN rises at 100 ns and CLAMP falls at 160 ns, as the sequencer spaces them, BAND stays put
+* BIAS_EN rises at 100 ns and BUF_EN at 191 ns, as the sequencer spaces them, BAND stays put
 ven en_source 0 pwl(0 0 100n 0 100.2n {vdd})
 ren en_source bias_en 1k
-vclamp clamp_source 0 pwl(0 {vdd} 160n {vdd} 160.2n 0)
-rclamp clamp_source clamp 1k
+vbuf_en buf_en_source 0 pwl(0 0 191.2n 0 191.4n {vdd})
+rbuf_en buf_en_source buf_en 1k
 vb0 b0_source 0 {vdd*(band-2*floor(band/2))}
 vb1 b1_source 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2 b2_source 0 {vdd*floor(band/4)}
@@ -25,7 +25,7 @@ rb1 b1_source b1 1k
 rb2 b2_source b2 1k
 
 xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias
-xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac
+xdac vdd 0 vbn vbnc bias_en buf_en b0 b1 b2 tail1 tail2 tail3 vco_band_dac
 
 * tail nodes held at the consumers' lowest level
 vtail1 tail1 0 0.4

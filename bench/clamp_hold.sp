@@ -36,8 +36,11 @@ rb2 b2_source b2 1k
 vcl clamp_src vss pwl(0 {vdd*(1-acrun)} 130n {vdd*(1-acrun)} 130.2n {vdd*pd})
 rcl clamp_src clamp 1k
 
+* the band DAC sees BUF_EN low, as through the clamped part of the wake-up
+vdac_buf_en dac_buf_en vss 0
+
 xbias vdd vss iref bias_en vbn vbnc vbp vco_bias
-xdac vdd vss vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac
+xdac vdd vss vbn vbnc bias_en dac_buf_en b0 b1 b2 tail1 tail2 tail3 vco_band_dac
 
 * tails held at 0.6 V, where every code gives its full current
 vtail1 tail1 vss 0.6

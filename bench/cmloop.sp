@@ -32,7 +32,7 @@ rloadn outn prescaler_bias 20k
 
 * vco_analog with the broken core
 xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias
-xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac
+xdac vdd 0 vbn vbnc bias_en buf_en b0 b1 b2 tail1 tail2 tail3 vco_band_dac
 xcore vdd 0 tp tn xp xn vtune tail1 tail2 tail3 vbn vbnc vbp bias_en aout_t pgt aout_x pgx vco_core
 vinject_1 pgt aout_t dc 0 ac {inject_voltage*tank_loop}
 iinject_1 0 pgt dc 0 ac {inject_current*tank_loop}
@@ -72,11 +72,12 @@ rdamp tp tn 100
 + v(xbias.sense_source)=0.18 v(xbias.vbp_low)=0.2 v(xbias.vbp_mid)=0.2
 
 * band DAC: switch logic and unit nodes follow the band bits
-.nodeset v(xdac.clamp_n)={vdd} v(xdac.on_base)={vdd} v(xdac.en_n)=0
+.nodeset v(xdac.join_timer)=0 v(xdac.joined)={vdd} v(xdac.joined_n)=0 v(xdac.seal_timer)=0
++ v(xdac.sealed)={vdd} v(xdac.sealed_n)=0 v(xdac.on_base)={vdd} v(xdac.en_n)=0
 + v(xdac.bit0_n)={vdd*(1-band0)} v(xdac.bit1_n)={vdd*(1-band1)} v(xdac.bit2_n)={vdd*(1-band2)}
 + v(xdac.on_bit0)={vdd*band0} v(xdac.on_bit1)={vdd*band1} v(xdac.on_bit2)={vdd*band2}
 + v(xdac.bit0_n_stack)=0 v(xdac.bit1_n_stack)=0 v(xdac.bit2_n_stack)=0
-+ v(xdac.vbn_filtered)=0.78 v(xdac.xrfilter.rb)=0.78
++ v(xdac.vbn_filtered)=0.78 v(xdac.xrfilter.rb)=0.78 v(xdac.mirror_gate)=0.78 v(xdac.preset)=0.78
 + v(xdac.tail1_base_low)=0.19 v(xdac.tail2_base_low)=0.19 v(xdac.tail3_base_low)=0.18
 + v(xdac.tail1_base_mid)=0.19 v(xdac.tail2_base_mid)=0.19 v(xdac.tail3_base_mid)=0.19
 + v(xdac.tail1_bit0_low)={0.18*band0} v(xdac.tail2_bit0_low)={0.18*band0} v(xdac.tail3_bit0_low)={0.18*band0}

@@ -8,11 +8,11 @@ iref vref_supply iref 50u
 rref vref_supply iref 1meg
 cref vref_supply iref 0.5p
 
-* BAND is set in power-down, then BIAS_EN rises at 10 ns and CLAMP falls at 100 ns
+* BAND is set in power-down, then BIAS_EN rises at 10 ns and BUF_EN at 100 ns
 ven en_source 0 pwl(0 0 10n 0 10.2n {vdd})
 ren en_source bias_en 1k
-vclamp clamp_source 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
-rclamp clamp_source clamp 1k
+vbuf_en buf_en_source 0 pwl(0 0 100n 0 100.2n {vdd})
+rbuf_en buf_en_source buf_en 1k
 vb0 b0_source 0 {vdd*(band-2*floor(band/2))}
 vb1 b1_source 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2 b2_source 0 {vdd*floor(band/4)}
@@ -21,7 +21,7 @@ rb1 b1_source b1 1k
 rb2 b2_source b2 1k
 
 xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias
-xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac
+xdac vdd 0 vbn vbnc bias_en buf_en b0 b1 b2 tail1 tail2 tail3 vco_band_dac
 
 vtail1 tail1 0 0.4
 vtail2 tail2 0 0.4

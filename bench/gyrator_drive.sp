@@ -21,10 +21,10 @@ vb0 b0 0 {band0*vdd}
 vb1 b1 0 {band1*vdd}
 vb2 b2 0 {band2*vdd}
 ven bias_en 0 {vdd}
-vclamp clamp 0 0
+vbuf_en buf_en 0 {vdd}
 
 xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias
-xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac
+xdac vdd 0 vbn vbnc bias_en buf_en b0 b1 b2 tail1 tail2 tail3 vco_band_dac
 xgyrator vdd 0 tp tn xp xn pgx pgt tail1 tail2 vbp vco_gyrator
 xcmfb_tank vdd 0 tp tn cmt pgt pgt vbn vbnc vbp bias_en vco_cmfb
 xcmfb_x vdd 0 xp xn cmx pgx pgx vbn vbnc vbp bias_en vco_cmfb

@@ -333,15 +333,16 @@ echo "output_coupling = $&output"
 
 def bias_settling(directory):
     """Time constant of the Gm2 tail after BIAS_EN rises, from its 1% settling (code 7).
-    CLAMP stays high, as it does through the macro's wake-up."""
+    The band DAC's BUF_EN stays low, as it does through the macro's wake-up
+    until after the clamp's release."""
     vdd = "{vdd}"
     circuit = "\n".join([
         ".option rshunt=1e9",
-        "vclamp clamp 0 {vdd}",
+        "vdac_buf_en dac_buf_en 0 0",
         "ven_late late_source 0 pwl(0 0 2n 0 2.2n {vdd})",
         "rlate late_source bias_en_late 1k",
         "xbias vdd 0 iref bias_en_late vbn vbnc vbp vco_bias",
-        "xdac vdd 0 vbn vbnc bias_en_late clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac",
+        "xdac vdd 0 vbn vbnc bias_en_late dac_buf_en b0 b1 b2 tail1 tail2 tail3 vco_band_dac",
         *(f"vpark{tail} tail{tail} 0 {{vdd/2}}" for tail in (1, 2, 3)),
         "cwire_vbn vbn 0 40f", "cwire_vbnc vbnc 0 40f", "cwire_vbp vbp 0 40f",
     ])

@@ -84,7 +84,7 @@ def analog(tail_steps=(0, 0, 0), frequency_gains=None, negm_tail="tail3", bias=T
     lines = []
     if bias:
         lines.append("xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias")
-    lines.append("xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1_dac tail2_dac tail3_dac "
+    lines.append("xdac vdd 0 vbn vbnc bias_en buf_en b0 b1 b2 tail1_dac tail2_dac tail3_dac "
                  "vco_band_dac")
     for tail, step in zip(TAILS, tail_steps):
         lines += [f"vsense{tail} tail{tail} tail{tail}_dac 0",
@@ -196,7 +196,7 @@ def balanced_point(directory, code, vdd="{vdd}"):
         ".option rshunt=1e9",
         "vclamp clamp 0 0",
         "xbias vdd 0 iref bias_en vbn vbnc vbp vco_bias",
-        "xdac vdd 0 vbn vbnc bias_en clamp b0 b1 b2 tail1 tail2 tail3 vco_band_dac",
+        "xdac vdd 0 vbn vbnc bias_en buf_en b0 b1 b2 tail1 tail2 tail3 vco_band_dac",
         *(f"vpark{tail} tail{tail} 0 {{{vdd.strip('{}')}/2}}" for tail in TAILS),
         "cwire_vbn vbn 0 40f",
         "cwire_vbnc vbnc 0 40f",

@@ -114,7 +114,7 @@ item stands in ``signoff/pending``.
    * - R3-5
      - The phase-noise estimate left out the DAC devices' own noise.
      - serious
-     - Each tail's whole current noise from .noise, with df/dI per tail, summed as correlated. The DAC mirror gates sit on a filtered line, bypassed while CLAMP is high (the note "vco_band_dac: filtered mirror gate line").
+     - Each tail's whole current noise from .noise, with df/dI per tail, summed as correlated. The DAC mirror gates sit on a filtered line, joined to them microseconds after BUF_EN (the note "vco_band_dac: filtered mirror gate line").
      - ``phasenoise`` at tt prints each term; -87.5 dBc/Hz in the full run of 2026-12-25 02:00 UTC, extracted core.
    * - R3-6
      - The tuning gain changes sign below about 0.5 V of VTUNE.
@@ -141,3 +141,8 @@ item stands in ``signoff/pending``.
      - minor
      - CLK32 is gated by the latch-based sky130_fd_sc_hd__dlclkp_1, enabled by PD low through sky130_fd_sc_hd__inv_1, so PD in the clock's high phase neither makes nor cuts an edge; the reset delay's lead re-checked against the new gate (the note "Short PD pulses through the AND clock gate").
      - ``sequencer`` (row sequencer_bench, PD pulses of 0.2 ns to two periods after BUF_EN and with the macro awake), and ``gate_lead`` at every corner for the reset delay.
+   * - W-1
+     - The DAC's gate filter held 2.9 mV past READY: frequency 0.85 to 1.70% off final.
+     - serious
+     - Gates on VBN until the preset filter joins, microseconds after BUF_EN.
+     - ``wakeup`` against a settled-bias final.

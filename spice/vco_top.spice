@@ -6,7 +6,7 @@
 * holds their wiring.
 .subckt vco_analog VDD VSS IREF VTUNE B0 B1 B2 BIAS_EN CLAMP BUF_EN OUTP OUTN
 xbias VDD VSS IREF BIAS_EN VBN VBNC VBP vco_bias
-xdac VDD VSS VBN VBNC BIAS_EN CLAMP B0 B1 B2 TAIL1 TAIL2 TAIL3 vco_band_dac
+xdac VDD VSS VBN VBNC BIAS_EN BUF_EN B0 B1 B2 TAIL1 TAIL2 TAIL3 vco_band_dac
 xcore VDD VSS TP TN XP XN VTUNE TAIL1 TAIL2 TAIL3 VBN VBNC VBP BIAS_EN PGT PGT PGX PGX vco_core
 xclamp VDD VSS XP XN CLAMP VBN VBNC VBP vco_clamp
 xbufferp VDD VSS TP OUTP BUF_EN VBN VBNC vco_buffer

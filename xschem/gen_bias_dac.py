@@ -113,6 +113,28 @@ def nor(s, name, x, y, a, b, out, why=None):
     s.fet(name + 'NB', N, x + 300, y + 160, out, b, 'VSS', 'VSS', 0.5, 0.25)
 
 
+def slow_inverter(s, name, cap, x, y, a, out, why=None):
+    s.fet(name + 'P', P, x, y, out, a, 'VDD', 'VDD', 0.42, 4, why=why)
+    s.fet(name + 'N', N, x, y + 100, out, a, 'VSS', 'VSS', 0.42, 4)
+    s.mim(cap, x + 20, y + 250, out, 'VSS', 6, 6, 1)
+
+
+def timer(s, name, cap, x, y, start, node, outs, why=None):
+    """node ramps down from VDD once start rises, and the outputs (out, out_n)
+    switch some microseconds later; all return at once when start falls. Each
+    output moves over about a hundred ns, so that the switches that they drive
+    hand most of their channel charge to VBN."""
+    s.fet(name + 'R', P, x, y, node, start, 'VDD', 'VDD', 1, 0.35, why='held at VDD while the start is low')
+    s.fet(name + 'S', N, x, y + 100, node, start, node + '_sink', 'VSS', 1, 0.25)
+    s.fet(name + 'M', N, x, y + 200, node + '_sink', 'VBN', 'VSS', 'VSS', 0.42, 8,
+          why='long and narrow: about 0.15 uA from VBN')
+    s.mim(cap, x + 20, y + 350, node, 'VSS', 22, 22, 1, why=f'about 1 pF: {why}')
+    chain = (node,) + tuple(outs)
+    for stage, (a, out) in enumerate(zip(chain, chain[1:])):
+        slow_inverter(s, f'{name}{"AB"[stage]}', f'{cap}{"AB"[stage]}', x + 700 + 400 * stage, y, a, out,
+                      why='weak inverters, each output slowed by its 70 fF' if stage == 0 else None)
+
+
 def vco_bias(path):
     s = Sheet()
     for kind, net in (('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'IREF'), ('ipin', 'BIAS_EN'),
@@ -223,7 +245,7 @@ SEGMENTS = (('base', 'on_base', "'tail{t}_base'"), ('bit0', 'on_bit0', "'tail{t}
 def vco_band_dac(path):
     s = Sheet()
     for kind, net in (('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'VBN'), ('ipin', 'VBNC'), ('ipin', 'BIAS_EN'),
-                      ('ipin', 'CLAMP'), ('ipin', 'B0'), ('ipin', 'B1'), ('ipin', 'B2'),
+                      ('ipin', 'BUF_EN'), ('ipin', 'B0'), ('ipin', 'B1'), ('ipin', 'B2'),
                       ('iopin', 'TAIL1'), ('iopin', 'TAIL2'), ('iopin', 'TAIL3')):
         s.port(kind, 60, -2700 + 40 * s.ports, net)
     s.code('SEGMENTS', 500, -2700,
@@ -231,8 +253,8 @@ def vco_band_dac(path):
            '.param tail1_base=13 tail1_step=3\n'
            '.param tail2_base=52 tail2_step=9\n'
            '.param tail3_base=30 tail3_step=2\n'
-           '* mirror gate filter\n'
-           '.param filter_length=210 filter_plates=8')
+           '* mirror gate filter and its preset\n'
+           '.param filter_length=210 filter_plates=8 preset_length=52')
 
     # segment enables
     s.text(-60, -1990, 'segment enables', 0.35)
@@ -248,11 +270,24 @@ def vco_band_dac(path):
     s.resistor('RFILTER', 20, 400, 'VBN', 'vbn_filtered', 0.35, 'filter_length',
                why='about 200 kohm: with CFILTER a pole near 80 kHz, so VBN noise at 1 MHz is cut about 12 times')
     s.mim('CFILTER', 20, 600, 'vbn_filtered', 'VSS', 25, 25, 'filter_plates', why='about 10 pF')
-    inverter(s, 'MCL', 700, 400, 'CLAMP', 'clamp_n', wn=0.5, wp=1, why='long channels keep ff_hot leakage in nA')
-    s.fet('MFN', NL, 700, 700, 'vbn_filtered', 'CLAMP', 'VBN', 'VSS', 1.75, 0.15,
-          why='bypass while CLAMP is high, lvt so that it passes 0.85 V at ss_cold')
-    s.fet('MFP', PL, 700, 800, 'vbn_filtered', 'clamp_n', 'VBN', 'VDD', 1.75, 0.35,
-          why='p half of the bypass, its charge cancels most of the n half at release')
+    s.resistor('RPRESET', 20, 800, 'VBN', 'preset', 0.35, 'preset_length',
+               why='about 50 kohm: CFILTER follows VBN with about 0.5 us, and pulls VBN by under 4% of their difference')
+    s.fet('MPRN', NL, 700, 700, 'preset', 'sealed_n', 'vbn_filtered', 'VSS', 1, 0.15,
+          why='presets CFILTER until the seal, and drains what the join and the wide switch put on it')
+    s.fet('MPRP', PL, 700, 800, 'preset', 'sealed', 'vbn_filtered', 'VDD', 1, 0.35)
+
+    s.text(-60, 1000, 'mirror gates on VBN until the seal', 0.35)
+    s.fet('MGVN', NL, 0, 1200, 'mirror_gate', 'seal_timer', 'VBN', 'VSS', 16, 0.15,
+          why='wide lvt switch, a few kohm at ss_cold, so the gate charge that the unit mirrors release as their tails come up settles through the input diode in ns. Its gate is the seal timer\'s ramp, so it opens over a microsecond after the join')
+    s.fet('MGFN', NL, 700, 1200, 'mirror_gate', 'joined', 'vbn_filtered', 'VSS', 4, 0.15,
+          why='mirror gates on the filter once it has followed VBN')
+    s.fet('MGFP', PL, 700, 1300, 'mirror_gate', 'joined_n', 'vbn_filtered', 'VDD', 4, 0.35)
+
+    s.text(-60, 1700, 'join and seal timers', 0.35)
+    timer(s, 'MJ', 'CJ', 0, 1900, 'BUF_EN', 'join_timer', ('joined', 'joined_n'),
+          why='the join comes 3 to 5 us after BUF_EN, six or more preset time constants')
+    timer(s, 'MK', 'CK', 2400, 1900, 'joined', 'seal_timer', ('sealed', 'sealed_n'),
+          why='its ramp opens the wide switch, and the seal comes 3 to 5 us after the join')
 
     # segments: cascode, switch, mirror
     for ti, (t, role) in enumerate(TAILS):
@@ -268,7 +303,7 @@ def vco_band_dac(path):
             s.fet(f'MS{t}{seg.upper()}', N, x, y + 100, mid, on, low, 'VSS', 4, 0.15, m,
                   why='switch under the cascode, so an off segment keeps its mirror in triode and kicks no charge into VBN at wake-up'
                   if first else None)
-            s.fet(f'MM{t}{seg.upper()}', N, x, y + 200, low, 'vbn_filtered', 'VSS', 'VSS', 4, 0.5, m,
+            s.fet(f'MM{t}{seg.upper()}', N, x, y + 200, low, 'mirror_gate', 'VSS', 'VSS', 4, 0.5, m,
                   why='unit mirror' if first else None)
             s.text(x + 110, y + 260, f'{seg}: x {m.strip(chr(39))}')
     s.write(path)

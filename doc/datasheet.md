@@ -153,6 +153,13 @@ side this current picks, and on release the oscillation starts from that
 state rather than from noise. The buffers' tails run from BIAS_EN on, and
 BUF_EN steers them into the followers.
 
+Through power-down and the wake-up the band DAC's mirrors sit on the bias line
+VBN itself, so the charge they give up as the tails come up settles in
+nanoseconds. Their noise filter follows VBN apart from them and is joined to
+them 3 to 5 us after BUF_EN, and its preset is opened 3 to 5 us later. Each
+step moves the DAC's gate line by about 0.2 mV at most. The phase-noise
+figures hold from then on, about 10 us after READY at the latest.
+
 | Signal | Clock cycle after the synchronised release | Latest time after PD falls |
 |---|---|---|
 | BIAS_EN rises | 0 | 62.5 ns |

@@ -1,6 +1,6 @@
 # vco_band_dac: three binary-weighted tail sinks
 
-vco_band_dac sets the Gm1, Gm2 and negm tails from the band code, I = base + BAND x step, BAND = 4 B2 + 2 B1 + B0. Every segment is a number of units, each an nfet_01v8 W=4 L=0.5 cascode on VBNC over a W=4 L=0.15 switch over a W=4 L=0.5 mirror on VBN, so one unit sinks 25 uA. The cell is `xschem/vco_band_dac.sch`.
+vco_band_dac sets the Gm1, Gm2 and negm tails from the band code, I = base + BAND x step, BAND = 4 B2 + 2 B1 + B0. Every segment is a number of units, each an nfet_01v8 W=4 L=0.5 cascode on VBNC over a W=4 L=0.15 switch over a W=4 L=0.5 mirror on the DAC's gate line (the note "vco_band_dac: filtered mirror gate line"), so one unit sinks 25 uA. The cell is `xschem/vco_band_dac.sch`.
 
 ## Ports
 
@@ -9,6 +9,7 @@ vco_band_dac sets the Gm1, Gm2 and negm tails from the band code, I = base + BAN
 | VDD, VSS | supply | logic supply and ground |
 | VBN, VBNC | input | gate lines from vco_bias |
 | BIAS_EN | input | VDD logic, high to run |
+| BUF_EN | input | VDD logic from the sequencer, starts the timers that join the gate filter |
 | B0, B1, B2 | input | band code, static, changed only in power-down |
 | TAIL1 | output | Gm1 tail, base 13 units, step 3 |
 | TAIL2 | output | Gm2 tail, base 52 units, step 9 |

@@ -1,6 +1,13 @@
 # vco_band_dac: filtered mirror gate line
 
-The DAC's unit mirrors no longer sit on VBN directly. They sit on vbn_filtered, which comes from VBN through RFILTER (res_high_po, 0.35 x 210 um, about 200 kohm) and has CFILTER (cap_mim_m3_1, 8 plates of 25 x 25 um, about 10 pF) to VSS. The pole is near 80 kHz, so VBN noise at 1 MHz is cut about 12 times. A transmission gate (nfet_01v8_lvt W=1.75 L=0.15, pfet_01v8_lvt W=1.75 L=0.35) bypasses RFILTER while CLAMP is high. CLAMP is high in power-down and through the wake-up until the bias and both common-mode loops have settled, and it falls before BUF_EN, so the buffers' kick at BUF_EN reaches the DAC only through the filter. vco_band_dac gets CLAMP as a new input port.
+The DAC's unit mirrors sit on mirror_gate. In operation it is vbn_filtered, which comes from VBN through RFILTER (res_high_po, 0.35 x 210 um, about 200 kohm) and has CFILTER (cap_mim_m3_1, 8 plates of 25 x 25 um, about 10 pF) to VSS. The pole is near 80 kHz, so VBN noise at 1 MHz is cut about 12 times.
+
+## Power-down and wake-up
+A line with a 3 us time constant cannot take part in the wake-up. When the tails come up, some tens of ns after BIAS_EN, the unit mirrors leave triode and give up gate charge, and any of it left on the filter would stay there for microseconds. So through power-down and the wake-up mirror_gate sits on VBN itself through MGVN, one nfet_01v8_lvt of W=16, a few kohm even at ss_cold, and the input diode settles that charge in ns. Meanwhile CFILTER follows VBN through RPRESET (about 50 kohm, about 0.5 us). RPRESET pulls VBN by under 4% of the difference, which is some mV after power-down, since VBN sits lower there.
+
+BUF_EN starts the join timer, 1 pF discharged by about 0.15 uA from a long device on VBN. Three to five us later the filter has followed VBN to within about 0.1 mV, and JOINED closes MGFN and MGFP (W=4) between mirror_gate and vbn_filtered. The same edge starts the seal timer. Its node is MGVN's gate, so MGVN opens over about a microsecond while RPRESET drains the charge that it leaves. Three to five us after the join, SEALED opens RPRESET's switch. The timers' inverters are weak and loaded, so every switch moves over about a hundred ns. Everything returns at once when BUF_EN falls. The figures are in the note "vco_band_dac: the gate filter held an offset past READY".
+
+The phase-noise estimate holds from the seal on. Until then the tails see VBN's noise unfiltered.
 
 ## Phase noise at tt
 
@@ -19,17 +26,3 @@ From `signoff sim signoff/vco.toml phasenoise --corner tt` (schematic, 2026-12-2
 | total | -86.84 |
 
 The phase_noise row (-82) is met, and the stretch (-90) is not. The largest sources are now the VBNC keeper (MKM, MKY) and the input mirror MINM, whose noise reaches the tails through the cascode gates, because each mirror runs close to the edge of saturation and degenerates its cascode only a little. After them come the DAC's own mirrors (flicker). A filter on the DAC's VBNC and larger DAC mirrors are the next steps. They were not tried.
-
-## Wake-up with the bypass
-
-The first bypass used W=8 devices. Its charge at the release put a 1.3 mV dip on VBN, which moved the VBP unit current by 1.03%, and bias_settle_vbp read 65 ns at tt with CLAMP falling 60 ns after BIAS_EN. While bypassed, the 10 pF also slowed VBN's last millivolt. With W=2 devices the higher on-resistance keeps the 10 pF off VBN during the fast part of the wake-up. The DAC line then sits 0.13 mV below VBN after the release, which is about 0.8 MHz (tt, bias_wake deck run by hand, 12:05 UTC).
-
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| bias_settle (ns) | 17.2 | 24.7 | 36.5 | 38.2 | 32.3 |
-| bias_settle_vbp (ns) | 27.3 | 30.5 | 34.1 | 40.5 | 34.2 |
-| dac_range | 2.766 | 2.871 | 2.805 | 2.755 | 2.760 |
-
-These come from `signoff sim signoff/vco.toml BENCH --corner CORNER` for bias_wake and dac_sweep (schematic, 2026-12-24 14:11 to 14:13 UTC). bias_settle_vbp missed its 40 ns row at ff_cold by 0.5 ns. With three VBNC keeper stacks and a W=1.75 bypass it meets it at every corner (the note "vco_bias: wake-up settling after the DAC filter"). The whole macro at tt gave freq_err_pct 0.516 and amp_err_pct 0.13 at READY (`signoff sim signoff/vco.toml wakeup --corner tt --samples 0`, 12:05 to 12:10 UTC, with the W=2 bypass), and pd_current at ff_hot is 0.0244 uA (`signoff sim signoff/vco.toml pdcurrent --corner ff_hot`, 14:13 UTC).
-
-Note that the filter holds the DAC line for about 2 us once CLAMP falls, so any VBN error left at that moment reaches the frequency slowly after READY. No bench runs long enough to see it.
