@@ -5,7 +5,9 @@ bias_op: vco_bias with vco_band_dac at code 7, tails held below their levels in 
 vdd vdd 0 {vdd}
 vref_supply vref_supply 0 {vdd}
 iref vref_supply iref 50u
-rref vref_supply iref 1meg
+* 50 uA sunk at DC: the source's 1 Mohm returns through a DC block
+rref iref iref_return 1meg
+cref_block iref_return 0 1u
 cref vref_supply iref 0.5p
 vload_supply load_supply 0 {vdd}
 

@@ -8,7 +8,9 @@ vdd vdd 0 {vdd}
 * IREF and the consumer loads have their own supplies, so that I(vdd) is the bias and DAC alone
 vref_supply vref_supply 0 {vdd}
 iref vref_supply iref 50u
-rref vref_supply iref 1meg
+* 50 uA sunk at DC: the source's 1 Mohm returns through a DC block
+rref iref iref_return 1meg
+cref_block iref_return 0 1u
 cref vref_supply iref 0.5p
 vload_supply load_supply 0 {vdd}
 

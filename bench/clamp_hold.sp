@@ -17,7 +17,9 @@ vss vss 0 0
 * reference current, fed apart from VDD
 vref_supply vref_supply 0 {vdd}
 iref vref_supply iref 50u
-rref vref_supply iref 1meg
+* 50 uA sunk at DC: the source's 1 Mohm returns through a DC block
+rref iref iref_return 1meg
+cref_block iref_return 0 1u
 cref vref_supply iref 0.5p
 
 * BIAS_EN rises at 10 ns, and stays low in power-down and in the AC run

@@ -5,7 +5,9 @@ dac_sweep: vco_band_dac tail currents at every band code, tails held at 0.4 V
 vdd vdd 0 {vdd}
 vref_supply vref_supply 0 {vdd}
 iref vref_supply iref 50u
-rref vref_supply iref 1meg
+* 50 uA sunk at DC: the source's 1 Mohm returns through a DC block
+rref iref iref_return 1meg
+cref_block iref_return 0 1u
 cref vref_supply iref 0.5p
 
 * BAND is set in power-down, then BIAS_EN rises at 10 ns and BUF_EN at 100 ns

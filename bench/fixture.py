@@ -1,7 +1,7 @@
 """Sources and loads shared by the command benches.
 
-Every input comes through the impedance that the macro will see: IREF from a
-50 uA source with 1 Mohm and 0.5 pF beside it, logic through 1 kohm with
+Every input comes through the impedance that the macro will see: IREF as 50 uA
+sunk at DC, with 1 Mohm and 0.5 pF beside it at AC, logic through 1 kohm with
 200 ps edges, VTUNE through 10 kohm with 2 pF, and each output into the
 estimated prescaler input (40 fF in parallel with 20 kohm to 0.9 V).
 """
@@ -104,10 +104,12 @@ def common_sources(vdd="{vdd}"):
     return f"""
 vdd vdd 0 {vdd}
 
-* reference current, fed apart from VDD so that it never counts as supply current
+* reference current, fed apart from VDD so that it never counts as supply current;
+* 50 uA sunk at DC, and the source's 1 Mohm returns through a DC block
 vref_supply vref_supply 0 {vdd}
 iref vref_supply iref 50u
-rref vref_supply iref 1meg
+rref iref iref_return 1meg
+cref_block iref_return 0 1u
 cref iref 0 0.5p
 
 * band code

@@ -11,7 +11,9 @@ vdd vdd 0 {vdd}
 * IREF flows on in power-down from its own supply, so it never counts here
 vref_supply vref_supply 0 {vdd}
 iref vref_supply iref 50u
-rref vref_supply iref 1meg
+* 50 uA sunk at DC: the source's 1 Mohm returns through a DC block
+rref iref iref_return 1meg
+cref_block iref_return 0 1u
 cref iref 0 0.5p
 
 vb0 b0_source 0 {band0*vdd}

@@ -206,12 +206,14 @@ def balanced_point(directory, code, vdd="{vdd}"):
                            awake_nodeset("xbias", vdd) + "\n" + bias_levels(vdd), vdd)
 
     forced = [f"vforce_{line} {line} 0 {bias[line]:.9g}" for line in ("vbn", "vbnc", "vbp")]
+    # IREF has no load here, and its source's 1 Mohm returns through a DC
+    # block, so the pin is held at its level from step 1
+    forced.append(f"vforce_iref iref 0 {bias['iref']:.9g}")
     core_circuit = "\n".join(["vclamp clamp 0 0", *forced, analog(bias=False), DAMPER])
     core = operating_point(directory, f"core_op_{suffix}", "core on forced bias lines", code,
                            core_circuit, vdd=vdd)
 
-    # IREF has no load in step 2 and floats far above VDD there. Step 3 fell
-    # back to a transient with that level in its nodeset.
+    # step 1's IREF level stands in the nodeset
     core.pop("iref")
     circuit = "\n".join(["vclamp clamp 0 0", analog(), DAMPER])
     point = operating_point(directory, f"balanced_op_{suffix}", "balanced point, damped", code,
