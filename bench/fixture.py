@@ -98,12 +98,7 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
 
 
-def common_sources(vdd="{vdd}"):
-    """Supply, IREF, band pins, VTUNE and output loads; code and VTUNE are the
-    parameters band0, band1, band2 and vtune."""
-    return f"""
-vdd vdd 0 {vdd}
-
+REFERENCE_SOURCE = """
 * reference current, fed apart from VDD so that it never counts as supply current;
 * 50 uA sunk at DC, and the source's 1 Mohm returns through a DC block
 vref_supply vref_supply 0 {vdd}
@@ -111,7 +106,17 @@ iref vref_supply iref 50u
 rref iref iref_return 1meg
 cref_block iref_return 0 1u
 cref iref 0 0.5p
+"""
 
+
+def common_sources(vdd="{vdd}", reference=True):
+    """Supply, IREF, band pins, VTUNE and output loads; code and VTUNE are the
+    parameters band0, band1, band2 and vtune. The model has no IREF pin, so its
+    decks leave the reference out."""
+    iref = REFERENCE_SOURCE.replace("{vdd}", vdd) if reference else ""
+    return f"""
+vdd vdd 0 {vdd}
+{iref}
 * band code
 vb0 b0_source 0 {{band0*{vdd.strip('{}')}}}
 vb1 b1_source 0 {{band1*{vdd.strip('{}')}}}

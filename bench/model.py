@@ -366,7 +366,8 @@ GM_LAW = ("ref", "exponent", "curvature", "limit", "sharpness")
 
 def law_tail(parameters, tail, code):
     return parameters[f"tail{tail}_base"] + sum(
-        bit * parameters[f"tail{tail}_bit{index}"] for index, bit in enumerate(bits(code)))
+        bit * parameters[f"tail{tail}_bit{index}"] for index, bit in enumerate(bits(code))) + (
+        parameters[f"tail{tail}_top"] if code == 7 else 0.0)
 
 
 def gm_law_value(parameters, name, tail, swing):
@@ -390,7 +391,7 @@ def fit(results, coupling, output_coupling, tau_bias):
 
     for tail in (1, 2, 3):
         law = tail_law(codes, [small[code][f"tail{tail}"] for code in codes])
-        for name, value in zip(("base", "bit0", "bit1", "bit2"), law):
+        for name, value in zip(("base", "bit0", "bit1", "bit2", "top"), law):
             parameters[f"tail{tail}_{name}"] = value
 
     # X node: capacitance, and a loss that follows the Gm1 tail
@@ -530,7 +531,7 @@ def model_deck(parameters, runs, stop_ns, directory, step_ps=10, vdd=None):
     supply_level = supply() if vdd is None else vdd
     lines = [f"* vco_macro model, {len(runs)} runs",
              f".param vdd={supply_level} band0=0 band1=0 band2=0 vtune={MID_VTUNE}",
-             common_sources(),
+             common_sources(reference=False),
              "ven en_source 0 {vdd}", "rbias_en en_source bias_en 1k",
              "rbuf_en en_source buf_en 1k",
              CLAMP_PULSE,

@@ -177,7 +177,7 @@ def deck(plan, directory, wrdata):
 {header_lines()}
 {cosim_lines(directory)}
 .param band0={b0} band1={b1} band2={b2} vtune={MID_VTUNE}
-{common_sources()}
+{common_sources(reference=False)}
 {CLOCK_SOURCE}
 {pd_source(plan)}
 xwake vdd 0 pd clk32 bias_en clamp buf_en ready vco_wake

@@ -146,3 +146,8 @@ item stands in ``signoff/pending``.
      - serious
      - Gates on VBN until the preset filter joins, microseconds after BUF_EN.
      - ``wakeup`` against a settled-bias final.
+   * - W-2
+     - Slow silicon at 105 C and 1.98 V topped out at 1.088 GHz, since the top band falls with the supply.
+     - serious
+     - A code-7 segment adds 6 units to TAIL2 and 2 to TAIL1.
+     - ``tuning`` at ss_hot with VDD 1.98 V (own rows).

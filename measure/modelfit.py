@@ -22,14 +22,16 @@ def gm_small(ref, exponent, curvature, tail):
 
 
 def tail_law(codes, tails):
-    """Base and per-bit currents of a binary-weighted DAC: I = base + sum(bit_k * step_k)."""
+    """Base, per-bit and top currents of the band DAC: I = base + sum(bit_k * step_k),
+    plus top at code 7 alone."""
     codes = np.asarray(codes, dtype=int)
     tails = np.asarray(tails, dtype=float)
-    if len(codes) < 4 or len(set(codes.tolist())) != len(codes):
-        raise MeasureError(f"need four distinct codes for the tail law, got {codes.tolist()}")
-    matrix = np.column_stack([np.ones(len(codes))] + [(codes >> bit) & 1 for bit in range(3)])
-    if np.linalg.matrix_rank(matrix) < 4:
-        raise MeasureError(f"codes {codes.tolist()} do not set every bit apart")
+    if len(codes) < 5 or len(set(codes.tolist())) != len(codes) or 7 not in codes.tolist():
+        raise MeasureError(f"need five distinct codes with code 7 for the tail law, got {codes.tolist()}")
+    matrix = np.column_stack([np.ones(len(codes))] + [(codes >> bit) & 1 for bit in range(3)]
+                             + [(codes == 7).astype(int)])
+    if np.linalg.matrix_rank(matrix) < 5:
+        raise MeasureError(f"codes {codes.tolist()} do not set every bit and the top apart")
     solution, *_ = np.linalg.lstsq(matrix, tails, rcond=None)
     return tuple(float(value) for value in solution)
 

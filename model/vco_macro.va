@@ -1,6 +1,7 @@
 // Behavioural model of the VCO macro: band and VTUNE to frequency, amplitude and wake-up
 // Defaults are the tt fit of bench/model.py on the extracted core (make model-records,
-// run started 2026-12-25 06:54 UTC); benches pass each corner's own fit on the .model line.
+// run started 2026-12-25 06:54 UTC), but for the code-7 tails, which are two and six
+// units of 25 uA; benches pass each corner's own fit on the .model line.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -26,19 +27,22 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
     parameter real logic_width = 0.03 from (0:inf);
     parameter real input_resistance = 1e9 from (0:inf);
 
-    // tail currents of the band DAC, base and per bit (A)
+    // tail currents of the band DAC, base, per bit and at code 7 alone (A)
     parameter real tail1_base = 0.000331655 from [0:inf);
     parameter real tail1_bit0 = 7.64555e-05 from [0:inf);
     parameter real tail1_bit1 = 0.00015291 from [0:inf);
     parameter real tail1_bit2 = 0.000305819 from [0:inf);
+    parameter real tail1_top = 5e-05;
     parameter real tail2_base = 0.00132357 from [0:inf);
     parameter real tail2_bit0 = 0.000228695 from [0:inf);
     parameter real tail2_bit1 = 0.00045739 from [0:inf);
     parameter real tail2_bit2 = 0.000914785 from [0:inf);
+    parameter real tail2_top = 0.00015;
     parameter real tail3_base = 0.000763089 from [0:inf);
     parameter real tail3_bit0 = 5.07773e-05 from [0:inf);
     parameter real tail3_bit1 = 0.000101553 from [0:inf);
     parameter real tail3_bit2 = 0.000203104 from [0:inf);
+    parameter real tail3_top = 0;
 
     // transconductances per side against their tails, and each one's output
     // limit over its tail with the sharpness of its knee
@@ -133,9 +137,12 @@ module vco_macro(VDD, VSS, VTUNE, B0, B1, B2, BIAS_EN, CLAMP, BUF_EN, OUTP, OUTN
         I(hold) <+ 1e-3 * (V(hold) - clamp_on);
 
         // band DAC tails once the bias has settled
-        tail1 = tail1_base + bit0 * tail1_bit0 + bit1 * tail1_bit1 + bit2 * tail1_bit2;
-        tail2 = tail2_base + bit0 * tail2_bit0 + bit1 * tail2_bit1 + bit2 * tail2_bit2;
-        tail3 = tail3_base + bit0 * tail3_bit0 + bit1 * tail3_bit1 + bit2 * tail3_bit2;
+        tail1 = tail1_base + bit0 * tail1_bit0 + bit1 * tail1_bit1 + bit2 * tail1_bit2
+            + bit0 * bit1 * bit2 * tail1_top;
+        tail2 = tail2_base + bit0 * tail2_bit0 + bit1 * tail2_bit1 + bit2 * tail2_bit2
+            + bit0 * bit1 * bit2 * tail2_top;
+        tail3 = tail3_base + bit0 * tail3_bit0 + bit1 * tail3_bit1 + bit2 * tail3_bit2
+            + bit0 * bit1 * bit2 * tail3_top;
 
         // Small-signal transconductances. The laws are fitted over the band codes
         // only, so while the bias settles they are scaled from their settled

@@ -15,14 +15,18 @@ def test_compression_ends():
     assert gm * swing * compression(gm, swing, limit) == pytest.approx(4 * limit / math.pi, rel=1e-3)
 
 
-def test_tail_law_recovers_binary_weights():
+def test_tail_law_recovers_binary_weights_and_the_top():
     codes = list(range(8))
     tails = [100e-6 + 20e-6 * (code & 1) + 41e-6 * ((code >> 1) & 1) + 79e-6 * (code >> 2)
-             for code in codes]
-    base, bit0, bit1, bit2 = tail_law(codes, tails)
-    assert (base, bit0, bit1, bit2) == pytest.approx((100e-6, 20e-6, 41e-6, 79e-6), rel=1e-9)
+             + 37e-6 * (code == 7) for code in codes]
+    law = tail_law(codes, tails)
+    assert law == pytest.approx((100e-6, 20e-6, 41e-6, 79e-6, 37e-6), rel=1e-9)
+    # in another order, the same law
+    assert tail_law(codes[::-1], tails[::-1]) == pytest.approx(law, rel=1e-9)
     with pytest.raises(MeasureError):
-        tail_law([0, 1, 2], tails[:3])
+        tail_law([0, 1, 2, 7], [tails[code] for code in (0, 1, 2, 7)])
+    with pytest.raises(MeasureError):
+        tail_law([0, 1, 2, 4, 6], [tails[code] for code in (0, 1, 2, 4, 6)])
 
 
 def test_transconductance_law_recovers_a_known_law():

@@ -105,6 +105,15 @@ def nand(s, name, x, y, a, b, out, why=None):
     s.fet(name + 'NB', N, x, y + 160, out + '_stack', b, 'VSS', 'VSS', 1, 0.25)
 
 
+def nand3(s, name, x, y, a, b, c, out, why=None):
+    gate_note(s, x, y, why)
+    for k, gate in enumerate((a, b, c)):
+        s.fet(name + 'P' + 'ABC'[k], P, x + 200 * k, y, out, gate, 'VDD', 'VDD', 1, 0.35)
+    s.fet(name + 'NA', N, x, y + 80, out, a, out + '_stack_a', 'VSS', 1, 0.25)
+    s.fet(name + 'NB', N, x, y + 160, out + '_stack_a', b, out + '_stack_b', 'VSS', 1, 0.25)
+    s.fet(name + 'NC', N, x, y + 240, out + '_stack_b', c, 'VSS', 'VSS', 1, 0.25)
+
+
 def nor(s, name, x, y, a, b, out, why=None):
     gate_note(s, x, y, why)
     s.fet(name + 'PA', P, x, y, out + '_stack', a, 'VDD', 'VDD', 2, 0.35)
@@ -240,6 +249,9 @@ def vco_bias(path):
 TAILS = (('1', 'Gm1 tail'), ('2', 'Gm2 tail'), ('3', 'negm tail'))
 SEGMENTS = (('base', 'on_base', "'tail{t}_base'"), ('bit0', 'on_bit0', "'tail{t}_step'"),
             ('bit1', 'on_bit1', "'2*tail{t}_step'"), ('bit2', 'on_bit2', "'4*tail{t}_step'"))
+# code 7 alone, on the two transconductor tails
+TOP = (('top', 'on_top', "'tail{t}_top'"),)
+TOP_TAILS = ('1', '2')
 
 
 def vco_band_dac(path):
@@ -249,9 +261,9 @@ def vco_band_dac(path):
                       ('iopin', 'TAIL1'), ('iopin', 'TAIL2'), ('iopin', 'TAIL3')):
         s.port(kind, 60, -2700 + 40 * s.ports, net)
     s.code('SEGMENTS', 500, -2700,
-           '* unit sinks per segment: I = base + BAND x step, 25 uA each\n'
-           '.param tail1_base=13 tail1_step=3\n'
-           '.param tail2_base=52 tail2_step=9\n'
+           '* unit sinks per segment: I = base + BAND x step, and top at code 7 alone, 25 uA each\n'
+           '.param tail1_base=13 tail1_step=3 tail1_top=2\n'
+           '.param tail2_base=52 tail2_step=9 tail2_top=6\n'
            '.param tail3_base=30 tail3_step=2\n'
            '* mirror gate filter and its preset\n'
            '.param filter_length=210 filter_plates=8 preset_length=52')
@@ -264,6 +276,9 @@ def vco_band_dac(path):
         y = -1350 + 450 * k
         nand(s, f'MB{k}', 0, y, f'B{k}', 'BIAS_EN', f'bit{k}_n')
         inverter(s, f'MB{k}I', 700, y, f'bit{k}_n', f'on_bit{k}', wn=2, wp=6, why=f'B{k} AND BIAS_EN')
+    nand3(s, 'MT', 1100, -1800, 'on_bit0', 'on_bit1', 'on_bit2', 'top_n',
+          why='code 7 alone: its top segments lift the highest band, which falls with the supply')
+    inverter(s, 'MTI', 1100, -1400, 'top_n', 'on_top', wn=1, wp=2)
 
     # mirror gate filter
     s.text(-60, 200, 'mirror gate filter', 0.35)
@@ -293,7 +308,7 @@ def vco_band_dac(path):
     for ti, (t, role) in enumerate(TAILS):
         x = 1600 + 1000 * ti
         s.text(x - 60, -1990, f'TAIL{t} ({role})', 0.35)
-        for si, (seg, on, mult) in enumerate(SEGMENTS):
+        for si, (seg, on, mult) in enumerate(SEGMENTS + (TOP if t in TOP_TAILS else ())):
             y = -1780 + 420 * si
             m = mult.format(t=t)
             mid, low = f'tail{t}_{seg}_mid', f'tail{t}_{seg}_low'

@@ -50,8 +50,10 @@ vco_top in spice/vco_top.spice.
 ## Operation
 
 The band code sets the three tails as I = I0 + BAND x dI in units of 25 uA
-(Gm1 13 + 3 BAND, Gm2 52 + 9 BAND, negative-gm pair 30 + 2 BAND). The
-frequency rises with the code. Within a band it falls as VTUNE rises, because
+(Gm1 13 + 3 BAND, Gm2 52 + 9 BAND, negative-gm pair 30 + 2 BAND), and code 7
+adds 2 units to Gm1 and 6 to Gm2, so that the highest band still reaches
+1.1 GHz with slow silicon at 105 C and 1.98 V. The frequency rises with the
+code. Within a band it falls as VTUNE rises, because
 the varactors invert and add capacitance to the tank. A synthesiser picks the
 code once in power-down and then locks with VTUNE. The band table below gives
 each code's span and tuning gain.

@@ -1,6 +1,6 @@
 # vco_band_dac: three binary-weighted tail sinks
 
-vco_band_dac sets the Gm1, Gm2 and negm tails from the band code, I = base + BAND x step, BAND = 4 B2 + 2 B1 + B0. Every segment is a number of units, each an nfet_01v8 W=4 L=0.5 cascode on VBNC over a W=4 L=0.15 switch over a W=4 L=0.5 mirror on the DAC's gate line (the note "vco_band_dac: filtered mirror gate line"), so one unit sinks 25 uA. The cell is `xschem/vco_band_dac.sch`.
+vco_band_dac sets the Gm1, Gm2 and negm tails from the band code, I = base + BAND x step, BAND = 4 B2 + 2 B1 + B0, and code 7 alone adds a top segment of 2 units to TAIL1 and 6 to TAIL2. Every segment is a number of units, each an nfet_01v8 W=4 L=0.5 cascode on VBNC over a W=4 L=0.15 switch over a W=4 L=0.5 mirror on the DAC's gate line (the note "vco_band_dac: filtered mirror gate line"), so one unit sinks 25 uA. The cell is `xschem/vco_band_dac.sch`.
 
 ## Ports
 
@@ -11,43 +11,45 @@ vco_band_dac sets the Gm1, Gm2 and negm tails from the band code, I = base + BAN
 | BIAS_EN | input | VDD logic, high to run |
 | BUF_EN | input | VDD logic from the sequencer, starts the timers that join the gate filter |
 | B0, B1, B2 | input | band code, static, changed only in power-down |
-| TAIL1 | output | Gm1 tail, base 13 units, step 3 |
-| TAIL2 | output | Gm2 tail, base 52 units, step 9 |
+| TAIL1 | output | Gm1 tail, base 13 units, step 3, top 2 |
+| TAIL2 | output | Gm2 tail, base 52 units, step 9, top 6 |
 | TAIL3 | output | negm tail, base 30 units, step 2 |
 
 The unit counts are `.param` lines in one code block on the schematic (tail1_base, tail1_step and so on), and every segment's mult refers to them, so retuning a tail is a one-line change. For example, `tail2_step=9` gives TAIL2 a bit-2 segment of 36 units. The counts were last re-centred on the extracted core (the note "The core redrawn and the bands re-centred on its extraction").
 
 ## Switching
 
-The base segments switch on BIAS_EN through two inverters, and bit k switches on Bk AND BIAS_EN through a NAND and an inverter, shared by the three tails. The logic uses L=0.35 PMOS and L=0.25 NMOS to keep ff_hot leakage in nA. The switch sits between the cascode and the mirror. An off segment then keeps its mirror in triode at 0 V, as in power-down, and puts no charge on VBN when VBNC rises at wake-up (see the note "vco_bias: unit mirrors kick VBN at wake-up"). With its gate at VDD and its source at 0.16 to 0.19 V, a unit switch drops 6.5 mV at tt and 6.7 mV at ss_cold, and vco_bias carries the same switch in its input and keeper stacks.
+The base segments switch on BIAS_EN through two inverters, and bit k switches on Bk AND BIAS_EN through a NAND and an inverter, shared by the three tails. The top segments switch on the three bit enables together through a three-input NAND and an inverter. The logic uses L=0.35 PMOS and L=0.25 NMOS to keep ff_hot leakage in nA. The switch sits between the cascode and the mirror. An off segment then keeps its mirror in triode at 0 V, as in power-down, and puts no charge on VBN when VBNC rises at wake-up (see the note "vco_bias: unit mirrors kick VBN at wake-up"). With its gate at VDD and its source at 0.16 to 0.19 V, a unit switch drops 6.5 mV at tt and 6.7 mV at ss_cold, and vco_bias carries the same switch in its input and keeper stacks.
 
 ## Results
 
-Tail currents in uA with every tail at 0.4 V, from `bench/dac_sweep.sp` in the full run `signoff run signoff/vco.toml -j 5` started 2026-12-25 02:00 UTC (schematic of the DAC). dac_range (TAIL2, code 7 over code 0) is 2.22 to 2.30, below the 2.7 of its own row (see "DAC range" below).
+Tail currents in uA with every tail at 0.4 V and IREF sunk at 50 uA, from `signoff sim signoff/vco.toml dac_sweep` at the five corners (schematic of the DAC, run started 2026-12-25 20:10 UTC). dac_range (TAIL2, code 7 over code 0) is 2.327 at every corner, below the 2.7 of its own row (see "DAC range" below).
 
 | TAIL1 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 327 | 403 | 479 | 555 | 631 | 708 | 784 | 861 |
-| ss_cold | 320 | 396 | 472 | 550 | 629 | 708 | 789 | 870 |
-| ss_hot | 324 | 400 | 476 | 553 | 630 | 707 | 785 | 864 |
-| ff_cold | 330 | 406 | 482 | 558 | 635 | 711 | 787 | 864 |
-| ff_hot | 329 | 405 | 481 | 557 | 633 | 710 | 786 | 863 |
+| tt | 322 | 396 | 471 | 545 | 619 | 694 | 768 | 892 |
+| ss_cold | 323 | 397 | 472 | 546 | 620 | 695 | 769 | 893 |
+| ss_hot | 321 | 395 | 469 | 543 | 617 | 691 | 765 | 888 |
+| ff_cold | 322 | 396 | 471 | 545 | 619 | 694 | 768 | 892 |
+| ff_hot | 321 | 395 | 469 | 543 | 617 | 691 | 765 | 889 |
 
 | TAIL2 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1309 | 1537 | 1765 | 1994 | 2223 | 2452 | 2682 | 2912 |
-| ss_cold | 1278 | 1508 | 1741 | 1976 | 2213 | 2453 | 2696 | 2942 |
-| ss_hot | 1295 | 1524 | 1753 | 1984 | 2217 | 2450 | 2685 | 2921 |
-| ff_cold | 1319 | 1548 | 1776 | 2005 | 2234 | 2463 | 2693 | 2922 |
-| ff_hot | 1314 | 1543 | 1771 | 2000 | 2229 | 2458 | 2688 | 2918 |
+| tt | 1288 | 1511 | 1734 | 1957 | 2180 | 2403 | 2626 | 2997 |
+| ss_cold | 1290 | 1514 | 1737 | 1960 | 2184 | 2407 | 2631 | 3003 |
+| ss_hot | 1283 | 1505 | 1727 | 1949 | 2172 | 2394 | 2616 | 2986 |
+| ff_cold | 1289 | 1512 | 1735 | 1958 | 2181 | 2404 | 2627 | 2998 |
+| ff_hot | 1284 | 1506 | 1728 | 1950 | 2172 | 2395 | 2617 | 2987 |
 
 | TAIL3 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 755 | 806 | 857 | 908 | 960 | 1011 | 1063 | 1114 |
-| ss_cold | 737 | 791 | 845 | 900 | 956 | 1012 | 1068 | 1126 |
-| ss_hot | 747 | 799 | 852 | 904 | 957 | 1010 | 1064 | 1118 |
-| ff_cold | 761 | 812 | 863 | 914 | 965 | 1016 | 1067 | 1118 |
-| ff_hot | 758 | 809 | 860 | 911 | 963 | 1014 | 1065 | 1116 |
+| tt | 743 | 793 | 842 | 892 | 941 | 991 | 1040 | 1090 |
+| ss_cold | 744 | 794 | 844 | 893 | 943 | 993 | 1042 | 1092 |
+| ss_hot | 740 | 790 | 839 | 888 | 938 | 987 | 1036 | 1086 |
+| ff_cold | 743 | 793 | 842 | 892 | 942 | 991 | 1041 | 1090 |
+| ff_hot | 741 | 790 | 839 | 889 | 938 | 987 | 1037 | 1086 |
+
+The top segment lifts the highest band, which falls with the supply, so that slow silicon at 105 C and 1.98 V still reaches 1.1 GHz (the note "vco_band_dac: top band short at slow silicon, 105 C and 1.98 V"). It leaves every other code as it was.
 
 ## DAC range
 The plan's 2.75x came from an estimate of frequency against current with all three tails scaled together. The law re-centred on the extracted core moves TAIL1 by 2.6x and TAIL2 by 2.2x, and it covers 0.9 to 1.1 GHz at every corner with at least 30 MHz of overlap. Three other laws have been tried, each on the extracted core with the rest of the macro on its schematics, and none could be kept. The runs are `signoff sim signoff/vco.toml BENCH --corner C` (with `--samples 0` for the command benches), started on 2026-12-25 at the times given.
