@@ -72,7 +72,7 @@ flow: logic
 
 # long runs outside CI: the block benches at the crossing corners, and 30
 # mismatch samples at tt; each writes its table into doc/
-.PHONY: crossings mismatch gyrator-drive model-records wakeup-long
+.PHONY: crossings mismatch gyrator-drive model-records wakeup-long powerup
 
 crossings: all
 	$(PYTHON) bench/crossings.py
@@ -90,6 +90,11 @@ model-records: all
 # seal, against the final of the settled-bias start (about two hours of CPU)
 wakeup-long: all
 	signoff sim bench/crossings.toml wakeup_long --corner ss_hot --out build/signoff/wakeup_long
+
+# VDD and IREF ramped from zero with PD high, and PD released 0.5, 1 and 2 us
+# after the ramp, at tt and ss_cold (about an hour of CPU)
+powerup: all
+	signoff sim -j 2 bench/crossings.toml powerup --corner tt,ss_cold --out build/signoff/powerup
 
 # the gyrator alone at 1 GHz and the planned swing, at the two cold corners
 gyrator-drive: netlists

@@ -290,6 +290,9 @@ def vco_band_dac(path):
     s.fet('MPRN', NL, 700, 700, 'preset', 'sealed_n', 'vbn_filtered', 'VSS', 1, 0.15,
           why='presets CFILTER until the seal, and drains what the join and the wide switch put on it')
     s.fet('MPRP', PL, 700, 800, 'preset', 'sealed', 'vbn_filtered', 'VDD', 1, 0.35)
+    s.fet('MPDN', NL, 1100, 700, 'VBN', 'en_n', 'vbn_filtered', 'VSS', 1, 0.15,
+          why='in power-down CFILTER sits on VBN itself, so that it charges with VBN after power-up and not through RPRESET for microseconds')
+    s.fet('MPDP', PL, 1100, 800, 'VBN', 'BIAS_EN', 'vbn_filtered', 'VDD', 1, 0.35)
 
     s.text(-60, 1000, 'mirror gates on VBN until the seal', 0.35)
     s.fet('MGVN', NL, 0, 1200, 'mirror_gate', 'seal_timer', 'VBN', 'VSS', 16, 0.15,

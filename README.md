@@ -136,6 +136,10 @@ Longer runs outside CI are make targets that write their results into doc/:
 tt, ss_hot and ff_cold, doc/model-records.md), `make crossings` (block benches
 at the crossings of the ranges, doc/crossings.md) and `make mismatch` (30
 mismatch samples at tt, doc/mismatch.md).
+Two more print their figures under build/signoff/: `make wakeup-long` (one
+wake-up at ss_hot followed for 12 us, past the band DAC's filter join and
+seal) and `make powerup` (VDD and IREF ramped from zero with PD high, PD
+released 0.5, 1 and 2 us later, at tt and ss_cold).
 
 ## Layout of the repository
 

@@ -55,8 +55,15 @@ adds 2 units to Gm1 and 6 to Gm2, so that the highest band still reaches
 1.1 GHz with slow silicon at 105 C and 1.98 V. The frequency rises with the
 code. Within a band it falls as VTUNE rises, because
 the varactors invert and add capacitance to the tank. A synthesiser picks the
-code once in power-down and then locks with VTUNE. The band table below gives
+code in power-down and then locks with VTUNE. The band table below gives
 each code's span and tuning gain.
+
+A code holds lock over part of the temperature range only, so the code is
+picked again in power-down after a large change of temperature. At a fixed
+code the frequency moves by more than one band's VTUNE span between -40 and
+105 C. For example, with slow silicon at 1.62 V the code nearest 1.0 GHz at
+mid-VTUNE is 3 at -40 C and 6 at 105 C (midband, extracted core, run started
+2026-12-25 20:10 UTC).
 
 Two common-mode loops hold the tank and the X nodes at a replica level referred
 to VSS, near 1.2 V. In power-down every branch from VDD is open, IREF keeps

@@ -3,7 +3,7 @@
 The DAC's unit mirrors sit on mirror_gate. In operation it is vbn_filtered, which comes from VBN through RFILTER (res_high_po, 0.35 x 210 um, about 200 kohm) and has CFILTER (cap_mim_m3_1, 8 plates of 25 x 25 um, about 10 pF) to VSS. The pole is near 80 kHz, so VBN noise at 1 MHz is cut about 12 times.
 
 ## Power-down and wake-up
-A line with a 3 us time constant cannot take part in the wake-up. When the tails come up, some tens of ns after BIAS_EN, the unit mirrors leave triode and give up gate charge, and any of it left on the filter would stay there for microseconds. So through power-down and the wake-up mirror_gate sits on VBN itself through MGVN, one nfet_01v8_lvt of W=16, a few kohm even at ss_cold, and the input diode settles that charge in ns. Meanwhile CFILTER follows VBN through RPRESET (about 50 kohm, about 0.5 us). RPRESET pulls VBN by under 4% of the difference, which is some mV after power-down, since VBN sits lower there.
+A line with a 3 us time constant cannot take part in the wake-up. When the tails come up, some tens of ns after BIAS_EN, the unit mirrors leave triode and give up gate charge, and any of it left on the filter would stay there for microseconds. So through power-down and the wake-up mirror_gate sits on VBN itself through MGVN, one nfet_01v8_lvt of W=16, a few kohm even at ss_cold, and the input diode settles that charge in ns. In power-down CFILTER sits on VBN itself through a small transmission gate (MPDN, MPDP), so that it charges with VBN after the supply comes up. From BIAS_EN on it follows VBN through RPRESET (about 50 kohm, about 0.5 us). RPRESET pulls VBN by under 4% of the difference, which is some mV at first, since VBN sits lower in power-down.
 
 BUF_EN starts the join timer, 1 pF discharged by about 0.15 uA from a long device on VBN. Three to five us later the filter has followed VBN to within about 0.1 mV, and JOINED closes MGFN and MGFP (W=4) between mirror_gate and vbn_filtered. The same edge starts the seal timer. Its node is MGVN's gate, so MGVN opens over about a microsecond while RPRESET drains the charge that it leaves. Three to five us after the join, SEALED opens RPRESET's switch. The timers' inverters are weak and loaded, so every switch moves over about a hundred ns. Everything returns at once when BUF_EN falls. The figures are in the note "vco_band_dac: the gate filter held an offset past READY".
 
