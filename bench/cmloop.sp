@@ -88,6 +88,10 @@ rdamp tp tn 100
 + v(xdac.tail1_bit0_mid)={0.39-0.2*band0} v(xdac.tail2_bit0_mid)={0.38-0.19*band0} v(xdac.tail3_bit0_mid)={0.34-0.15*band0}
 + v(xdac.tail1_bit1_mid)={0.39-0.2*band1} v(xdac.tail2_bit1_mid)={0.38-0.19*band1} v(xdac.tail3_bit1_mid)={0.34-0.15*band1}
 + v(xdac.tail1_bit2_mid)={0.39-0.2*band2} v(xdac.tail2_bit2_mid)={0.38-0.19*band2} v(xdac.tail3_bit2_mid)={0.34-0.15*band2}
++ v(xdac.on_top)={vdd*band0*band1*band2} v(xdac.top_n)={vdd*(1-band0*band1*band2)}
++ v(xdac.top_n_stack_a)=0 v(xdac.top_n_stack_b)=0 v(xdac.join_timer_sink)=0 v(xdac.seal_timer_sink)=0
++ v(xdac.tail1_top_low)={0.18*band0*band1*band2} v(xdac.tail2_top_low)={0.18*band0*band1*band2}
++ v(xdac.tail1_top_mid)={0.39-0.2*band0*band1*band2} v(xdac.tail2_top_mid)={0.38-0.19*band0*band1*band2}
 
 * tank, X, bias lines and tails at the balanced point
 .param tank_level={1.22-0.01*code_weight+min(0,0.3*(vdd-1.8))}

@@ -11,9 +11,9 @@ import numpy as np  # noqa: E402
 from fixture import CONVERGENCE, bits, common_sources, cosim_lines, finish, header_lines  # noqa: E402
 from measure.ngspice import run, signoff_paths  # noqa: E402
 from measure.waveform import MeasureError, load_wrdata, settle_errors  # noqa: E402
-from startpoint import MID_VTUNE, band_search  # noqa: E402
+from startpoint import MID_VTUNE  # noqa: E402
 from wakeup import (AFTER_READY_NS, CLOCK_SOURCE, MACRO_NAMES, MACRO_NODES, READY_LIMIT_NS,  # noqa: E402
-                    SEARCH_STEP_PS, falling_crossings, first_after, reference, rising_crossings,
+                    falling_crossings, first_after, nearest_final, rising_crossings,
                     transient_control)
 
 RAMP_NS = 20
@@ -75,11 +75,7 @@ cready ready 0 50f
 
 def main():
     _, _, directory = signoff_paths()
-    code = band_search(directory, step_ps=SEARCH_STEP_PS)
-    print(f"code = {code}")
-    final = reference(directory, code)
-    print(f"f_final_ghz = {1e-9 * final.frequency:.4f}")
-    print(f"final_amp_mvpp = {1e3 * final.amplitude:.1f}")
+    code, final = nearest_final(directory)
 
     for wait_us in WAITS_US:
         name = f"wait_{int(round(1e3 * wait_us))}ns"

@@ -249,6 +249,17 @@ def reference(directory, code, name="reference", includes=("spice/vco_top.spice"
     return final_values(load_wrdata(Path(directory) / f"{name}.txt", MACRO_NAMES))
 
 
+def nearest_final(directory):
+    """The code nearest 1.0 GHz and its settled-bias final, printed, for the
+    long runs outside CI."""
+    code = band_search(directory, step_ps=SEARCH_STEP_PS)
+    print(f"code = {code}")
+    final = reference(directory, code)
+    print(f"f_final_ghz = {1e-9 * final.frequency:.5f}")
+    print(f"final_amp_mvpp = {1e3 * final.amplitude:.1f}")
+    return code, final
+
+
 @dataclass
 class Wake:
     """One wake-up of the macro, judged against the final values of its reference run."""

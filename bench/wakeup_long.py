@@ -11,9 +11,8 @@ import numpy as np  # noqa: E402
 from fixture import finish  # noqa: E402
 from measure.ngspice import run, signoff_paths  # noqa: E402
 from measure.waveform import amplitude, frequency, load_wrdata  # noqa: E402
-from startpoint import band_search  # noqa: E402
-from wakeup import (MACRO_NAMES, MACRO_NODES, MACRO_PHASE, PHASES, SEARCH_STEP_PS,  # noqa: E402
-                    macro_deck, reference)
+from wakeup import (MACRO_NAMES, MACRO_NODES, MACRO_PHASE, PHASES, macro_deck,  # noqa: E402
+                    nearest_final)
 
 # The band DAC joins its filter to the mirror gates 3 to 5 us after BUF_EN and
 # seals it 3 to 5 us later, so the run goes past both. It goes without the 1 Gohm shunts of
@@ -28,11 +27,7 @@ LINES = ("xdut.xanalog.vbn", "xdut.xanalog.xdac.mirror_gate")
 
 def main():
     _, _, directory = signoff_paths()
-    code = band_search(directory, step_ps=SEARCH_STEP_PS)
-    print(f"code = {code}")
-    final = reference(directory, code)
-    print(f"f_final_ghz = {1e-9 * final.frequency:.5f}")
-    print(f"final_amp_mvpp = {1e3 * final.amplitude:.1f}")
+    code, final = nearest_final(directory)
 
     pd_fall = PHASES[MACRO_PHASE]
     nodes = MACRO_NODES + "".join(f" v({line})" for line in LINES)

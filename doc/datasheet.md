@@ -43,6 +43,7 @@ vco_top in spice/vco_top.spice.
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 105 C |
 | IREF source | 50 uA, source impedance 1 Mohm with 0.5 pF |
+| Power-up | PD high while VDD comes up, then for at least 1 us with IREF flowing |
 | Logic inputs | driven through 1 kohm, 200 ps edges |
 | VTUNE source | 10 kohm with 2 pF to VSS (a loop filter's output) |
 | Load on each output | 40 fF to VSS in parallel with 20 kohm to a 0.9 V bias (prescaler input) |
@@ -175,6 +176,15 @@ figures hold from then on, about 10 us after READY at the latest.
 | CLAMP falls | 2 | 125 ns |
 | BUF_EN rises | 3 | 156 ns |
 | READY rises | 4 | 187.5 ns plus gate delays |
+
+PD must be high while the supply comes up, and stay high with IREF flowing
+for at least 1 us before it first falls. In power-down the bias line VBN and
+the capacitors on it charge from IREF alone. After a 20 ns ramp of VDD and
+IREF from zero, PD released 1 us later gave READY within the wake-up rows,
+0.28% (tt) and 0.35% (ss_cold) from the final frequency, while PD released
+after 0.5 us gave 1.19% and 3.23% (`make powerup`, extracted core, run started
+2026-12-25 21:07 UTC). With PD low during power-up the sequencer's flops get
+no reset, so READY is not defined.
 
 ## Power-down
 
